@@ -1,0 +1,57 @@
+Whole macro at 3 nA: gain, packet isolation, power and packets
+* ----------------------------------------------------------------------------
+* convert.sp   Macro from power-up, tx on then off, carrier on
+* ----------------------------------------------------------------------------
+
+.include circuits/piatik.spice
+.include benches/include/counter.spi
+.param isense=3n
+
+* supply step from zero
+Vsrc   src    0      pwl(0 0 100n {vdd})
+Rfeed  src    vdd    10k
+Cstore vdd    0      1n
+
+* sensor and threshold
+Isens  0      vint   {isense}
+Rsens  vint   0      100G
+Csens  vint   0      10f
+Vref   vrs    0      0.6
+Rref   vrs    vref   10k
+
+* address 5, power-on reset released at 60 us
+Ra2    src    addr2  1k
+Ra1    0      addr1  1k
+Ra0    src    addr0  1k
+Vrst   rsts   0      pwl(0 0 60u 0 60.005u {vdd})
+Rrst   rsts   rst_n  1k
+
+* tx_en high for the first four conversions, then low
+Varm   arm    0      pwl(0 0 55u 0 55.1u 1)
+Atx    [q5b]  [txs]  counter_dac
+Rtx    txs    tx_en  1k
+
+* piezo with its 2 MHz incident current
+Cp     piezo  0      62.75p
+Rp     piezo  0      3552
+Icar   0      piezo  sin(0 10u 2meg)
+
+* event probe and end of record
+Cev    event  0      50f
+Aend   [q10]  [ends] counter_dac
+Rend   ends   0      1meg
+
+Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd 0  piatik
+
+.ic v(vint)=1.5
+.save v(event) v(piezo) v(tx_en) v(src) i(vsrc) v(ends)
+
+.control
+stop when v(ends) > 0.5
+tran 10n 900u 0 50n uic
+set wr_singlescale
+set wr_vecnames
+wrdata convert.txt v(event) v(piezo) v(tx_en) v(src) i(vsrc)
+rusage
+.endc
+.end

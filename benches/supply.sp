@@ -1,0 +1,65 @@
+Whole macro at 3 nA: frequency across the source range
+* ----------------------------------------------------------------------------
+* supply.sp   Conversion periods at 1.62, 1.8 and 1.98 V
+* ----------------------------------------------------------------------------
+
+.include circuits/piatik.spice
+.include benches/include/counter.spi
+
+* supply
+Vsrc   src    0      {vdd}
+Rfeed  src    vdd    10k
+Cstore vdd    0      1n
+
+* sensor and threshold
+Isens  0      vint   3n
+Rsens  vint   0      100G
+Csens  vint   0      10f
+Vref   vrs    0      0.6
+Rref   vrs    vref   10k
+
+* address 5, tx on, power-on reset released at 5 us
+Ra2    src    addr2  1k
+Ra1    0      addr1  1k
+Ra0    src    addr0  1k
+Rtx    src    tx_en  1k
+Vrst   rsts   0      pwl(0 0 5u 0 5.005u {vdd})
+Rrst   rsts   rst_n  1k
+
+* piezo load, no carrier
+Cp     piezo  0      62.75p
+Rp     piezo  0      3552
+
+* event probe, end after the fourth conversion
+Cev    event  0      50f
+Varm   arm    0      pwl(0 0 4u 0 4.1u 1)
+Aend   [q5]   [ends] counter_dac
+Rend   ends   0      1meg
+
+Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd 0  piatik
+
+.save v(event) v(ends)
+
+.control
+set wr_singlescale
+set wr_vecnames
+stop when v(ends) > 0.5
+
+alter vsrc dc = 1.62
+alter vrst pwl = [ 0 0 5u 0 5.005u 1.62 ]
+tran 10n 0.3m 0 0.5u
+wrdata supply_1v62.txt v(event)
+
+alter vsrc dc = 1.8
+alter vrst pwl = [ 0 0 5u 0 5.005u 1.8 ]
+tran 10n 0.3m 0 0.5u
+wrdata supply_1v80.txt v(event)
+
+alter vsrc dc = 1.98
+alter vrst pwl = [ 0 0 5u 0 5.005u 1.98 ]
+tran 10n 0.3m 0 0.5u
+wrdata supply_1v98.txt v(event)
+
+rusage
+.endc
+.end

@@ -1,0 +1,17 @@
+* ----------------------------------------------------------------------------
+* core.spice   Converter core: integrator, comparator, one-shot, bias
+* ----------------------------------------------------------------------------
+
+.subckt core isense vref rst_n rst vbn vbp vdd vss
+
+Xbias  vbn    vbp   vdd   vss                     bias
+Xint   isense rst   vss                           integrator
+Xcmp   isense vref  trig  vbp   vdd   vss         comparator
+Xone   trig   rst_n rst   vbn   vdd   vss         oneshot
+
+* estimated wiring
+Cw1    isense vss   4f
+Cw2    trig   vss   2f
+Cw3    rst    vss   6f
+
+.ends core

@@ -1,0 +1,25 @@
+* ----------------------------------------------------------------------------
+* piatik.spice   Whole uplink macro
+* ----------------------------------------------------------------------------
+
+.include circuits/core.spice
+.include build/packetizer/packetizer.spice
+
+.subckt piatik isense vref addr2 addr1 addr0 tx_en rst_n piezo event vdd vss
+
+Xcore  isense vref  rst_n  rst   vbn   vbp   vdd  vss                        core
+Xpkt   clk    rst   tx_en  addr2 addr1 addr0 rst_n data ring_en vdd vss       packetizer
+Xring  ring_en clk  vbn    vbp   vdd   vss                                  ring
+Xmod   data   piezo vdd    vss                                              modulator
+Xeout  rst    vss   vss    vdd   vdd   event                                sky130_fd_sc_hd__buf_2
+
+* estimated wiring between blocks
+Cw1    rst    vss   10f
+Cw2    clk    vss   8f
+Cw3    data   vss   8f
+Cw4    ring_en vss  6f
+Cw5    vbn    vss   10f
+Cw6    vbp    vss   10f
+Cw7    piezo  vss   20f
+
+.ends piatik

@@ -1,0 +1,198 @@
+# ----------------------------------------------------------------------------
+# post.py   Figures of the macro benches from their records
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from piatik import envelope, frequency, packets, wave
+
+CONVERT_CURRENT = 3e-9
+CONVERT_ADDRESS = 5
+RELEASE_CONVERT = 60e-6
+RELEASE_SHORT = 5e-6
+PACKET_WINDOW = 10e-6
+TX_ON_EVENTS = 4
+TX_OFF_EVENTS = 4
+LINEARITY_CURRENTS = (1e-9, 2e-9, 3e-9, 4e-9, 5e-9)
+SUPPLY_RUNS = ("1v62", "1v80", "1v98")
+PACKET_ADDRESSES = (1, 2, 3, 4, 5)
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RecordError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def column(record, name):
+    for key, values in record.items():
+        if key.lower() in (name, f"v({name})"):
+            return values
+    raise RecordError(f"record has no column {name} (has {', '.join(record)})")
+
+
+def events_after(record, start):
+    time = column(record, "time")
+    event = column(record, "event")
+    edges = frequency.rising_edges(time, event, 0.5 * float(np.max(event)))
+    return edges[edges > start]
+
+
+def mean_period(record, start, count):
+    edges = events_after(record, start)
+    if len(edges) < count + 1:
+        raise RecordError(f"{len(edges)} events after {start * 1e6:g} us, {count + 1} needed")
+    return float(np.mean(np.diff(edges[: count + 1])))
+
+
+def time_mean(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise RecordError("averaging window holds fewer than two points")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def carrier(record, start):
+    time = column(record, "time")
+    piezo = column(record, "piezo")
+    keep = time > start
+    return envelope.amplitude(time[keep], piezo[keep])
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def convert(folder):
+    record = wave.read_wrdata(folder / "convert.txt")
+    time = column(record, "time")
+    edges = events_after(record, RELEASE_CONVERT)
+    needed = TX_ON_EVENTS + TX_OFF_EVENTS + 1
+    if len(edges) < needed:
+        raise RecordError(f"{len(edges)} events after release, {needed} needed")
+    edges = edges[:needed]
+
+    tx_en = column(record, "tx_en")
+    tx_level = 0.5 * float(np.max(tx_en))
+    tx_on = np.interp(edges, time, tx_en) > tx_level
+    expected = np.array([True] * TX_ON_EVENTS + [False] * (TX_OFF_EVENTS + 1))
+    if not np.array_equal(tx_on, expected):
+        raise RecordError(f"tx_en at the events was {tx_on.astype(int).tolist()}")
+
+    on_periods = np.diff(edges[: TX_ON_EVENTS + 1])
+    off_periods = np.diff(edges[TX_ON_EVENTS:])
+    period_on = float(np.mean(on_periods))
+    period_off = float(np.mean(off_periods))
+
+    source = column(record, "src")
+    current = -column(record, "i(vsrc)")
+    power = time_mean(time, source * current, edges[0], edges[TX_ON_EVENTS])
+
+    times, amplitude = carrier(record, RELEASE_CONVERT)
+    try:
+        idle, modulated = envelope.levels(amplitude)
+        drops = packets.carrier_drops(times, amplitude, (idle + modulated) / 2)
+        decoded = envelope.decode(times, amplitude)
+    except envelope.DecodeError as error:
+        print(f"note: decode failed: {error}")
+        drops, decoded = [], []
+    ok = packets.packets_ok(edges[:TX_ON_EVENTS], edges[TX_ON_EVENTS:-1], decoded,
+                            drops, CONVERT_ADDRESS, PACKET_WINDOW) if decoded else 0
+
+    print(f"period_on_us = {period_on * 1e6:.5f}")
+    print(f"period_off_us = {period_off * 1e6:.5f}")
+    print(f"gain_khz_per_na = {1.0 / period_on / CONVERT_CURRENT * 1e-12:.5f}")
+    print(f"period_shift_pct = {abs(period_on - period_off) / period_off * 100:.5f}")
+    print(f"power_uw = {power * 1e6:.5f}")
+    print(f"packets_ok = {ok}")
+
+
+def linearity(folder):
+    currents = np.array(LINEARITY_CURRENTS)
+    frequencies = []
+    for index in range(1, len(currents) + 1):
+        record = wave.read_wrdata(folder / f"linearity_{index}.txt")
+        frequencies.append(1.0 / mean_period(record, RELEASE_SHORT, 3))
+    frequencies = np.array(frequencies)
+    slope, offset = np.polyfit(currents, frequencies, 1)
+    fitted = slope * currents + offset
+    span = fitted[-1] - fitted[0]
+    deviation = float(np.max(np.abs(frequencies - fitted)) / span * 100)
+    for current, value in zip(currents, frequencies):
+        print(f"freq_{current * 1e9:.0f}na_khz = {value * 1e-3:.5f}")
+    print(f"slope_khz_per_na = {slope * 1e-12:.5f}")
+    print(f"deviation_pct_fs = {deviation:.5f}")
+
+
+def supply(folder):
+    frequencies = []
+    for name in SUPPLY_RUNS:
+        record = wave.read_wrdata(folder / f"supply_{name}.txt")
+        value = 1.0 / mean_period(record, RELEASE_SHORT, 3)
+        frequencies.append(value)
+        print(f"freq_{name}_khz = {value * 1e-3:.5f}")
+    frequencies = np.array(frequencies)
+    shift = (frequencies.max() - frequencies.min()) / frequencies.mean() * 100
+    print(f"shift_pct = {shift:.5f}")
+
+
+def ripple(folder):
+    quiet = 1.0 / mean_period(wave.read_wrdata(folder / "ripple_off.txt"), RELEASE_SHORT, 3)
+    noisy = 1.0 / mean_period(wave.read_wrdata(folder / "ripple_on.txt"), RELEASE_SHORT, 3)
+    print(f"freq_quiet_khz = {quiet * 1e-3:.5f}")
+    print(f"freq_ripple_khz = {noisy * 1e-3:.5f}")
+    print(f"shift_pct = {abs(noisy - quiet) / quiet * 100:.5f}")
+
+
+def packets_bench(folder):
+    record = wave.read_wrdata(folder / "packets.txt")
+    times, amplitude = carrier(record, RELEASE_SHORT)
+    try:
+        idle, modulated = envelope.levels(amplitude)
+        print(f"amp_idle_mv = {idle * 1e3:.4f}")
+        print(f"amp_mod_mv = {modulated * 1e3:.4f}")
+        print(f"depth_pct = {envelope.depth_pct(idle, modulated):.4f}")
+        decoded = envelope.decode(times, amplitude)
+    except envelope.DecodeError as error:
+        print(f"note: decode failed: {error}")
+        decoded = []
+    addresses = [packet.address for packet in decoded]
+    print(f"note: addresses decoded {addresses}")
+    correct = sum(1 for got, want in zip(addresses, PACKET_ADDRESSES) if got == want)
+    if addresses != list(PACKET_ADDRESSES):
+        correct = 0
+    print(f"decoded = {correct}")
+
+
+BENCHES = {
+    "convert": convert,
+    "linearity": linearity,
+    "supply": supply,
+    "ripple": ripple,
+    "packets": packets_bench,
+}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m piatik.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]](run_folder())
+    except (RecordError, ValueError, OSError) as error:
+        print(f"error: {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
