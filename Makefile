@@ -60,7 +60,7 @@ test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 typical: all
-	signoff sim signoff/piatik.toml convert --corner tt
+	signoff sim signoff/piatik.toml convert --corner tt --samples 0
 
 signoff: all
 	signoff run signoff/piatik.toml

@@ -20,6 +20,8 @@ TX_OFF_EVENTS = 4
 LINEARITY_CURRENTS = (1e-9, 2e-9, 3e-9, 4e-9, 5e-9)
 SUPPLY_RUNS = ("1v62", "1v80", "1v98")
 PACKET_ADDRESSES = (1, 2, 3, 4, 5)
+PATH_BITS = (1, 1, 0, 1, 0, 1, 1, 0, 1, 0)
+PATH_SAMPLE = 0.3e-6
 
 
 class RecordError(RuntimeError):
@@ -173,12 +175,26 @@ def packets_bench(folder):
     print(f"decoded = {correct}")
 
 
+def packet_path(folder):
+    record = wave.read_wrdata(folder / "packet_path.txt")
+    time = column(record, "time")
+    clock = column(record, "clk")
+    data = column(record, "data")
+    level = 0.5 * float(np.max(clock))
+    edges = frequency.rising_edges(time, clock, level)
+    bits = [int(np.interp(edge + PATH_SAMPLE, time, data) > level) for edge in edges]
+    print(f"note: bits after each clock rise {bits}")
+    print(f"clock_edges = {len(edges)}")
+    print(f"bits_ok = {sum(got == want for got, want in zip(bits, PATH_BITS)) if len(bits) == len(PATH_BITS) else 0}")
+
+
 BENCHES = {
     "convert": convert,
     "linearity": linearity,
     "supply": supply,
     "ripple": ripple,
     "packets": packets_bench,
+    "packet_path": packet_path,
 }
 
 

@@ -1,0 +1,126 @@
+Piatik design review
+====================
+
+1 Findings
+----------
+
+The plan was reviewed before any circuit existed, and a second reading of the
+plan against the specification followed. Each finding below names the failing
+case, its severity, the fix and the test or run that covers it. Runs are named
+by their command; ``signoff run`` means ``signoff run signoff/piatik.toml`` in CI
+on the commit that carries this table, and its figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, result
+   * - R1
+     - critical
+     - Rm in series with the switch gives 6.9% depth against the 10% row, and
+       a single inverter driver inverts every bit.
+     - Rm (3552 ohm of high-resistance poly) always from piezo to vss, the NMOS
+       switch across it and a two-inverter driver.
+     - ``switch`` bench at ss, ``modulation_depth`` in ``packets`` at every
+       corner, and ``test_envelope.py`` (depth known answer of 72.9%). Results
+       in the README, section 4.
+   * - R2
+     - critical
+     - At power-up vint sits above the threshold, the comparator output rises
+       with the rail as a ramp, and an edge-triggered one-shot never fires.
+     - Level-sensitive reset: rst is high while the comparator is high, for
+       about 300 ns after it falls, and while rst_n is low.
+     - ``convert`` starts from a source step with vint at 1.5 V and rst_n
+       released at 60 us, at every corner (rows ``function_tt`` and
+       ``function``). The power-up run at 1 and 5 nA at ss and ff has not
+       been run yet.
+   * - R3
+     - serious
+     - A long reset device injects about 18 fC that follows the rail, moving
+       the frequency by 1.65 to 1.8% across supply.
+     - Reset switch of 0.29 um2 of channel. The plan's pair of short devices
+       in series failed in simulation (doc/failures.md, circuits item 1), so
+       one device (W 0.42 um, L 0.7 um) is used.
+     - ``supply`` at every corner; the ``core`` bench prints vint 100 ns after
+       reset (``vstart_mv``) at 1.62 and 1.98 V. The leakage run at ff with no
+       sensor current has not been run yet.
+   * - R4
+     - serious
+     - A ring range and decoder window over 2:1 let 2T read as T, and address
+       4 has no single-bit interval.
+     - Ring held to 0.75 to 1.35 us, window 0.7 to 1.45 us, least-squares fit
+       of every transition to whole multiples of T, a record with no
+       single-bit interval raises, convert uses address 5.
+     - ``test_envelope.py`` on synthetic records (addresses 1 to 7 at 0.75,
+       1.0 and 1.35 us, both orders, single-packet records of addresses 4, 6
+       and 7 raise); ``ring`` bench and the project row
+       ``ring_period_supply``.
+   * - R5
+     - serious
+     - A schedule of events that counts tx-off events as missing, or passes a
+       transmitter stuck on.
+     - One event, then four periods tx on, then four tx off; packets_ok counts
+       tx-on packets and is 0 on any missing packet or any carrier drop after
+       a tx-off event.
+     - ``test_packets.py`` (4 correct give 4, a dropped packet gives 0, a
+       packet in tx-off gives 0); ``function_tt`` in ``convert``.
+   * - R6
+     - serious
+     - About 1,000 transistors under a 2 MHz carrier make CI too slow.
+     - Carrier only in ``convert`` and ``packets``; other macro benches keep
+       the piezo load and take a 0.5 us maximum step; every deck ends with
+       ``rusage``.
+     - The CI wall time and CPU time per deck are in the README, section 6.
+       The bound of 5 CPU-minutes per macro run is not met; the reason is
+       given there.
+   * - R7
+     - minor
+     - The ring draws 4 to 6 uA while running, and power over all periods
+       understates transmit power.
+     - Budget 5 uA and 40 pC per packet; power over the tx-on periods only.
+     - ``ring`` prints ``i_run_ua``; ``convert`` prints ``power_uw`` over
+       the tx-on periods.
+   * - R8
+     - serious
+     - A settled-to-final start-up time fails 20 us even with a perfect
+       start-up, because the rail itself takes longer.
+     - Start-up time from the rail at 90% of its final value to Iref within 5%.
+     - ``startup`` at every corner from all-zero nodes; the planted fault
+       ``tests/faults/bias_no_startup.patch`` must fail ``bias_startup``.
+   * - R9
+     - moderate
+     - The gain budget left out the MIM perimeter term and the full dead time,
+       which put typical near 6.3 kHz/nA and ss 4% from the limit.
+     - C sized from the full period expression for 7.0 kHz/nA at tt.
+     - ``gain_3na`` in ``convert`` at every corner and ``gain_3na_mismatch``
+       over 8 samples.
+   * - P1
+     - serious
+     - Linearity and supply shift are judged on the schematic core, so 1 fF
+       from rst to vint in the layout (0.25% more shift) would go unseen.
+     - The macro benches must simulate the core extracted in the same run,
+       and fail when that netlist is missing.
+     - Not built yet: the core is not drawn. Listed in signoff/pending as
+       ``extracted-core-benches``.
+   * - P2
+     - serious
+     - A ring whose period follows the supply leaves the decoder window at
+       ff with 1.62 V and at ss with 1.98 V, points that no bench decoded.
+     - The ring switches at an NMOS gate voltage, not at half the rail, so
+       its period barely follows the supply; the decoder window is unchanged.
+     - Project row ``ring_period_supply``: ring period at 1.62 and 1.98 V at
+       every corner, within 0.75 to 1.35 us; project row ``packet_path_supply``:
+       two packets through ring, packetizer and switch, bit by bit, at both
+       sources of every corner. Decoding from the envelope at the crossings
+       in the ``packets`` bench has not been run yet.
+   * - P3
+     - serious
+     - The switch bench read Ron in parallel with Rm and Rp, so a 187 ohm
+       switch read 178 ohm and passed.
+     - Ron = 1/(I/Vhigh - I/Vlow) from the piezo voltages with data high and
+       low at the same current.
+     - ``switch`` bench, row ``switch_ron`` at ss.

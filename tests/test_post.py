@@ -1,0 +1,133 @@
+# ----------------------------------------------------------------------------
+# test_post.py   Bench figures from synthetic records
+# ----------------------------------------------------------------------------
+
+import numpy
+import pytest
+
+from piatik import post
+from synthetic import keyed, sample_times, envelope, carrier, word
+from test_wave import table
+
+RAIL = 1.8
+PULSE = 0.3e-6
+
+
+def event_train(times, events):
+    level = numpy.zeros(times.size)
+    for start in events:
+        level[(times >= start) & (times < start + PULSE)] = RAIL
+    return level
+
+
+def write_events(path, period, first=20e-6, count=5):
+    times = numpy.linspace(0.0, first + count * period, 200001)
+    events = first + period * numpy.arange(count)
+    rows = numpy.column_stack((times, event_train(times, events)))
+    path.write_text(table(["time", "v(event)"], rows))
+
+
+def figures(capsys, bench, folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert post.main([bench]) == 0
+    lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines()
+             if " = " in line and not line.startswith("note")]
+    return {name: float(value) for name, value in lines}
+
+
+# ----------------------------------------------------------------------------
+# Linearity, supply and ripple
+# ----------------------------------------------------------------------------
+
+def test_linearity_deviation_known_answer(tmp_path, capsys, monkeypatch):
+    # 7 kHz/nA with the 3 nA point 0.21 kHz high: the fit keeps its slope,
+    # the residual there is 0.8 x 0.21 kHz, and the fitted span is 28 kHz.
+    frequencies = [7e3, 14e3, 21.21e3, 28e3, 35e3]
+    for index, frequency in enumerate(frequencies, start=1):
+        write_events(tmp_path / f"linearity_{index}.txt", 1.0 / frequency)
+    result = figures(capsys, "linearity", tmp_path, monkeypatch)
+    assert result["deviation_pct_fs"] == pytest.approx(0.6, abs=0.01)
+    assert result["slope_khz_per_na"] == pytest.approx(7.0, rel=1e-3)
+    assert result["freq_3na_khz"] == pytest.approx(21.21, rel=1e-4)
+
+
+def test_supply_shift_known_answer(tmp_path, capsys, monkeypatch):
+    for name, frequency in (("1v62", 20.1e3), ("1v80", 20.0e3), ("1v98", 19.9e3)):
+        write_events(tmp_path / f"supply_{name}.txt", 1.0 / frequency)
+    result = figures(capsys, "supply", tmp_path, monkeypatch)
+    assert result["shift_pct"] == pytest.approx(1.0, abs=0.005)
+
+
+def test_supply_shift_does_not_depend_on_order(tmp_path, capsys, monkeypatch):
+    for name, frequency in (("1v62", 19.9e3), ("1v80", 20.1e3), ("1v98", 20.0e3)):
+        write_events(tmp_path / f"supply_{name}.txt", 1.0 / frequency)
+    result = figures(capsys, "supply", tmp_path, monkeypatch)
+    assert result["shift_pct"] == pytest.approx(1.0, abs=0.005)
+
+
+def test_ripple_shift_known_answer(tmp_path, capsys, monkeypatch):
+    write_events(tmp_path / "ripple_off.txt", 1.0 / 21.0e3)
+    write_events(tmp_path / "ripple_on.txt", 1.0 / 21.021e3)
+    result = figures(capsys, "ripple", tmp_path, monkeypatch)
+    assert result["shift_pct"] == pytest.approx(0.1, abs=0.002)
+
+
+def test_too_few_events_fail(tmp_path, capsys, monkeypatch):
+    write_events(tmp_path / "ripple_off.txt", 1.0 / 21.0e3, count=3)
+    write_events(tmp_path / "ripple_on.txt", 1.0 / 21.0e3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["ripple"]) == 1
+    assert "events after" in capsys.readouterr().err
+
+
+def test_missing_record_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["supply"]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_unknown_bench_fails():
+    assert post.main(["nothing"]) == 2
+
+
+# ----------------------------------------------------------------------------
+# Convert: gain, period shift, power and packets
+# ----------------------------------------------------------------------------
+
+def convert_record(path, on_period, off_period, stray_packet=False):
+    """Nine events after release, packets of address 5 after the first four."""
+    release, bit = 60e-6, 1.0e-6
+    events = [release + 40e-6]
+    for index in range(8):
+        events.append(events[-1] + (on_period if index < 4 else off_period))
+    events = numpy.array(events)
+    times = sample_times(events[-1] + 10e-6)
+
+    sent = list(events[:4])
+    if stray_packet:
+        sent.append(events[5])
+    packets = [(start + 0.5e-6, word(5)) for start in sent]
+    closed = keyed(times, packets, bit)
+    piezo = carrier(times, envelope(times, closed, 10.3e-3, 1.6e-3))
+
+    tx_en = numpy.where(times < (events[3] + events[4]) / 2, RAIL, 0.0)
+    source = numpy.full(times.size, RAIL)
+    current = numpy.full(times.size, -1.0e-6)
+    rows = numpy.column_stack((times, event_train(times, events), piezo, tx_en, source, current))
+    path.write_text(table(["time", "v(event)", "v(piezo)", "v(tx_en)", "v(src)", "i(vsrc)"], rows))
+
+
+def test_convert_known_answer(tmp_path, capsys, monkeypatch):
+    # 7 kHz/nA at 3 nA is a 47.619 us period; tx-off periods 1% shorter
+    convert_record(tmp_path / "convert.txt", 47.619e-6, 47.619e-6 / 1.01)
+    result = figures(capsys, "convert", tmp_path, monkeypatch)
+    assert result["gain_khz_per_na"] == pytest.approx(7.0, rel=2e-3)
+    assert result["period_shift_pct"] == pytest.approx(1.0, abs=0.02)
+    assert result["power_uw"] == pytest.approx(1.8, rel=1e-3)
+    assert result["packets_ok"] == 4
+
+
+def test_convert_packet_in_tx_off_gives_zero(tmp_path, capsys, monkeypatch):
+    convert_record(tmp_path / "convert.txt", 47.619e-6, 47.619e-6, stray_packet=True)
+    result = figures(capsys, "convert", tmp_path, monkeypatch)
+    assert result["packets_ok"] == 0
