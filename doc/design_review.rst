@@ -74,9 +74,10 @@ on the commit that carries this table, and its figures are from the schematic.
      - Carrier only in ``convert`` and ``packets``; other macro benches keep
        the piezo load and take a 0.5 us maximum step; every deck ends with
        ``rusage``.
-     - The CI wall time and CPU time per deck are in the README, section 6.
-       The bound of 5 CPU-minutes per macro run is not met; the reason is
-       given there.
+     - CI took 1666 s on 8 cores; run time per deck is in the README,
+       section 6. The bound of 5 CPU-minutes per macro run is not met
+       (7 to 12 minutes) because of the tolerances the packetizer's cells
+       need; the reason is given there.
    * - R7
      - minor
      - The ring draws 4 to 6 uA while running, and power over all periods

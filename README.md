@@ -56,7 +56,7 @@ Each block is one subcircuit in circuits/, with the reasons for its sizes beside
 
 ## 4 Results
 
-The table below gives each row of the specification with its figure at the three corners (tt: 1.8 V, 27 C; ss: 1.62 V, 0 C, resistors and capacitors high; ff: 1.98 V, 70 C, low). All figures come from the schematic with estimated wire loads, from the run `signoff run signoff/piatik.toml` of RESULTS_RUN; none comes from an extracted layout yet.
+The table below gives each row of the specification with its figure at the three corners (tt: 1.8 V, 27 C; ss: 1.62 V, 0 C, resistors and capacitors high; ff: 1.98 V, 70 C, low). All figures come from the schematic with estimated wire loads, from the run `signoff run signoff/piatik.toml` that .ci/run made on a clean clone of this project on 2026-12-24 (the run timed in section 6); none comes from an extracted layout yet.
 
 | Row | Limit | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
@@ -75,6 +75,7 @@ The table below gives each row of the specification with its figure at the three
 | Ring clock (ring_clock, stretch) | 0.8 to 1.2 | 0.947 | 0.807 | 1.172 | MHz |
 | Shift under 50 mV, 1 MHz ripple (ripple_shift, stretch) | at most 0.5 | 0.0002 | 0.0003 | 0.0001 | % |
 | Ring period at 1.62 and 1.98 V (ring_period_supply, project row) | 0.75 to 1.35 | 1.078, 1.032 | 1.239, 1.196 | 0.886, 0.854 | us |
+| Bits right in two packets at 1.62 and 1.98 V (packet_path_supply, project row) | at least 10 | 10, 10 | 10, 10 | 10, 10 | |
 
 A bias start-up time of 0 means that Iref settles within 5% before the rail reaches 90% of its final value. The model, the OpenROAD flow and the drawn core are not built yet, so their rows are not measured (section 7). The logic rows come from Icarus, not from a corner.
 
@@ -95,7 +96,20 @@ The project needs the sign-off command `signoff`, which judges the project's ben
 
 CI (.ci/run) installs what it uses, builds everything from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and calls `make test`.
 
-CI_TIMES
+That run of .ci/run took 1666 s of wall time on 8 cores, of which `signoff run` took 1619 s; the verdict was SIGNOFF OPEN, with only the rows listed in signoff/pending failing, and `make test` gave 105 passed. The table below gives each deck's run time as ngspice's `rusage` reports it (elapsed time of a single-thread run, which is close to its CPU time on an unloaded core; eight runs shared the machine).
+
+| Deck | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| convert (3 corners, 8 mismatch samples) | 11 | 7.3 to 8.5 | 89 |
+| linearity | 3 | 10.9 to 12.3 | 35 |
+| packets (1 and 5 nA) | 6 | 4.0 to 8.2 | 36 |
+| supply | 3 | 5.9 to 8.1 | 22 |
+| ripple | 3 | 4.3 to 4.6 | 13 |
+| packet_path (two sources) | 6 | 0.6 to 0.8 | 4 |
+| ring (corners and two sources) | 9 | 0.2 to 0.3 | 3 |
+| switch, startup | 4 | under 0.1 | under 1 |
+
+The macro runs miss the plan's bound of 5 CPU-minutes a run. The cause is the tolerance set that the packetizer's cells need to simulate correctly (Gear integration, reltol 1e-4, chgtol 1e-16; doc/failures.md, logic item 1a), which made each run about 2.5 times longer. CI still fits its 30-minute aim.
 
 ## 7 Open items
 

@@ -18,15 +18,22 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 10 | ring | Stage nodes swing to 1.2 to 1.4 V only. | The NMOS switching level sets the top of the swing. | A replica sense stage restores a full swing ahead of the Schmitt trigger. |
 | 11 | ring | The clock driver's PMOS (W 1, L 0.15) leaked 32 nA at ff and 70 C with the ring stopped. | Short-channel leakage. | L 0.35 um: 2.5 nA. |
 | 12 | ring | PMOS mirrors at L 1 um added about 1% of period shift across the supply. | Channel-length modulation. | L 2 um. |
+| 13 | bias | A start-up of a PMOS and an NMOS diode from vbp to vbn left Iref at 80 pA at tt after 120 us. | In the zero state the pair sat in series with both bias diodes, four diodes across the rail. | A switched start-up: one device senses vbp - vbn above a PMOS threshold, one pulls vbp down, and a unit mirror of vbn holds the sense node low once the loop runs. |
+| 14 | bias | The first switched start-up kept the loop off for 2 to 3 ms from a zero state, and two later discharge paths leaked 5 nA into vbn or stalled for 45 us at ss. | The sense node was discharged only by leakage, then through paths tied to the bias nodes. | The unit mirror of vbn discharges the sense node; restart takes 1.5 to 2.2 us (`bias` bench). |
+| 15 | bias | Iref moved 4.3% across a 1.62 to 1.98 V source, and the comparator delay with it by 60 to 80 ns. | The sink under vbp follows the rail with gds/ID of 0.14 /V. | Three stacks of three unit NMOS: 1.9% and 12 to 39 ns. |
+| 16 | comparator | The delay at the 1 nA slope was 1.92 us and the fall 245 ns at tt. | Node b had to integrate a small differential current through about 0.2 V before the latch regenerated. | Small devices on node b and its cross device at 0.97 of the diode: 0.65 us and 135 ns. |
+| 17 | comparator | Offset sigma was 6.5 mV with a 4/2 um pair and 1 um loads. | Small input area. | A 10/2.5 um pair and a 3/3 um rising-trip mirror: 3.4 mV over 16 samples. |
 
 ## 2 Logic and mapping
 
 | # | Part | Failure | Cause | Fix |
 |---|---|---|---|---|
-| 1 | packetizer netlist | In ngspice the mapped cells loaded a wrong first frame, or never cleared ring_en, when the clock had 5 ns edges and the step control was loose. | The step control missed the latches' switching. | The ring's clock driver gives edges under 1 ns, and every bench runs with reltol 1e-4 and abstol 1e-15. |
+| 1 | packetizer netlist | In ngspice the mapped cells loaded a wrong first frame, or never cleared ring_en, when the clock had 5 ns edges and the step control was loose. | The step control missed the latches' switching. | The ring's clock driver gives edges under 1 ns. |
+| 1a | packetizer in the macro | With clean sub-nanosecond clock edges the mapped cells still sent 1111 or 1000 for address 5 in `convert` at ss and ff, and in the `packet_path` bench at every corner. | The default charge tolerance (1e-14 C) is larger than the charge on the cells' latch nodes, and trapezoidal integration rang on their fast edges. At ff even reltol 1e-4 with chgtol 1e-16 failed. | Every simulation runs with Gear integration, reltol 1e-4, abstol 1e-15 and chgtol 1e-16; `packet_path` sends 1101 then 0 at every corner and at both source limits. A run takes about 2.5 times as long. |
 | 2 | packetizer mapping | Yosys reported data and ring_en as undriven after dfflibmap. | It did not know the cells' pin directions. | The Liberty file is read with `read_liberty -lib` first. |
 | 3 | packetizer bench | The RTL bench never reset the flip-flops. | rst_n was set in its declaration, which gives no falling edge. | rst_n and start start unknown and are driven at 0 and 1 ns. |
 | 4 | packetizer bench | The gate-level bench saw the old tx_en at an event. | tx_en changed at the same instant as the start edge. | tx_en is set 1 us before the event. |
+| 5 | packetizer bench | With a planted bug the bench ended with a fatal error, which reads as a crash rather than as failed checks. | `$fatal` on any failed check. | The bench prints its counts and ends normally; the counts are the figures. |
 
 ## 3 Measurement
 
