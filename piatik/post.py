@@ -183,9 +183,12 @@ def packet_path(folder):
     level = 0.5 * float(np.max(clock))
     edges = frequency.rising_edges(time, clock, level)
     bits = [int(np.interp(edge + PATH_SAMPLE, time, data) > level) for edge in edges]
+    right = sum(got == want for got, want in zip(bits, PATH_BITS))
+    if len(bits) != len(PATH_BITS):
+        right = 0
     print(f"note: bits after each clock rise {bits}")
     print(f"clock_edges = {len(edges)}")
-    print(f"bits_ok = {sum(got == want for got, want in zip(bits, PATH_BITS)) if len(bits) == len(PATH_BITS) else 0}")
+    print(f"bits_ok = {right}")
 
 
 BENCHES = {

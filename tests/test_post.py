@@ -131,3 +131,41 @@ def test_convert_packet_in_tx_off_gives_zero(tmp_path, capsys, monkeypatch):
     convert_record(tmp_path / "convert.txt", 47.619e-6, 47.619e-6, stray_packet=True)
     result = figures(capsys, "convert", tmp_path, monkeypatch)
     assert result["packets_ok"] == 0
+
+
+# ----------------------------------------------------------------------------
+# Packet path: bits after each clock rise
+# ----------------------------------------------------------------------------
+
+def write_path(path, bits):
+    """A 1 us clock for each bit and data that changes 50 ns after each rise."""
+    times = numpy.arange(0.0, len(bits) * 1e-6 + 2e-6, 5e-9)
+    rises = 1e-6 * (1 + numpy.arange(len(bits)))
+    clock = numpy.where(((times - 1e-6) % 1e-6 < 0.5e-6) & (times >= 1e-6)
+                        & (times < rises[-1] + 0.5e-6), RAIL, 0.0)
+    data = numpy.zeros(times.size)
+    for rise, bit in zip(rises, bits):
+        data[times >= rise + 50e-9] = RAIL * bit
+    rows = numpy.column_stack((times, clock, data))
+    path.write_text(table(["time", "v(clk)", "v(data)"], rows))
+
+
+def test_packet_path_all_bits(tmp_path, capsys, monkeypatch):
+    write_path(tmp_path / "packet_path.txt", post.PATH_BITS)
+    result = figures(capsys, "packet_path", tmp_path, monkeypatch)
+    assert result["clock_edges"] == 10
+    assert result["bits_ok"] == 10
+
+
+def test_packet_path_one_wrong_bit(tmp_path, capsys, monkeypatch):
+    bits = list(post.PATH_BITS)
+    bits[2] = 1 - bits[2]
+    write_path(tmp_path / "packet_path.txt", bits)
+    assert figures(capsys, "packet_path", tmp_path, monkeypatch)["bits_ok"] == 9
+
+
+def test_packet_path_missing_edge_gives_zero(tmp_path, capsys, monkeypatch):
+    write_path(tmp_path / "packet_path.txt", post.PATH_BITS[:9])
+    result = figures(capsys, "packet_path", tmp_path, monkeypatch)
+    assert result["clock_edges"] == 9
+    assert result["bits_ok"] == 0

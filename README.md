@@ -96,7 +96,7 @@ The project needs the sign-off command `signoff`, which judges the project's ben
 
 CI (.ci/run) installs what it uses, builds everything from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and calls `make test`.
 
-That run of .ci/run took 1666 s of wall time on 8 cores, of which `signoff run` took 1619 s; the verdict was SIGNOFF OPEN, with only the rows listed in signoff/pending failing, and `make test` gave 105 passed. The table below gives each deck's run time as ngspice's `rusage` reports it (elapsed time of a single-thread run, which is close to its CPU time on an unloaded core; eight runs shared the machine).
+That run of .ci/run took 1666 s of wall time on 8 cores, of which `signoff run` took 1619 s; the verdict was SIGNOFF OPEN, with only the rows listed in signoff/pending failing, and `make test` gave 105 passed (108 after the packet-path tests of the next commit). The table below gives each deck's run time as ngspice's `rusage` reports it (elapsed time of a single-thread run, which is close to its CPU time on an unloaded core; eight runs shared the machine).
 
 | Deck | Runs | Minutes a run | Minutes in all |
 |---|---|---|---|
