@@ -7,9 +7,9 @@ VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all tables packetizer logic test typical signoff clean
+.PHONY: all tables packetizer layout layout-plot logic test typical signoff crossings crossings-decode clean
 
-all: $(VENV)/ready packetizer
+all: $(VENV)/ready packetizer layout
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -17,7 +17,7 @@ all: $(VENV)/ready packetizer
 
 $(VENV)/ready:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest gdstk
 	touch $@
 
 # ----------------------------------------------------------------------------
@@ -34,10 +34,22 @@ tables: $(VENV)/ready
 
 packetizer: $(BUILD)/packetizer/packetizer.spice
 
-$(BUILD)/packetizer/packetizer.spice: rtl/packetizer.sv rtl/packetizer.ys piatik/netlist.py $(VENV)/ready
+$(BUILD)/packetizer/packetizer.spice: rtl/packetizer.sv rtl/packetizer.tcl piatik/netlist.py $(VENV)/ready
 	mkdir -p $(BUILD)/packetizer
-	TMPDIR=/tmp yosys -q -s rtl/packetizer.ys
+	TMPDIR=/tmp yosys -q -c rtl/packetizer.tcl
 	$(PYTHON) -m piatik.netlist $(BUILD)/packetizer/packetizer.json $@
+
+# ----------------------------------------------------------------------------
+# Converter core layout, sizes read from circuits/
+# ----------------------------------------------------------------------------
+
+layout: $(VENV)/ready
+	mkdir -p $(BUILD)/layout
+	$(PYTHON) layout/core.py $(BUILD)/layout/core.gds
+
+# the committed picture doc/core_layout.png, drawn by KLayout's Python module
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/core.gds doc/core_layout.png
 
 # ----------------------------------------------------------------------------
 # Packetizer bench in Icarus, on the RTL and on the mapped cells
@@ -64,6 +76,15 @@ typical: all
 
 signoff: all
 	signoff run signoff/piatik.toml
+
+# Block benches at the crossings of process, temperature, supply and passives
+crossings: all
+	signoff run signoff/crossings.toml -j 3
+
+# Envelope decoding at ff with 1.62 V and ss with 1.98 V, too long for CI
+crossings-decode: all
+	signoff sim signoff/piatik.toml packets --corner ff --at vdd=1.62 -j 2 --out $(BUILD)/signoff/decode_ff
+	signoff sim signoff/piatik.toml packets --corner ss --at vdd=1.98 -j 2 --out $(BUILD)/signoff/decode_ss
 
 clean:
 	rm -rf $(BUILD)

@@ -28,30 +28,41 @@ Rrst   rsts   rst_n  1k
 
 * tx_en high for the first four conversions, then low
 Varm   arm    0      pwl(0 0 55u 0 55.1u 1)
-Atx    [q5b]  [txs]  counter_dac
+Atx    [q4b]  [txs]  counter_dac
 Rtx    txs    tx_en  1k
 
 * piezo with its 2 MHz incident current
+* The carrier sets the time step wherever it runs, so it is on only from
+* about 2.5 us of ramp ahead of the threshold until about 11 us after the
+* event falls, and never in the power-on hold. That span holds each packet
+* window with a settled envelope ahead of it, and carrier marks it.
 Cp     piezo  0      62.75p
 Rp     piezo  0      3552
-Icar   0      piezo  sin(0 10u 2meg)
+Bwin   0      window i = 1m * (2 - v(window))
++ * (0.25 * (1 + tanh((v(vint) - 0.6 + {11e6 * isense}) / 5m)) * (1 + tanh((v(rst_n) - 0.9) / 50m))
++ + 0.5 * (1 + tanh((v(event) - 0.9) / 50m)))
+Cwin   window 0      1p
+Rwin   window 0      16meg
+Bon    carrier 0     v = 0.5 + 0.5 * tanh((v(window) - 1) / 20m)
+Bcar   0      piezo  i = v(carrier) * 10u * sin(4e6 * pi * time)
 
 * event probe and end of record
 Cev    event  0      50f
-Aend   [q10]  [ends] counter_dac
+Alast  [q8 event_d] last counter_and
+Aend   [last] [ends] counter_dac
 Rend   ends   0      1meg
 
 Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd 0  piatik
 
 .ic v(vint)=1.5
-.save v(event) v(piezo) v(tx_en) v(src) i(vsrc) v(ends)
+.save v(event) v(piezo) v(tx_en) v(src) i(vsrc) v(ends) v(vint) v(carrier)
 
 .control
 stop when v(ends) > 0.5
-tran 10n 900u 0 50n uic
+tran 10n 900u 0 0.5u uic
 set wr_singlescale
 set wr_vecnames
-wrdata convert.txt v(event) v(piezo) v(tx_en) v(src) i(vsrc)
+wrdata convert.txt v(event) v(piezo) v(tx_en) v(src) i(vsrc) v(vint) v(carrier)
 rusage
 .endc
 .end

@@ -20,9 +20,10 @@ Rref   vrs    vref   10k
 Vrst   rsts   0      pwl(0 0 5u 0 5.005u {vdd})
 Rrst   rsts   rst_n  1k
 
-* loads: ring mirrors, packetizer start, event buffer
+* loads: ring mirrors, packetizer start, event qualifier and gate
 Xstart rst    vdd    rst_n  0  0  vdd  vdd  q  sky130_fd_sc_hd__dfrtp_1
-Xbuf   rst    0      0  vdd vdd  ev  sky130_fd_sc_hd__buf_2
+Xarm   rst    vdd    rst_n  0  0  vdd  vdd  armed  sky130_fd_sc_hd__dfrtn_1
+Xgate  rst    armed  0  0  vdd  vdd  ev  sky130_fd_sc_hd__and2_2
 Cload  vbn    0      10f
 Cload2 vbp    0      10f
 

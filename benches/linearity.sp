@@ -30,10 +30,11 @@ Rrst   rsts   rst_n  1k
 Cp     piezo  0      62.75p
 Rp     piezo  0      3552
 
-* event probe, end after the fourth conversion
+* event probe, end at the second conversion's rise
 Cev    event  0      50f
 Varm   arm    0      pwl(0 0 4u 0 4.1u 1)
-Aend   [q5]   [ends] counter_dac
+Alast  [q1 event_d] last counter_and
+Aend   [last] [ends] counter_dac
 Rend   ends   0      1meg
 
 Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd 0  piatik

@@ -22,7 +22,7 @@ XLS2    dcmp  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.5 l=2  ad=0.435 as=
 Vcmp    dcmp  0     0
 XLO     dshot vbn   0     0     sky130_fd_pr__nfet_01v8  w=1   l=2  ad=0.29  as=0.29  pd=2.58  ps=2.58
 Vshot   vdd   dshot 0
-XLRN    drn   vbn   0     0     sky130_fd_pr__nfet_01v8  w=8.9 l=8  ad=2.581 as=2.581 pd=18.38 ps=18.38
+XLRN    drn   vbn   0     0     sky130_fd_pr__nfet_01v8  w=5.8 l=4  ad=1.682 as=1.682 pd=12.18 ps=12.18
 Vrn     drn   0     0
 XLRP    drp   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8  w=10  l=2  ad=2.9   as=2.9   pd=20.58 ps=20.58
 Vrp     vdd   drp   0

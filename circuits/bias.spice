@@ -48,8 +48,10 @@ XR8    r7    vr    vss   sky130_fd_pr__res_high_po  w=0.35 l=110
 * conducts and lifts x, and XMS1 pulls vbp down until the loop runs. Running,
 * vbp - vbn is at most 0.54 V (ff, 1.98 V), well short of the PMOS threshold
 * with its source a volt below the well, and XMS3 holds x at ground. Only
-* leakage flows in the start-up once the loop runs.
-XMS1   vbp   x     vss   vss   sky130_fd_pr__nfet_01v8  w=0.42 l=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* leakage flows in the start-up once the loop runs. A regular-Vt XMS1 was
+* subthreshold there, and with the drawn core's 45 fF of wiring on vbp the
+* bias took 18 us past the rail to start at ss.
+XMS1   vbp   x     vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ low Vt: x only reaches about 0.5 V at ss 0 C
 XMS2   x     vbn   vbp   vdd   sky130_fd_pr__pfet_01v8  w=1    l=1  ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMS3   x     vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=2  ad=0.29   as=0.29   pd=2.58 ps=2.58    $ unit mirror
 

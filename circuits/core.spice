@@ -9,9 +9,4 @@ Xint   isense rst   vss                           integrator
 Xcmp   isense vref  trig  vbp   vdd   vss         comparator
 Xone   trig   rst_n rst   vbn   vdd   vss         oneshot
 
-* estimated wiring
-Cw1    isense vss   4f
-Cw2    trig   vss   2f
-Cw3    rst    vss   6f
-
 .ends core

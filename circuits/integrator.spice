@@ -5,7 +5,7 @@
 .subckt integrator vint rst vss
 
 * integrating capacitor
-XC1  vint vss  sky130_fd_pr__cap_mim_m3_1  w=9.75 l=9.75                                     $ 196 fF at tt; with the comparator input (24 fF) and wiring, 230 fF on vint
+XC1  vint vss  sky130_fd_pr__cap_mim_m3_1  w=9 l=9                                           $ 167 fF at tt; with the comparator input (24 fF) and the extracted 28 fF of wiring, about 230 fF on vint
 
 * reset switch
 * One device, not a series pair: the inner node of a pair took the channel

@@ -11,7 +11,13 @@ Xcore  isense vref  rst_n  rst   vbn   vbp   vdd  vss                        cor
 Xpkt   clk    rst   tx_en  addr2 addr1 addr0 rst_n data ring_en vdd vss       packetizer
 Xring  ring_en clk  vbn    vbp   vdd   vss                                  ring
 Xmod   data   piezo vdd    vss                                              modulator
-Xeout  rst    vss   vss    vdd   vdd   event                                sky130_fd_sc_hd__buf_2
+
+* event qualifier
+* rst is also high through the power-on hold and for one extension after
+* rst_n rises. armed is set at the end of that first reset, so event carries
+* the comparator's trips only.
+Xarm   rst    vdd   rst_n  vss   vss   vdd   vdd   armed                     sky130_fd_sc_hd__dfrtn_1
+Xeout  rst    armed vss    vss   vdd   vdd   event                           sky130_fd_sc_hd__and2_2
 
 * estimated wiring between blocks
 Cw1    rst    vss   10f

@@ -8,45 +8,61 @@
 * discharged at once by a plain NMOS, and the next stage switches when that
 * NMOS can sink the starving current. The switching level is an NMOS gate
 * voltage above vss that does not follow the supply, so neither does the
-* period. The starving current is taken from vbn by one wide, long sink
-* rather than by unit copies: its narrow-width threshold shift is smaller
-* than that of the unit diode in the bias, which cancels the 80 to 121 nA
-* corner spread of Iref (0.453, 0.456, 0.459 uA at tt, ss, ff). vbp is not
-* used, because none of the PMOS geometries tried flattens that spread.
+* period. vbp is not used, because none of the PMOS geometries tried
+* flattens the corner spread of Iref.
+*
+* Iref follows the resistor corner, so a MIM stage capacitor, which follows
+* the capacitor corner, put the period in proportion to R C: 0.74 us with
+* ss devices and low passives, 1.42 us with ff devices and high passives.
+* The stage capacitors are therefore lvt PMOS gates, which follow the
+* devices instead, and the sink is sized to share the remaining process and
+* temperature spread between the crossings (0.80 to 1.26 us).
 
-* starving current, steered to the stages while en is high
-* The sink always conducts and en only steers its current between the
+* stop after the high phase
+* The packetizer drops en just after clk rise 5, and the stopped ring rests
+* with clk low, so a plain NAND gate cut that last high phase to a 4 ns runt.
+* run is en or clk, which holds the ring through its high phase and stops it
+* at the natural fall of clk.
+XMR1  idle    en      nor     vdd   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.1218 pd=2.26  ps=0.71
+XMR2  nor     clk     vdd     vdd   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.1218 as=0.2436 pd=0.71  ps=2.26
+XMR3  idle    en      vss     vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMR4  idle    clk     vss     vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMR5  run     idle    vdd     vdd   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMR6  run     idle    vss     vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* starving current, steered to the stages while run is high
+* The sink always conducts and run only steers its current between the
 * stage diode and a matched spill diode. Switching the sink itself moved
 * its 0.6 pF of gate charge onto vbn at each packet, which upset the bias
 * and the conversion in progress.
-XMS1  sink    vbn     vss     vss   sky130_fd_pr__nfet_01v8  w=8.9  l=8     ad=2.581  as=2.581  pd=18.38 ps=18.38   $ 0.45 uA from Iref; delay table: 0.96 us at 0.5 uA, 200 fF
-XMS2  starve  en      sink    vss   sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMS1  sink    vbn     vss     vss   sky130_fd_pr__nfet_01v8  w=5.8  l=4     ad=1.682  as=1.682  pd=12.18 ps=12.18   $ about 0.45 uA from Iref at tt; W 8.9 L 8 overcorrected process, unit copies left temperature
+XMS2  starve  run     sink    vss   sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMS3  starve  starve  vdd     vdd   sky130_fd_pr__pfet_01v8  w=2    l=2     ad=0.58   as=0.58   pd=4.58  ps=4.58    $ diode, 1:1 to each stage
-XMS4  spill   enb     sink    vss   sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMS4  spill   runb    sink    vss   sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMS5  spill   spill   vdd     vdd   sky130_fd_pr__pfet_01v8  w=2    l=2     ad=0.58   as=0.58   pd=4.58  ps=4.58    $ matches XMS3, so the sink node barely moves
-XMI1  enb     en      vdd     vdd   sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMI2  enb     en      vss     vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMI1  runb    run     vdd     vdd   sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMI2  runb    run     vss     vss   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* stage 1, NAND with en
+* stage 1, NAND with run
 XMP11 top1    starve  vdd     vdd   sky130_fd_pr__pfet_01v8  w=2    l=2     ad=0.58   as=0.58   pd=4.58  ps=4.58
 XMP12 stage1  stage3  top1    vdd   sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMP13 stage1  en      vdd     vdd   sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ holds stage1 high when stopped
+XMP13 stage1  run     vdd     vdd   sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ holds stage1 high when stopped
 XMN11 stage1  stage3  stack   vss   sky130_fd_pr__nfet_01v8  w=1    l=0.5   ad=0.29   as=0.145  pd=2.58  ps=1.29
-XMN12 stack   en      vss     vss   sky130_fd_pr__nfet_01v8  w=1    l=0.5   ad=0.145  as=0.29   pd=1.29  ps=2.58
-XC1   stage1  vss     sky130_fd_pr__cap_mim_m3_1  w=9.85 l=9.85              $ 200 fF; 321 ns a stage at 0.5 uA
+XMN12 stack   run     vss     vss   sky130_fd_pr__nfet_01v8  w=1    l=0.5   ad=0.145  as=0.29   pd=1.29  ps=2.58
+XC1   vdd     stage1  vdd     vdd   sky130_fd_pr__pfet_01v8_lvt  w=5.5  l=4.8  ad=1.595  as=1.595  pd=11.58 ps=11.58   $ 200 fF over 0 to 0.6 V at tt; lvt stays inverted at 1.62 V
 
 * stage 2
 XMP21 top2    starve  vdd     vdd   sky130_fd_pr__pfet_01v8  w=2    l=2     ad=0.58   as=0.58   pd=4.58  ps=4.58
 XMP22 stage2  stage1  top2    vdd   sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMN21 stage2  stage1  vss     vss   sky130_fd_pr__nfet_01v8  w=1    l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58    $ L 0.5 shifts less with corner than L 0.15
-XC2   stage2  vss     sky130_fd_pr__cap_mim_m3_1  w=9.85 l=9.85
+XC2   vdd     stage2  vdd     vdd   sky130_fd_pr__pfet_01v8_lvt  w=5.5  l=4.8  ad=1.595  as=1.595  pd=11.58 ps=11.58
 
 * stage 3
 XMP31 top3    starve  vdd     vdd   sky130_fd_pr__pfet_01v8  w=2    l=2     ad=0.58   as=0.58   pd=4.58  ps=4.58
 XMP32 stage3  stage2  top3    vdd   sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMN31 stage3  stage2  vss     vss   sky130_fd_pr__nfet_01v8  w=1    l=0.5   ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMP33 stage3  en      vdd     vdd   sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ keeper, starving is off when stopped
-XC3   stage3  vss     sky130_fd_pr__cap_mim_m3_1  w=9.85 l=9.85
+XMP33 stage3  run     vdd     vdd   sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ keeper, starving is off when stopped
+XC3   vdd     stage3  vdd     vdd   sky130_fd_pr__pfet_01v8_lvt  w=5.5  l=4.8  ad=1.595  as=1.595  pd=11.58 ps=11.58
 
 * sense stage
 * The stage nodes swing from vss to 1.2 to 1.4 V only, so a replica stage

@@ -8,7 +8,9 @@ The plan was reviewed before any circuit existed, and a second reading of the
 plan against the specification followed. Each finding below names the failing
 case, its severity, the fix and the test or run that covers it. Runs are named
 by their command; ``signoff run`` means ``signoff run signoff/piatik.toml`` in CI
-on the commit that carries this table, and its figures are from the schematic.
+on the commit that carries this table, with the converter core extracted from
+its layout. The findings of the review of the first landing (S1 to S7) are in
+section 2.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +38,10 @@ on the commit that carries this table, and its figures are from the schematic.
        about 300 ns after it falls, and while rst_n is low.
      - ``convert`` starts from a source step with vint at 1.5 V and rst_n
        released at 60 us, at every corner (rows ``function_tt`` and
-       ``function``). The power-up run at 1 and 5 nA at ss and ff has not
-       been run yet.
+       ``function``). The ``powerup`` bench runs the extracted core from a
+       source step with vint at 1.5 V at 1 and 5 nA, with rst_n released at
+       2 us and at 60 us, at every corner (project rows
+       ``powerup_first_event`` and ``powerup_period``, finding S5).
    * - R3
      - serious
      - A long reset device injects about 18 fC that follows the rail, moving
@@ -46,8 +50,10 @@ on the commit that carries this table, and its figures are from the schematic.
        in series failed in simulation (doc/failures.md, circuits item 1), so
        one device (W 0.42 um, L 0.7 um) is used.
      - ``supply`` at every corner; the ``core`` bench prints vint 100 ns after
-       reset (``vstart_mv``) at 1.62 and 1.98 V. The leakage run at ff with no
-       sensor current has not been run yet.
+       reset (``vstart_mv``) at 1.62 and 1.98 V. The ``leakage`` bench holds
+       vint at 0.55 V with the reset off and prints the current drawn, at
+       every corner (project row ``reset_leakage``, at most 30 pA, finding
+       S6).
    * - R4
      - serious
      - A ring range and decoder window over 2:1 let 2T read as T, and address
@@ -74,10 +80,9 @@ on the commit that carries this table, and its figures are from the schematic.
      - Carrier only in ``convert`` and ``packets``; other macro benches keep
        the piezo load and take a 0.5 us maximum step; every deck ends with
        ``rusage``.
-     - CI took 1666 s on 8 cores; run time per deck is in the README,
-       section 6. The bound of 5 CPU-minutes per macro run is not met
-       (7 to 12 minutes) because of the tolerances the packetizer's cells
-       need; the reason is given there.
+     - Closed by finding S1: the carrier runs only around each event, and
+       the records end where their figures do. Run time per deck is in the
+       README, section 6.
    * - R7
      - minor
      - The ring draws 4 to 6 uA while running, and power over all periods
@@ -105,8 +110,12 @@ on the commit that carries this table, and its figures are from the schematic.
        from rst to vint in the layout (0.25% more shift) would go unseen.
      - The macro benches must simulate the core extracted in the same run,
        and fail when that netlist is missing.
-     - Not built yet: the core is not drawn. Listed in signoff/pending as
-       ``extracted-core-benches``.
+     - signoff/piatik.toml lists the drawn core as a cell with its layout,
+       so every macro deck simulates the netlist extracted in the same run.
+       The project row ``rst_vint_coupling`` in signoff/core.toml prints the
+       capacitance from rst to vint, 0.23 fF extracted at tt, of which
+       0.12 fF is the reset switch's own overlap (``coupling`` bench,
+       ``signoff sim`` on core.toml and on its schematic).
    * - P2
      - serious
      - A ring whose period follows the supply leaves the decoder window at
@@ -116,8 +125,9 @@ on the commit that carries this table, and its figures are from the schematic.
      - Project row ``ring_period_supply``: ring period at 1.62 and 1.98 V at
        every corner, within 0.75 to 1.35 us; project row ``packet_path_supply``:
        two packets through ring, packetizer and switch, bit by bit, at both
-       sources of every corner. Decoding from the envelope at the crossings
-       in the ``packets`` bench has not been run yet.
+       sources of every corner. The ``packets`` bench decoded addresses 1
+       to 5 at 1 and 5 nA at ff with 1.62 V and at ss with 1.98 V
+       (``make crossings-decode``, doc/crossings.md, section 4).
    * - P3
      - serious
      - The switch bench read Ron in parallel with Rm and Rp, so a 187 ohm
@@ -125,3 +135,77 @@ on the commit that carries this table, and its figures are from the schematic.
      - Ron = 1/(I/Vhigh - I/Vlow) from the piezo voltages with data high and
        low at the same current.
      - ``switch`` bench, row ``switch_ron`` at ss.
+
+2 Review of the first landing
+-----------------------------
+
+The first landing was reviewed from a CI run on a clean clone and by reading
+the specification, the plan and the project side by side. The findings and
+the runs that cover them are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, result
+   * - S1
+     - serious
+     - Each ``convert`` run took 360 s alone, most of it in steps under 10 ps
+       at logic edges and in carrier-limited steps over the whole record.
+     - The carrier runs only from about 2.5 us of ramp ahead of each event to
+       about 11 us after it; records end at the event their figures need;
+       one period a point in ``linearity``, ``supply`` and ``ripple``. The
+       tolerances stay, because looser ones lose flip-flop states
+       (doc/failures.md, section 4).
+     - Each macro deck at tt on the extracted core, run alone, and the
+       figures of the old and new settings at tt and ss (README, section 6).
+   * - S2
+     - minor
+     - The packetizer's synthesis script read the Liberty file from an
+       absolute path.
+     - rtl/packetizer.tcl takes it from PDK_ROOT.
+     - ``make all`` on a clean clone in CI.
+   * - S3
+     - moderate
+     - event was high through the power-on hold and gave one more pulse at
+       release.
+     - A flip-flop clocked by the fall of rst arms the event gate after the
+       first reset that follows release.
+     - ``convert`` counts event pulses from t = 0 against the comparator's
+       trips after release (project row ``event_conversions_only``, 0 at
+       every corner).
+   * - S4
+     - serious
+     - The ring mismatch row at tt could not fail.
+     - Eight fixed-seed samples at ss and ff at both source limits.
+     - Project row ``ring_period_mismatch``: 0.778 to 1.201 us over the 32
+       runs, against 0.75 to 1.35 us.
+   * - S5
+     - critical
+     - No run released rst_n while vint sat above the threshold with the
+       bias still off.
+     - ``powerup`` bench with rst_n released at 2 us and at 60 us.
+     - Project rows ``powerup_first_event`` and ``powerup_period`` at every
+       corner, 1 and 5 nA.
+   * - S6
+     - serious
+     - A floating vint reads no leakage.
+     - vint held at 0.55 V through the sensor port, current printed positive.
+     - Project row ``reset_leakage``, at most 30 pA at every corner.
+   * - S7
+     - serious
+     - A row missed on the extracted core could have moved to the pending
+       list and passed CI as open.
+     - gain_3na, linearity and supply_shift keep gating; a miss on the
+       extracted core is mended in the layout or the circuit.
+     - ``signoff run`` on piatik.toml with the extracted core. No locked row
+       was missed there. The extracted gain fell from 7.11 to 6.21 kHz/nA at
+       tt, and the MIM was resized to bring it back to 7.0; the extracted
+       bias started 18 us late at ss, and its start-up was mended
+       (doc/failures.md, circuits items 20 and 23; project row
+       ``core_bias_startup``).
+

@@ -51,14 +51,21 @@ def amplitude(t, v, carrier_hz=2e6):
         raise ValueError(f"fewer than {MINIMUM_SAMPLES} samples in the carrier period at "
                          f"t = {where:.6g} s, sample the node more finely")
 
+    # The simulator's steps crowd at every logic edge, so each sample is
+    # weighted by the time it stands for, as in a trapezoidal integral.
     centres = starts + half
+    spacing = numpy.empty(t.size)
+    spacing[1:-1] = (t[2:] - t[:-2]) / 2
+    spacing[0], spacing[-1] = t[1] - t[0], t[-1] - t[-2]
     values = numpy.empty(count)
     for window in range(count):
-        local = t[first[window]:last[window]] - centres[window]
+        inside = slice(first[window], last[window])
+        local = t[inside] - centres[window]
         phase = 2 * math.pi * carrier_hz * local
+        weight = numpy.sqrt(spacing[inside])[:, None]
         basis = numpy.column_stack((numpy.cos(phase), numpy.sin(phase),
                                     numpy.ones(local.size), local / period))
-        fit = numpy.linalg.lstsq(basis, v[first[window]:last[window]], rcond=None)[0]
+        fit = numpy.linalg.lstsq(basis * weight, v[inside] * weight[:, 0], rcond=None)[0]
         values[window] = math.hypot(fit[0], fit[1])
     return centres, values
 

@@ -14,7 +14,12 @@ CONVERT_CURRENT = 3e-9
 CONVERT_ADDRESS = 5
 RELEASE_CONVERT = 60e-6
 RELEASE_SHORT = 5e-6
+MEASURED_PERIODS = 1
 PACKET_WINDOW = 10e-6
+PACKET_LENGTH = 7e-6
+CARRIER_PERIOD = 0.5e-6
+CARRIER_SETTLE = 1.5e-6
+VREF = 0.6
 TX_ON_EVENTS = 4
 TX_OFF_EVENTS = 4
 LINEARITY_CURRENTS = (1e-9, 2e-9, 3e-9, 4e-9, 5e-9)
@@ -70,6 +75,48 @@ def carrier(record, start):
     return envelope.amplitude(time[keep], piezo[keep])
 
 
+def gated_carrier(record, start):
+    """Carrier amplitude in the settled part of each span where the carrier runs.
+
+    The bench marks where its carrier runs in column carrier. The first
+    CARRIER_SETTLE of each span is left out, so that the piezo's own
+    response to the switch-on has died away.
+    """
+    time = column(record, "time")
+    piezo = column(record, "piezo")
+    gate = column(record, "carrier") > 0.99
+    keep = time > start
+    time, piezo, gate = time[keep], piezo[keep], gate[keep]
+
+    bounds = np.concatenate(([0], np.flatnonzero(gate[1:] != gate[:-1]) + 1, [time.size]))
+    centres, amplitude = [], []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        if not gate[first]:
+            continue
+        settled = (time >= time[first] + CARRIER_SETTLE) & (time <= time[last - 1])
+        settled[:first] = False
+        settled[last:] = False
+        if np.count_nonzero(settled) < 2 or np.ptp(time[settled]) < 2 * CARRIER_PERIOD:
+            continue
+        span_centres, span_amplitude = envelope.amplitude(time[settled], piezo[settled])
+        centres.append(span_centres)
+        amplitude.append(span_amplitude)
+    if not centres:
+        raise RecordError(f"the carrier never ran for {CARRIER_SETTLE * 1e6:g} us after "
+                          f"{start * 1e6:g} us")
+    return np.concatenate(centres), np.concatenate(amplitude)
+
+
+def covered(times, spans):
+    """Raise unless every span (start, end) lies within the amplitude samples."""
+    gaps = np.diff(times) > 1.5 * CARRIER_PERIOD / 2
+    for start, end in spans:
+        first, last = np.searchsorted(times, (start, end))
+        if first == 0 or last >= times.size or np.any(gaps[first - 1:last]):
+            raise RecordError(f"the carrier was off within {start * 1e6:.4g} to {end * 1e6:.4g} us, "
+                              f"where its envelope is read")
+
+
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
@@ -99,7 +146,8 @@ def convert(folder):
     current = -column(record, "i(vsrc)")
     power = time_mean(time, source * current, edges[0], edges[TX_ON_EVENTS])
 
-    times, amplitude = carrier(record, RELEASE_CONVERT)
+    times, amplitude = gated_carrier(record, RELEASE_CONVERT)
+    covered(times, [(edge, edge + PACKET_WINDOW) for edge in edges[:-1]])
     try:
         idle, modulated = envelope.levels(amplitude)
         drops = packets.carrier_drops(times, amplitude, (idle + modulated) / 2)
@@ -110,12 +158,20 @@ def convert(folder):
     ok = packets.packets_ok(edges[:TX_ON_EVENTS], edges[TX_ON_EVENTS:-1], decoded,
                             drops, CONVERT_ADDRESS, PACKET_WINDOW) if decoded else 0
 
+    # every event pulse from t = 0 against the comparator's trips after release
+    event = column(record, "event")
+    pulses = frequency.rising_edges(time, event, 0.5 * float(np.max(event)))
+    trips = frequency.rising_edges(time, column(record, "vint"), VREF)
+    conversions = np.count_nonzero(trips > RELEASE_CONVERT)
+
     print(f"period_on_us = {period_on * 1e6:.5f}")
     print(f"period_off_us = {period_off * 1e6:.5f}")
     print(f"gain_khz_per_na = {1.0 / period_on / CONVERT_CURRENT * 1e-12:.5f}")
     print(f"period_shift_pct = {abs(period_on - period_off) / period_off * 100:.5f}")
     print(f"power_uw = {power * 1e6:.5f}")
     print(f"packets_ok = {ok}")
+    print(f"event_pulses = {len(pulses)}")
+    print(f"event_excess = {len(pulses) - conversions}")
 
 
 def linearity(folder):
@@ -123,7 +179,7 @@ def linearity(folder):
     frequencies = []
     for index in range(1, len(currents) + 1):
         record = wave.read_wrdata(folder / f"linearity_{index}.txt")
-        frequencies.append(1.0 / mean_period(record, RELEASE_SHORT, 3))
+        frequencies.append(1.0 / mean_period(record, RELEASE_SHORT, MEASURED_PERIODS))
     frequencies = np.array(frequencies)
     slope, offset = np.polyfit(currents, frequencies, 1)
     fitted = slope * currents + offset
@@ -139,7 +195,7 @@ def supply(folder):
     frequencies = []
     for name in SUPPLY_RUNS:
         record = wave.read_wrdata(folder / f"supply_{name}.txt")
-        value = 1.0 / mean_period(record, RELEASE_SHORT, 3)
+        value = 1.0 / mean_period(record, RELEASE_SHORT, MEASURED_PERIODS)
         frequencies.append(value)
         print(f"freq_{name}_khz = {value * 1e-3:.5f}")
     frequencies = np.array(frequencies)
@@ -148,8 +204,8 @@ def supply(folder):
 
 
 def ripple(folder):
-    quiet = 1.0 / mean_period(wave.read_wrdata(folder / "ripple_off.txt"), RELEASE_SHORT, 3)
-    noisy = 1.0 / mean_period(wave.read_wrdata(folder / "ripple_on.txt"), RELEASE_SHORT, 3)
+    quiet = 1.0 / mean_period(wave.read_wrdata(folder / "ripple_off.txt"), RELEASE_SHORT, MEASURED_PERIODS)
+    noisy = 1.0 / mean_period(wave.read_wrdata(folder / "ripple_on.txt"), RELEASE_SHORT, MEASURED_PERIODS)
     print(f"freq_quiet_khz = {quiet * 1e-3:.5f}")
     print(f"freq_ripple_khz = {noisy * 1e-3:.5f}")
     print(f"shift_pct = {abs(noisy - quiet) / quiet * 100:.5f}")
@@ -157,7 +213,9 @@ def ripple(folder):
 
 def packets_bench(folder):
     record = wave.read_wrdata(folder / "packets.txt")
-    times, amplitude = carrier(record, RELEASE_SHORT)
+    times, amplitude = gated_carrier(record, RELEASE_SHORT)
+    edges = events_after(record, RELEASE_SHORT)[:len(PACKET_ADDRESSES)]
+    covered(times, [(edge, edge + PACKET_LENGTH) for edge in edges])
     try:
         idle, modulated = envelope.levels(amplitude)
         print(f"amp_idle_mv = {idle * 1e3:.4f}")

@@ -265,3 +265,16 @@ def test_garbled_envelope_fails():
         decode(centres, broken)
     with pytest.raises(ValueError, match="time has"):
         decode(centres[:-1], values)
+
+
+def test_amplitude_not_pulled_by_crowded_steps():
+    # A simulator puts hundreds of steps at each logic edge. A window that
+    # straddles a change of level must still read in between.
+    times = synthetic.sample_times(20e-6)
+    crowd = 10.1e-6 + numpy.linspace(0.0, 2e-9, 400)
+    times = numpy.unique(numpy.concatenate((times, crowd)))
+    level = numpy.where(times < 10.0e-6, 10e-3, 2e-3)
+    node = synthetic.carrier(times, level)
+    centres, values = amplitude(times, node)
+    middle = values[numpy.argmin(numpy.abs(centres - 10.0e-6))]
+    assert 4e-3 < middle < 8e-3

@@ -73,7 +73,7 @@ def test_ripple_shift_known_answer(tmp_path, capsys, monkeypatch):
 
 
 def test_too_few_events_fail(tmp_path, capsys, monkeypatch):
-    write_events(tmp_path / "ripple_off.txt", 1.0 / 21.0e3, count=3)
+    write_events(tmp_path / "ripple_off.txt", 1.0 / 21.0e3, count=1)
     write_events(tmp_path / "ripple_on.txt", 1.0 / 21.0e3)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["ripple"]) == 1
@@ -94,8 +94,23 @@ def test_unknown_bench_fails():
 # Convert: gain, period shift, power and packets
 # ----------------------------------------------------------------------------
 
-def convert_record(path, on_period, off_period, stray_packet=False):
-    """Nine events after release, packets of address 5 after the first four."""
+def gated_piezo(times, events, closed, carrier_gap=None):
+    """Carrier from 8 us before each event to 14 us after it, as in the benches."""
+    gate = numpy.zeros(times.size)
+    for event in events:
+        gate[(times >= event - 8e-6) & (times < event + 14e-6)] = 1.0
+    if carrier_gap is not None:
+        gate[(times >= carrier_gap[0]) & (times < carrier_gap[1])] = 0.0
+    return gate, gate * carrier(times, envelope(times, closed, 10.3e-3, 1.6e-3))
+
+
+def convert_record(path, on_period, off_period, stray_packet=False, stray_event=None,
+                   carrier_gap=None):
+    """Nine events after release, packets of address 5 after the first four.
+
+    The carrier runs from 8 us before each event to 14 us after it, as in
+    the bench, and vint ramps from each event to the next.
+    """
     release, bit = 60e-6, 1.0e-6
     events = [release + 40e-6]
     for index in range(8):
@@ -108,13 +123,22 @@ def convert_record(path, on_period, off_period, stray_packet=False):
         sent.append(events[5])
     packets = [(start + 0.5e-6, word(5)) for start in sent]
     closed = keyed(times, packets, bit)
-    piezo = carrier(times, envelope(times, closed, 10.3e-3, 1.6e-3))
+    gate, piezo = gated_piezo(times, events, closed, carrier_gap)
 
+    starts = numpy.concatenate(([release], events[:-1]))
+    vint = numpy.zeros(times.size)
+    for begin, end in zip(starts, events):
+        inside = (times >= begin) & (times < end)
+        vint[inside] = 0.61 * (times[inside] - begin) / (end - begin)
+
+    pulses = numpy.sort(numpy.append(events, stray_event)) if stray_event else events
     tx_en = numpy.where(times < (events[3] + events[4]) / 2, RAIL, 0.0)
     source = numpy.full(times.size, RAIL)
     current = numpy.full(times.size, -1.0e-6)
-    rows = numpy.column_stack((times, event_train(times, events), piezo, tx_en, source, current))
-    path.write_text(table(["time", "v(event)", "v(piezo)", "v(tx_en)", "v(src)", "i(vsrc)"], rows))
+    rows = numpy.column_stack((times, event_train(times, pulses), piezo, tx_en, source, current,
+                               vint, gate))
+    path.write_text(table(["time", "v(event)", "v(piezo)", "v(tx_en)", "v(src)", "i(vsrc)",
+                           "v(vint)", "v(carrier)"], rows))
 
 
 def test_convert_known_answer(tmp_path, capsys, monkeypatch):
@@ -131,6 +155,28 @@ def test_convert_packet_in_tx_off_gives_zero(tmp_path, capsys, monkeypatch):
     convert_record(tmp_path / "convert.txt", 47.619e-6, 47.619e-6, stray_packet=True)
     result = figures(capsys, "convert", tmp_path, monkeypatch)
     assert result["packets_ok"] == 0
+
+
+def test_convert_counts_every_event_pulse(tmp_path, capsys, monkeypatch):
+    convert_record(tmp_path / "convert.txt", 47.619e-6, 47.619e-6)
+    result = figures(capsys, "convert", tmp_path, monkeypatch)
+    assert result["event_pulses"] == 9
+    assert result["event_excess"] == 0
+
+
+def test_convert_event_in_power_on_hold_is_excess(tmp_path, capsys, monkeypatch):
+    convert_record(tmp_path / "convert.txt", 47.619e-6, 47.619e-6, stray_event=30e-6)
+    result = figures(capsys, "convert", tmp_path, monkeypatch)
+    assert result["event_excess"] == 1
+    assert result["gain_khz_per_na"] == pytest.approx(7.0, rel=2e-3)
+
+
+def test_convert_carrier_off_in_a_packet_window_fails(tmp_path, monkeypatch):
+    # the carrier stops 2 us into the window of the sixth event, a tx-off one
+    convert_record(tmp_path / "convert.txt", 47.619e-6, 47.619e-6,
+                   carrier_gap=(100e-6 + 5 * 47.619e-6 + 2e-6, 100e-6 + 5 * 47.619e-6 + 20e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["convert"]) == 1
 
 
 # ----------------------------------------------------------------------------
@@ -169,3 +215,29 @@ def test_packet_path_missing_edge_gives_zero(tmp_path, capsys, monkeypatch):
     result = figures(capsys, "packet_path", tmp_path, monkeypatch)
     assert result["clock_edges"] == 9
     assert result["bits_ok"] == 0
+
+
+# ----------------------------------------------------------------------------
+# Packets: addresses 1 to 5 under a gated carrier
+# ----------------------------------------------------------------------------
+
+def packets_record(path, carrier_gap=None):
+    events = 20e-6 + 47.619e-6 * numpy.arange(5)
+    times = sample_times(events[-1] + 14e-6)
+    packets = [(event + 0.5e-6, word(address)) for event, address in zip(events, range(1, 6))]
+    closed = keyed(times, packets, 1.0e-6)
+    gate, piezo = gated_piezo(times, events, closed, carrier_gap)
+    rows = numpy.column_stack((times, event_train(times, events), piezo, gate))
+    path.write_text(table(["time", "v(event)", "v(piezo)", "v(carrier)"], rows))
+
+
+def test_packets_gated_carrier_decodes_every_address(tmp_path, capsys, monkeypatch):
+    packets_record(tmp_path / "packets.txt")
+    result = figures(capsys, "packets", tmp_path, monkeypatch)
+    assert result["decoded"] == 5
+
+
+def test_packets_carrier_off_in_a_packet_fails(tmp_path, monkeypatch):
+    packets_record(tmp_path / "packets.txt", carrier_gap=(70e-6, 72e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["packets"]) == 1

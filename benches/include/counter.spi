@@ -2,6 +2,7 @@
 * counter.spi   Bench event counter, a thermometer of event falls
 * ----------------------------------------------------------------------------
 * Bench only: stage k goes high at the k-th fall of event after arm rises.
+* counter_and with stage k and event_d marks the (k+1)-th rise.
 
 Aevent  [event]  [event_d]  counter_adc
 Aarm    [arm]    [arm_d]    counter_adc
@@ -24,4 +25,5 @@ Aq10  q9   event_n  null  disarm  q10  q10b  counter_dff
 .model counter_inv  d_inverter(rise_delay=1n fall_delay=1n)
 .model counter_high d_pullup(load=1p)
 .model counter_dff  d_dff(clk_delay=1n set_delay=1n reset_delay=1n ic=0)
+.model counter_and  d_and(rise_delay=1n fall_delay=1n)
 .model counter_dac  dac_bridge(out_low=0 out_high={vdd} t_rise=5n t_fall=5n)

@@ -13,7 +13,7 @@ The sensor current charges a MIM capacitor on vint. A continuous-time comparator
            |     |   integrator   |                  |         |               |
            |     |   (MIM, reset) +--- vbp -- bias --+-- vbn   |               |
            |     +----------------------------|------|---------|---------------+
-           |                                  |      |         +--> event (buffer)
+           |                                  |      |         +--> event (armed after release)
            |                                  |      v         v
            |                                  |    ring <-- packetizer <-- addr[2:0], tx_en, rst_n
            |                                  |      |  clk      | data
@@ -21,6 +21,8 @@ The sensor current charges a MIM capacitor on vint. A continuous-time comparator
            |                                  |                  v
            |                                  |              modulator (driver, switch, Rm) --> piezo
 ```
+
+The event pin carries the comparator's trips only. The one-shot also holds rst high through the power-on hold and for one extension after rst_n rises, so a flip-flop clocked by the fall of rst, and cleared by rst_n, arms the gate that drives event.
 
 The burst follows a reset straight away, while the capacitor integrates charge that the supply cannot move, and the ring's starving current is steered rather than switched so that the bias lines see no step (doc/failures.md, circuits item 3). The tag's rail is the 1 nF storage capacitor behind 10 kohm, so a packet's charge is recovered long before the next comparator decision.
 
@@ -36,7 +38,7 @@ The macro subcircuit is `piatik` in circuits/piatik.spice, with the ports below 
 | tx_en | in | high enables packets; sampled at each event |
 | rst_n | in | low resets the packetizer and holds the integrator discharged |
 | piezo | inout | modulator node to the transducer |
-| event | out | one pulse per conversion |
+| event | out | one pulse per conversion; none during the power-on hold or at its release |
 | vdd, vss | power | rail at the storage capacitor |
 
 ## 3 Blocks
@@ -45,14 +47,22 @@ Each block is one subcircuit in circuits/, with the reasons for its sizes beside
 
 | Block | File | Contents |
 |---|---|---|
-| integrator | integrator.spice | 9.75 x 9.75 um MIM (196 fF at tt), one reset NMOS of 0.29 um2 |
+| integrator | integrator.spice | 9.0 x 9.0 um MIM (167 fF at tt), one reset NMOS of 0.29 um2 |
 | comparator | comparator.spice | low-Vt PMOS pair 10/2.5 um in weak inversion, hysteresis in stage 1, common-source stage 2, output inverter |
 | oneshot | oneshot.spice | level-sensitive reset, extension timed by Iref into a 27 fF MIM |
-| bias | bias.spice | beta multiplier, about 100 nA a branch, with a start-up that turns off |
-| ring | ring.spice | three starved stages with 200 fF MIM each, NAND gating, Schmitt trigger and clock driver |
+| bias | bias.spice | beta multiplier, about 100 nA a branch, with a start-up that turns off; 830 kohm of high poly in eight segments |
+| ring | ring.spice | three starved stages with 200 fF lvt PMOS gate capacitors, NAND gating held through the clock's high phase, Schmitt trigger and clock driver |
 | modulator | modulator.spice | two-inverter driver, 7 um NMOS switch, Rm of 3552 ohm high poly |
 | packetizer | rtl/packetizer.sv | toggle handshake between event and ring clock, five-bit frame register; 7 flip-flops and 23 gates |
-| core | core.spice | integrator, comparator, one-shot and bias |
+| core | core.spice, layout/core.py | integrator, comparator, one-shot and bias, drawn (section 4) |
+
+### 3.1 Layout
+
+The converter core is drawn by layout/core.py with gdstk, and every device size is read from circuits/, so `make layout` follows any change of size. The comparator's input pair is an interdigitated ABBA ABBA array with a dummy at each end, the rising-trip mirror is ABBA with dummies, the bias unit devices are interdigitated with dummies, and the eight resistor segments lie side by side with a dummy segment at each end. Every row has its well or substrate taps. rst runs over the blocks, away from vint, which stays on a short track between the integrator and the comparator.
+
+The core measures 154.0 by 33.6 um (5,167 um2, core.area_um2 of `signoff run signoff/core.toml`). It passes Magic's and KLayout's DRC and netgen's LVS in signoff/core.toml, which also runs the row core_gain_3na on the extracted core and a planted layout fault (tests/faults/core_via_off_track.patch) that LVS must catch. The picture below is drawn from the GDS by layout/plot.py (`make layout-plot`).
+
+![Converter core layout](doc/core_layout.png)
 
 ## 4 Results
 

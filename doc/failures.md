@@ -23,6 +23,12 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 15 | bias | Iref moved 4.3% across a 1.62 to 1.98 V source, and the comparator delay with it by 60 to 80 ns. | The sink under vbp follows the rail with gds/ID of 0.14 /V. | Three stacks of three unit NMOS: 1.9% and 12 to 39 ns. |
 | 16 | comparator | The delay at the 1 nA slope was 1.92 us and the fall 245 ns at tt. | Node b had to integrate a small differential current through about 0.2 V before the latch regenerated. | Small devices on node b and its cross device at 0.97 of the diode: 0.65 us and 135 ns. |
 | 17 | comparator | Offset sigma was 6.5 mV with a 4/2 um pair and 1 um loads. | Small input area. | A 10/2.5 um pair and a 3/3 um rising-trip mirror: 3.4 mV over 16 samples. |
+| 18 | ring | The last clock pulse of every packet was a runt of about 4 ns at every corner (`packet_path`). | The packetizer drops en just after clock rise 5, and the NAND gate forced the stopped ring's clock low at once. | The ring runs on en or clk, so it stops at the natural fall of its clock; the last pulse is 649 ns wide at tt. |
+| 19 | event | event was high through the whole power-on hold (7 to 60 us in `convert` at tt) and gave one more pulse at release from the one-shot's extension. | event was a buffer of rst, which the one-shot also holds high while rst_n is low and for one extension after it rises. | A flip-flop clocked by the fall of rst and cleared by rst_n arms an AND gate, so event carries the comparator's trips only. `convert` prints event_excess, the pulses from t = 0 less the trips after release: 0 at tt. |
+| 20 | integrator | The extracted core gave 6.21 kHz/nA at tt in the `core` bench against 7.11 on the schematic. | vint carries 27.7 fF of extracted wiring and MIM fringe (19.3 fF of it to vss) against the 4 fF estimated, and trig 22.5 fF against 2 fF, which slows the comparator. | MIM of 9.0 by 9.0 um (167 fF) in place of 9.75 um: the extracted core gives 6.99, 6.75 and 6.82 kHz/nA at tt, ss and ff (`signoff run signoff/core.toml`). |
+| 21 | ring | At the passive crossings the period was 0.739 us (ss devices, passives low) and 1.417 us (ff devices, passives high), against 0.75 to 1.35 us. | Iref follows the resistor corner and the MIM stage capacitors the capacitor corner, so the period followed both. The W 8.9 um, L 8 um sink had been sized to cancel a spread that includes the resistor corner, and overcorrected once the passives moved apart from the devices. | Stage capacitors of 200 fF as lvt PMOS gates, which follow the devices, and a W 5.8 um, L 4 um sink: 0.795 to 1.222 us at the six crossings (doc/crossings.md). |
+| 22 | ring | With regular PMOS gate capacitors the period moved 16% across the source at tt (0.92 to 1.07 us). | The gates sat in weak inversion over the 0 to 0.6 V stage ramp at 1.62 V. | lvt PMOS gates, which stay inverted: 1.046 and 1.037 us. |
+| 23 | bias | In the extracted core the bias started 18 us after the rail reached 90% at ss (`core_startup`), against 0 on the schematic. | At ss and 0 C the sense node x only reaches about 0.5 V, so the regular-Vt pull-down XMS1 ran in weak inversion, and the drawn core adds 45 fF of wiring to vbp. | XMS1 is an lvt device of the same size: 4.2 us at ss and 0 at tt and ff, with Iref unchanged. |
 
 ## 2 Logic and mapping
 
@@ -30,6 +36,7 @@ Each entry is a failure met while building the first whole circuit, with its cau
 |---|---|---|---|---|
 | 1 | packetizer netlist | In ngspice the mapped cells loaded a wrong first frame, or never cleared ring_en, when the clock had 5 ns edges and the step control was loose. | The step control missed the latches' switching. | The ring's clock driver gives edges under 1 ns. |
 | 1a | packetizer in the macro | With clean sub-nanosecond clock edges the mapped cells still sent 1111 or 1000 for address 5 in `convert` at ss and ff, and in the `packet_path` bench at every corner. | The default charge tolerance (1e-14 C) is larger than the charge on the cells' latch nodes, and trapezoidal integration rang on their fast edges. At ff even reltol 1e-4 with chgtol 1e-16 failed. | Every simulation runs with Gear integration, reltol 1e-4, abstol 1e-15 and chgtol 1e-16; `packet_path` sends 1101 then 0 at every corner and at both source limits. A run takes about 2.5 times as long. |
+| 1b | packetizer at the crossings | In `packet_path` at ff devices with passives high and a 1.98 V source, the flip-flops lost the frame marker at reltol 1e-4 (bits 1 1 0, then ring_en fell at clock rise 4). | The same step control fault as item 1a. | signoff/crossings.toml runs at reltol 1e-5 and chgtol 1e-17, where every bit is sent. |
 | 2 | packetizer mapping | Yosys reported data and ring_en as undriven after dfflibmap. | It did not know the cells' pin directions. | The Liberty file is read with `read_liberty -lib` first. |
 | 3 | packetizer bench | The RTL bench never reset the flip-flops. | rst_n was set in its declaration, which gives no falling edge. | rst_n and start start unknown and are driven at 0 and 1 ns. |
 | 4 | packetizer bench | The gate-level bench saw the old tx_en at an event. | tx_en changed at the same instant as the start edge. | tx_en is set 1 us before the event. |
@@ -43,3 +50,22 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 2 | wrdata reader | A last line cut in mid-number was read as a number. | "1.000" parses. | A file that does not end with a newline is refused. |
 | 3 | envelope | The carrier amplitude was off by 3% when the node drifts at 2 kV/s. | The fit had only an offset. | A slope term in each window's fit. |
 | 4 | `ring` bench | Trapezoidal ringing in the 0 V meters read the flip-flop current as 3.9 uA at ff and 1.62 V; it is about 0.16 uA. | Trapezoidal integration on ideal meters. | Gear integration in that bench. |
+| 5 | `packets` bench | With the carrier switched by a conditional expression the step fell to 1e-17 s where vint crossed 0.5 V, and the record held equal times that the reader refused. | A step in a behavioural source's value, which ngspice cannot place. | The carrier's window and gate are smooth (tanh) functions of vint and event. |
+| 6 | envelope | `packets` at 5 nA and tt decoded nothing once the carrier ran only around the events: the header read 0.75 us long and the next bits 1.25 us. | Every sample had the same weight in each window's fit, and the hundreds of steps that the simulator takes at each logic edge pulled a window that straddles a switch transition to 13 mV, above the idle level. | Each sample is weighted by the time it stands for; a synthetic record with 400 steps crowded at an edge keeps its test. |
+| 7 | `powerup` bench | At ss, 5 nA and release at 2 us the record ended before the third event. | The record was sized for the settled period, not for the slow start. | The record runs 60 us longer. |
+| 8 | `core` bench at the crossings | The core gain read 9.73 kHz/nA at ss devices with passives low, over the 8.75 limit. | The crossings simulated the schematic core, which lacks the wiring that the resized MIM was sized against. | signoff/crossings.toml simulates the extracted core: 5.76 to 8.32 kHz/nA. |
+| 9 | `core_startup` bench | Its first version read the start-up as 44 to 66 us at every corner. | vint ramped and the core converted, and each reset coupled into vbn through the one-shot's mirror, which read as unsettled bias. | vint is held at 0.3 V, so no conversion runs. |
+| 10 | `convert` bench | The carrier came on only at each event, and the figures were refused because the carrier was off where the envelope is read. | The threshold was written as v(vint) - {0.6 - 11e6 * isense}, and ngspice put the braced value in as text without brackets, so the carrier waited for 0.633 V instead of 0.567 V. | The threshold is written as v(vint) - 0.6 + {11e6 * isense}. The post's check that the carrier covers every window it reads caught the fault. |
+
+## 4 Run time
+
+Each attempt at the macro run time is listed with its result. The first three were run on `packet_path`, the first two at tt, ss and ff at both source limits and the third at tt, against 8,510 accepted points and 32 s at tt with the set of logic item 1a.
+
+| # | Attempt | Result |
+|---|---|---|
+| 1 | chgtol 1e-15 | 5,361 points at tt, but at ff and 1.98 V a frame flip-flop loaded with the clock low and only 8 clock edges came. Rejected. |
+| 2 | chgtol 1e-14 | Clock edges lost at every corner. Rejected. |
+| 3 | device bypass (bypass=1) | 5,049 points, and the second packet was lost at tt. Rejected. |
+| 4 | The carrier only around each event, through smooth gates, in `convert` and `packets` | `convert` at tt from 89,000 to 62,000 points; 19,000 steps of 1 to 10 ns remain inside the carrier's spans. |
+| 5 | Records that end at the event the figures need, and one period a point in `linearity`, `supply` and `ripple` | Every figure within 0.035% or 0.021 points of the old settings at tt and ss (README, section 6). |
+
