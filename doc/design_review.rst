@@ -161,8 +161,10 @@ the runs that cover them are given below.
        one period a point in ``linearity``, ``supply`` and ``ripple``. The
        tolerances stay, because looser ones lose flip-flop states
        (doc/failures.md, section 4).
-     - Each macro deck at tt on the extracted core, run alone, and the
-       figures of the old and new settings at tt and ss (README, section 6).
+     - Each macro deck at tt on the extracted core, run alone: 126 to 300 s
+       of CPU, linearity at the bound of 300 s. The figures of the old and
+       new settings at tt and ss agree within 0.007% and 0.0002 points
+       (README, section 6.1).
    * - S2
      - minor
      - The packetizer's synthesis script read the Liberty file from an
@@ -182,8 +184,9 @@ the runs that cover them are given below.
      - serious
      - The ring mismatch row at tt could not fail.
      - Eight fixed-seed samples at ss and ff at both source limits.
-     - Project row ``ring_period_mismatch``: 0.778 to 1.201 us over the 32
-       runs, against 0.75 to 1.35 us.
+     - Project row ``ring_period_mismatch``: 0.755 to 1.284 us over the 32
+       runs in CI, against 0.75 to 1.35 us. The low end, at ff and 1.98 V,
+       is the thinnest margin of any row.
    * - S5
      - critical
      - No run released rst_n while vint sat above the threshold with the

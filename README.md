@@ -66,64 +66,106 @@ The core measures 154.0 by 33.6 um (5,167 um2, core.area_um2 of `signoff run sig
 
 ## 4 Results
 
-The table below gives each row of the specification with its figure at the three corners (tt: 1.8 V, 27 C; ss: 1.62 V, 0 C, resistors and capacitors high; ff: 1.98 V, 70 C, low). All figures come from the schematic with estimated wire loads, from the run `signoff run signoff/piatik.toml` that .ci/run made on a clean clone of this project on 2026-12-24 (the run timed in section 6); none comes from an extracted layout yet.
+The table below gives each row with its figure at the three corners (tt: 1.8 V, 27 C; ss: 1.62 V, 0 C, resistors and capacitors high; ff: 1.98 V, 70 C, low). Every figure of the macro comes from the run `signoff run signoff/piatik.toml` that .ci/run made on a clean clone of commit e19f56a on 2026-12-25 (section 6.2). In that run the converter core is the netlist extracted from its layout, and the ring, modulator, packetizer cells and event logic are schematic. The rows marked core come from `signoff run signoff/core.toml` in the same CI run, on the extracted core alone.
 
 | Row | Limit | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
-| Gain f/I at 3 nA (gain_3na) | 5.25 to 8.75 | 6.987 | 6.560 | 7.011 | kHz/nA |
-| Gain over 8 mismatch samples at tt (gain_3na_mismatch) | 5.25 to 8.75 | 6.912 to 7.048 | | | kHz/nA |
-| Deviation from the best-fit line, 1 to 5 nA (linearity) | at most 2 | 0.328 | 0.375 | 0.272 | % of span |
-| Frequency shift across a 1.62 to 1.98 V source (supply_shift) | at most 1 | 0.353 | 0.308 | 0.586 | % |
-| Period, packets enabled against disabled (packet_isolation) | at most 1 | 0.0067 | 0.0035 | 0.0053 | % |
+| Gain f/I at 3 nA (gain_3na) | 5.25 to 8.75 | 6.992 | 6.749 | 6.815 | kHz/nA |
+| Gain over 8 mismatch samples at tt (gain_3na_mismatch) | 5.25 to 8.75 | 6.875 to 7.038 | | | kHz/nA |
+| Deviation from the best-fit line, 1 to 5 nA (linearity) | at most 2 | 0.424 | 0.502 | 0.348 | % of span |
+| Frequency shift across a 1.62 to 1.98 V source (supply_shift) | at most 1 | 0.331 | 0.283 | 0.392 | % |
+| Period, packets enabled against disabled (packet_isolation) | at most 1 | 0.0142 | 0.0038 | 0.0164 | % |
 | Packets of addresses 1 to 5 decoded, at 1 and 5 nA (packets_decoded) | at least 5 | 5, 5 | 5, 5 | 5, 5 | |
 | Modulation depth at 1 and 5 nA (modulation_depth) | at least 10 | 81.9, 81.9 | 80.4, 80.4 | 80.7, 80.7 | % |
 | Switch on-resistance (switch_ron) | at most 180 | | 120.8 | | ohm |
-| Average supply power at 3 nA (power) | at most 5 | 1.904 | | | uW |
+| Average supply power at 3 nA (power) | at most 5 | 1.916 | | | uW |
 | Events with a correctly decoded packet (function_tt, function) | at least 4 | 4 | 4 | 4 | |
-| Bias start-up after a supply step (bias_startup) | at most 20 | 0 | 0 | 0 | us |
+| Bias start-up after a supply step, schematic bias (bias_startup) | at most 20 | 0 | 0 | 0 | us |
 | Packetizer bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0, 0 | | | |
-| Ring clock (ring_clock, stretch) | 0.8 to 1.2 | 0.947 | 0.807 | 1.172 | MHz |
-| Shift under 50 mV, 1 MHz ripple (ripple_shift, stretch) | at most 0.5 | 0.0002 | 0.0003 | 0.0001 | % |
-| Ring period at 1.62 and 1.98 V (ring_period_supply, project row) | 0.75 to 1.35 | 1.078, 1.032 | 1.239, 1.196 | 0.886, 0.854 | us |
-| Bits right in two packets at 1.62 and 1.98 V (packet_path_supply, project row) | at least 10 | 10, 10 | 10, 10 | 10, 10 | |
+| Ring clock (ring_clock, stretch) | 0.8 to 1.2 | 0.949 | 0.951 | 1.060 | MHz |
+| Shift under 50 mV, 1 MHz ripple (ripple_shift, stretch) | at most 0.5 | 0.0009 | 0.0084 | 0.0067 | % |
+| Core alone, gain at 3 nA (core_gain_3na, core) | 5.25 to 8.75 | 6.993 | 6.749 | 6.818 | kHz/nA |
 
-A bias start-up time of 0 means that Iref settles within 5% before the rail reaches 90% of its final value. The model, the OpenROAD flow and the drawn core are not built yet, so their rows are not measured (section 7). The logic rows come from Icarus, not from a corner.
+The project's own rows are given in the next table, from the same runs.
+
+| Row | Limit | tt | ss | ff | Unit |
+|---|---|---|---|---|---|
+| Ring period at 1.62 and 1.98 V (ring_period_supply) | 0.75 to 1.35 | 1.046, 1.037 | 1.052, 1.086 | 0.972, 0.944 | us |
+| Ring period over 8 mismatch samples at 1.62 and 1.98 V (ring_period_mismatch) | 0.75 to 1.35 | | 0.792 to 1.284 | 0.755 to 1.120 | us |
+| Bits right in two packets at 1.62 and 1.98 V (packet_path_supply) | at least 10 | 10, 10 | 10, 10 | 10, 10 | |
+| Event pulses from t = 0 less the comparator's trips after release (event_conversions_only) | 0 | 0 | 0 | 0 | |
+| Bias start-up inside the extracted core (core_bias_startup) | at most 20 | 0 | 4.2 | 0 | us |
+| First event after release, in periods; worst of 1 and 5 nA, release at 2 and 60 us (powerup_first_event) | at most 2 | 1.023 | 1.251 | 0.999 | periods |
+| First period over the next, same cases (powerup_period) | 0.99 to 1.01 | 0.9989 to 1 | 0.9997 to 1 | 0.9983 to 1 | |
+| Current drawn from vint at 0.55 V, reset off (reset_leakage) | at most 30 | 0.63 | 0.56 | 2.26 | pA |
+| Capacitance from rst to vint, extracted (rst_vint_coupling, core) | at most 1 | 0.230 | 0.219 | 0.253 | fF |
+
+A bias start-up time of 0 means that Iref settles within 5% before the rail reaches 90% of its final value. The logic rows come from Icarus, not from a corner. The ring's mismatch range at ff and 1.98 V comes within 0.6% of the window's lower edge, which is the thinnest margin of any row. The model and the OpenROAD flow are not built yet, so their rows are not measured (section 7). The blocks at the crossings of the specification's ranges are in doc/crossings.md.
 
 ## 5 Use
 
-Two commands do all of the set-up on a fresh machine of this kind (with ngspice, Yosys, Icarus Verilog, the SKY130 kit under PDK_ROOT and the `signoff` command installed). The first builds the packetizer and runs the whole macro at typical, printing its figures; the second runs the tests.
+Two commands do all of the set-up on a fresh machine of this kind (with ngspice, Yosys, Icarus Verilog, the SKY130 kit under PDK_ROOT and the `signoff` command installed). The first builds the packetizer and the core's layout and runs the whole macro at typical, printing its figures; the second runs the tests.
 
 ```
 make typical
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `make tables` writes the sizing tables. The Python code needs numpy and pytest, which the Makefile installs into build/venv.
+`make signoff` runs the whole sign-off, `make layout` draws the core, `make crossings` runs the blocks at the crossings of the specification's ranges (doc/crossings.md), `make crossings-decode` decodes packets at those crossings, and `make tables` writes the sizing tables. The Python code needs numpy, pytest and gdstk, which the Makefile installs into build/venv; `make layout-plot` also needs KLayout's Python module.
 
 ## 6 Sign-off and CI
 
-The project needs the sign-off command `signoff`, which judges the project's benches against the locked limits in signoff/piatik.limits.toml. Only a last line of SIGNOFF PASS is signed off. While any row or part stands in signoff/pending the verdict is SIGNOFF OPEN.
+The project needs the sign-off command `signoff`, which judges the project's benches against the locked limits in signoff/piatik.limits.toml and signoff/core.limits.toml. Only a last line of SIGNOFF PASS is signed off. While any row or part stands in signoff/pending the verdict is SIGNOFF OPEN.
 
-CI (.ci/run) installs what it uses, builds everything from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and calls `make test`.
+CI (.ci/run) installs what it uses, builds everything from source, runs `signoff run` on each configuration in signoff/ (piatik, core and crossings), prints signoff/pending and calls `make test`.
 
-That run of .ci/run took 1666 s of wall time on 8 cores, of which `signoff run` took 1619 s; the verdict was SIGNOFF OPEN, with only the rows listed in signoff/pending failing, and `make test` gave 105 passed (108 after the packet-path tests of the next commit). The table below gives each deck's run time as ngspice's `rusage` reports it (elapsed time of a single-thread run, which is close to its CPU time on an unloaded core; eight runs shared the machine).
+### 6.1 Run time of the macro benches
 
-| Deck | Runs | Minutes a run | Minutes in all |
+The carrier runs only around each event, from about 2.5 us of ramp ahead of the threshold to about 11 us after the event (7.5 us in `packets`, which has no transmit-off window), and each record ends at the event its figures need. The tolerances stay as they were, because every looser set tried lost flip-flop states (doc/failures.md, section 4). The table below gives each macro deck's CPU time at tt on the extracted core, as ngspice's `rusage` reports it, run one at a time on an otherwise idle 8-core machine (`signoff sim signoff/piatik.toml BENCH --corner tt --samples 0 -j 1`, 2026-12-25).
+
+| Deck | Accepted points | CPU time (s) |
+|---|---|---|
+| convert | 55,864 | 293 |
+| linearity (five currents) | 51,868 | 300 |
+| packets, 1 nA | 51,970 | 289 |
+| packets, 5 nA | 49,166 | 264 |
+| supply (three sources) | 30,505 | 160 |
+| ripple (two runs) | 22,409 | 126 |
+
+Every run is within the plan's 5 CPU-minutes, and linearity is at the bound, with no margin left.
+
+The new settings were checked against the old ones (carrier on throughout, a 50 ns maximum step in convert, three periods a point) on the same netlists, with the extracted core, at tt and ss (`signoff sim` of each deck in both versions, 2026-12-25). The largest differences are given below.
+
+| Figure | tt, old | tt, new | ss, old | ss, new |
+|---|---|---|---|---|
+| Gain at 3 nA (kHz/nA) | 6.9923 | 6.9923 | 6.7492 | 6.7492 |
+| Period shift, packets on and off (%) | 0.01425 | 0.01424 | 0.00382 | 0.00381 |
+| Linearity frequencies, 1 to 5 nA (kHz) | 7.128 to 34.375 | the same | 6.899, 13.646, 20.248, 26.724, 33.086 | 6.899, 13.647, 20.248, 26.724, 33.086 |
+| Linearity deviation (% of span) | 0.42422 | 0.42441 | 0.50146 | 0.50157 |
+| Supply frequencies at 1.62, 1.8, 1.98 V (kHz) | 21.013, 20.977, 20.943 | 21.013, 20.977, 20.944 | 20.248, 20.222, 20.191 | the same |
+| Supply shift (%) | 0.33043 | 0.33055 | 0.28333 | 0.28344 |
+
+Gain and frequencies move by at most 0.007% and the shift and deviation figures by at most 0.0002 points, against the 0.05% and 0.05 points allowed.
+
+### 6.2 CI run
+
+The run of .ci/run on a clean clone of commit e19f56a, with an empty HOME, took 1317 s of wall time on 8 cores on 2026-12-25. signoff/core.toml and signoff/crossings.toml ended in SIGNOFF PASS, and signoff/piatik.toml in SIGNOFF OPEN, with only the rows of signoff/pending failing; `make test` gave 114 passed. The table below gives each deck's CPU time in that run as `rusage` reports it, with eight runs sharing the machine, which makes each run slower than alone (section 6.1).
+
+| Deck | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| convert (3 corners, 8 mismatch samples) | 11 | 7.3 to 8.5 | 89 |
-| linearity | 3 | 10.9 to 12.3 | 35 |
-| packets (1 and 5 nA) | 6 | 4.0 to 8.2 | 36 |
-| supply | 3 | 5.9 to 8.1 | 22 |
-| ripple | 3 | 4.3 to 4.6 | 13 |
-| packet_path (two sources) | 6 | 0.6 to 0.8 | 4 |
-| ring (corners and two sources) | 9 | 0.2 to 0.3 | 3 |
-| switch, startup | 4 | under 0.1 | under 1 |
-
-The macro runs miss the plan's bound of 5 CPU-minutes a run. The cause is the tolerance set that the packetizer's cells need to simulate correctly (Gear integration, reltol 1e-4, chgtol 1e-16; doc/failures.md, logic item 1a), which made each run about 2.5 times longer. CI still fits its 30-minute aim.
+| convert (3 corners, 8 mismatch samples) | 11 | 305 to 354 | 3,651 |
+| packets (1 and 5 nA) | 6 | 261 to 318 | 1,724 |
+| linearity | 3 | 256 to 345 | 884 |
+| ring (corners, sources and 32 mismatch runs) | 41 | 16 to 25 | 832 |
+| supply | 3 | 167 to 178 | 522 |
+| ripple | 3 | 113 to 129 | 363 |
+| packet_path (two sources) | 6 | 35 to 43 | 237 |
+| powerup, leakage, core_startup, startup, switch | 22 | under 8 | 82 |
+| crossings.toml, every bench | 42 | | 1,191 |
 
 ## 7 Open items
 
-Every row not yet met and every part of the specification not built yet stands in signoff/pending, which CI prints. The design failures met so far are in doc/failures.md, and the review findings with their tests are in doc/design_review.rst.
+Every row not yet met and every part of the specification not built yet stands in signoff/pending, which CI prints: the real-number model and its agreement row, the packetizer's OpenROAD flow and its rows, the capacitor fault that waits for the model, and the datasheet. The design failures met so far are in doc/failures.md, and the review findings with their tests are in doc/design_review.rst.
 
 ## 8 References
 

@@ -17,14 +17,14 @@ The benches and their rows are in signoff/crossings.toml, which holds these six 
 
 ## 2 Results
 
-The figures at each crossing are given in the following table. They come from `signoff run signoff/crossings.toml`, run on 2026-12-25, which ended in SIGNOFF PASS.
+The figures at each crossing are given in the following table. They come from `signoff run signoff/crossings.toml` in the run of .ci/run on a clean clone of commit e19f56a, 2026-12-25, which ended in SIGNOFF PASS.
 
 | Bench       | Figure                       | Limit        | ss_0c_1v98 | ss_70c_1v62 | ff_70c_1v62 | ff_0c_1v98 | ss_passives_low | ff_passives_high |
 |-------------|------------------------------|--------------|-----------:|------------:|------------:|-----------:|----------------:|-----------------:|
 | startup     | bias start-up (us)           | at most 20   | 0          | 0           | 0           | 0          | 0               | 0                |
 | comparator  | delay at the 1 nA slope (us) | at most 1    | 0.799      | 0.725       | 0.450       | 0.538      | 0.582           | 0.668            |
 | oneshot     | reset extension (ns)         | 200 to 600   | 443.5      | 383.8       | 299.9       | 344.2      | 311.0           | 450.4            |
-| oneshot     | second extension (ns)        | 200 to 600   | 442.9      | 383.1       | 299.2       | 343.6      | 310.4           | 449.6            |
+| oneshot     | second extension (ns)        | 200 to 600   | 442.9      | 383.1       | 299.1       | 343.6      | 310.4           | 449.6            |
 | ring        | period (us)                  | 0.75 to 1.35 | 1.086      | 1.009       | 0.972       | 1.036      | 0.795           | 1.222            |
 | switch      | on-resistance (ohm)          | at most 180  | 101.4      | 146.7       | 127.1       | 81.3       | 120.8           | 115.1            |
 | core        | gain at 3 nA (kHz/nA)        | 5.25 to 8.75 | 6.730      | 6.420       | 6.844       | 7.461      | 8.319           | 5.757            |
@@ -53,9 +53,9 @@ The design review found that a ring whose period follows the supply would leave 
 
 | Point            | Sense current | Addresses decoded | Depth  | CPU time |
 |------------------|---------------|-------------------|--------|----------|
-| ff, 70 C, 1.62 V | 1 nA          | 1 2 3 4 5         | 78.94% | 286 s    |
-| ff, 70 C, 1.62 V | 5 nA          | 1 2 3 4 5         | 78.94% | 315 s    |
-| ss, 0 C, 1.98 V  | 1 nA          | 1 2 3 4 5         | 83.15% | 359 s    |
-| ss, 0 C, 1.98 V  | 5 nA          | 1 2 3 4 5         | 83.15% | 280 s    |
+| ff, 70 C, 1.62 V | 1 nA          | 1 2 3 4 5         | 78.94% | 252 s    |
+| ff, 70 C, 1.62 V | 5 nA          | 1 2 3 4 5         | 78.94% | 242 s    |
+| ss, 0 C, 1.98 V  | 1 nA          | 1 2 3 4 5         | 83.15% | 300 s    |
+| ss, 0 C, 1.98 V  | 5 nA          | 1 2 3 4 5         | 83.15% | 295 s    |
 
-The figures come from `signoff sim signoff/piatik.toml packets` at each point and sense current, the commands of `make crossings-decode`, run on 2026-12-25. A run takes about five CPU-minutes, so the four runs would add some 20 CPU-minutes to CI, and they are kept as a make target rather than as rows of signoff/crossings.toml.
+The figures come from `make crossings-decode` on commit e19f56a, 2026-12-25, two runs at a time. The four runs would add some 18 CPU-minutes to CI, so they are kept as a make target rather than as rows of signoff/crossings.toml.

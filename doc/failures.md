@@ -67,5 +67,5 @@ Each attempt at the macro run time is listed with its result. The first three we
 | 2 | chgtol 1e-14 | Clock edges lost at every corner. Rejected. |
 | 3 | device bypass (bypass=1) | 5,049 points, and the second packet was lost at tt. Rejected. |
 | 4 | The carrier only around each event, through smooth gates, in `convert` and `packets` | `convert` at tt from 89,000 to 62,000 points; 19,000 steps of 1 to 10 ns remain inside the carrier's spans. |
-| 5 | Records that end at the event the figures need, and one period a point in `linearity`, `supply` and `ripple` | Every figure within 0.035% or 0.021 points of the old settings at tt and ss (README, section 6). |
+| 5 | Records that end at the event the figures need, and one period a point in `linearity`, `supply` and `ripple` | Every figure within 0.007% or 0.0002 points of the old settings at tt and ss (README, section 6.1). Each macro run at tt alone: 126 to 300 s of CPU. |
 
