@@ -93,12 +93,10 @@ def gated_carrier(record, start):
     for first, last in zip(bounds[:-1], bounds[1:]):
         if not gate[first]:
             continue
-        settled = (time >= time[first] + CARRIER_SETTLE) & (time <= time[last - 1])
-        settled[:first] = False
-        settled[last:] = False
-        if np.count_nonzero(settled) < 2 or np.ptp(time[settled]) < 2 * CARRIER_PERIOD:
+        begin = np.searchsorted(time, time[first] + CARRIER_SETTLE)
+        if last - begin < 2 or time[last - 1] - time[begin] < 2 * CARRIER_PERIOD:
             continue
-        span_centres, span_amplitude = envelope.amplitude(time[settled], piezo[settled])
+        span_centres, span_amplitude = envelope.amplitude(time[begin:last], piezo[begin:last])
         centres.append(span_centres)
         amplitude.append(span_amplitude)
     if not centres:
@@ -159,8 +157,7 @@ def convert(folder):
                             drops, CONVERT_ADDRESS, PACKET_WINDOW) if decoded else 0
 
     # every event pulse from t = 0 against the comparator's trips after release
-    event = column(record, "event")
-    pulses = frequency.rising_edges(time, event, 0.5 * float(np.max(event)))
+    pulses = events_after(record, -np.inf)
     trips = frequency.rising_edges(time, column(record, "vint"), VREF)
     conversions = np.count_nonzero(trips > RELEASE_CONVERT)
 
