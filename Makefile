@@ -7,7 +7,7 @@ VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all tables packetizer layout layout-plot logic test typical signoff crossings crossings-decode clean
+.PHONY: all tables packetizer layout layout-plot logic flow model-linearity characteristics plots test typical signoff crossings crossings-decode clean
 
 all: $(VENV)/ready packetizer layout
 
@@ -17,7 +17,7 @@ all: $(VENV)/ready packetizer layout
 
 $(VENV)/ready:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest gdstk
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy pytest gdstk matplotlib
 	touch $@
 
 # ----------------------------------------------------------------------------
@@ -58,11 +58,43 @@ layout-plot: layout
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 logic: $(BUILD)/packetizer/packetizer.spice
-	iverilog -g2012 -o $(BUILD)/packetizer/tb_rtl tb/packetizer_tb.sv rtl/packetizer.sv
-	vvp -n $(BUILD)/packetizer/tb_rtl
+	rm -f $(BUILD)/packetizer/tb_rtl.log $(BUILD)/packetizer/tb_gate.log
+	iverilog -g2012 -o $(BUILD)/packetizer/tb_rtl tb/packetizer_tb.sv \
+	    model/piatik_model.sv model/converter.sv model/ring.sv rtl/packetizer.sv
+	vvp -n -l $(BUILD)/packetizer/tb_rtl.log $(BUILD)/packetizer/tb_rtl +netlist=rtl
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(BUILD)/packetizer/tb_gate tb/packetizer_tb.sv \
+	    model/piatik_model.sv model/converter.sv model/ring.sv \
 	    $(BUILD)/packetizer/packetizer.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
-	vvp -n $(BUILD)/packetizer/tb_gate
+	vvp -n -l $(BUILD)/packetizer/tb_gate.log $(BUILD)/packetizer/tb_gate +netlist=mapped
+# figures of the bench, summed over both runs. A run that printed no counts fails.
+	awk '/ run: [0-9]+ failed checks, [0-9]+ unknown outputs$$/ { runs++; failures += $$3; unknown += $$6 } \
+	    END { if (runs != 2) { print "error: " runs + 0 " of 2 logic runs printed their counts"; exit 1 } \
+	          print "failures = " failures; print "unknown_outputs = " unknown }' \
+	    $(BUILD)/packetizer/tb_rtl.log $(BUILD)/packetizer/tb_gate.log
+
+# ----------------------------------------------------------------------------
+# Packetizer through the stock OpenROAD flow, slow and fast corners
+# ----------------------------------------------------------------------------
+
+flow:
+	flow/run.sh
+
+# ----------------------------------------------------------------------------
+# Datasheet curves and the model's dense linearity sweep, from a run's records
+# ----------------------------------------------------------------------------
+
+SPEC ?= $(BUILD)/signoff/piatik/spec
+RUN  ?= signoff run signoff/piatik.toml at commit $(shell git rev-parse --short HEAD)
+
+plots: $(VENV)/ready
+	$(PYTHON) -m piatik.plots $(SPEC) --out doc
+
+model-linearity: $(VENV)/ready
+	$(PYTHON) -m piatik.model sweep $(SPEC) doc/model_linearity "$(RUN)"
+
+# the characteristics table of the datasheet
+characteristics:
+	python3 -m piatik.characteristics signoff/piatik.toml $(SPEC) --into doc/datasheet.md
 
 # ----------------------------------------------------------------------------
 # Tests and runs

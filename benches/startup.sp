@@ -38,7 +38,10 @@ XLC     dref  vbn   0     0     sky130_fd_pr__nfet_01v8  w=1   l=2  ad=0.29  as=
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 20n 100u 0 0.2u uic
+wrdata startup.txt v(vdd) i(vcopy) i(vbias)
 
 * final values
 let rail_end = -1

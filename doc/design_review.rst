@@ -10,7 +10,8 @@ case, its severity, the fix and the test or run that covers it. Runs are named
 by their command; ``signoff run`` means ``signoff run signoff/piatik.toml`` in CI
 on the commit that carries this table, with the converter core extracted from
 its layout. The findings of the review of the first landing (S1 to S7) are in
-section 2.
+section 2, and those of the plan for the model, the logic and the flow (T1 to
+T5) in section 3.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +54,8 @@ section 2.
        reset (``vstart_mv``) at 1.62 and 1.98 V. The ``leakage`` bench holds
        vint at 0.55 V with the reset off and prints the current drawn, at
        every corner (project row ``reset_leakage``, at most 30 pA, finding
-       S6).
+       S6). The model takes its start level from its own core run at 5 nA
+       in the ``model`` bench (finding T4).
    * - R4
      - serious
      - A ring range and decoder window over 2:1 let 2T read as T, and address
@@ -212,3 +214,76 @@ the runs that cover them are given below.
        (doc/failures.md, circuits items 20 and 23; project row
        ``core_bias_startup``).
 
+
+3 Review of the plan for the model, the logic and the flow
+----------------------------------------------------------
+
+The plan for the model, the packetizer's bench and its flow was reviewed
+against the drawn core before they were built. The findings and the runs that
+cover them are given below, with results from @RUN@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, result
+   * - T1
+     - serious
+     - Once the core is drawn, the macro benches simulate the core extracted
+       from the GDS, so a wrong MIM size patched into
+       circuits/integrator.spice changes no simulated netlist and the
+       capacitor fault goes uncaught.
+     - layout/core.py reads every size from circuits/, the fault
+       (tests/faults/integrating_capacitor.patch) carries
+       ``build = "make layout"``, and the model takes its capacitance from the
+       extracted core.
+     - ``signoff run``, faults check: the capacitor fault fails the model's
+       gain row (``model_gain``) with @FAULT_GAIN@.
+   * - T2
+     - serious
+     - A ring clock of 833.33 ns and an event clock of 25 us have no common
+       period, so OpenSTA times acknowledge to request across them at 0.1 ns
+       (worst setup -1.15 ns at ss), while declaring them asynchronous leaves
+       the crossings untimed.
+     - The ring clock is constrained at 0.75 us, and both crossings are
+       bounded by ``set_max_delay`` from the handshake with the reason in
+       flow/packetizer.sdc (300 ns from start to clk, 15.9 us from clk to
+       start).
+     - ``flow`` bench: 0 routing violations, setup slack 147.77 ns slow and
+       149.31 ns fast, hold slack 0.135 ns slow and 0.118 ns fast.
+   * - T3
+     - serious
+     - A logic bench that reads the model bench's parameter file finds
+       nothing on a clean clone, and parallel corners overwrite a shared path.
+     - The packetizer bench drives the model at the ends of its parameters'
+       ranges (ring period 0.75 and 1.35 us, 1 and 5 nA), written in the
+       bench. Every bench writes only in its own run folder, the flow too.
+     - ``logic`` bench in .ci/run on a clean clone: 0 failed checks and 0
+       unknown outputs on the RTL and the mapped netlist (rows
+       ``logic_bench`` and ``logic_reset``).
+   * - T4
+     - serious
+     - A model that takes trip level, start level and dead time from the
+       core run that it is compared with, and C as I t / dV, reproduces the
+       measured period whatever the circuit does.
+     - Each parameter from its own block run: C from the admittance at vint
+       of the extracted core, the comparator's trip and delays from ramps at
+       the 1 and 5 nA slopes, the start level from a core run at 5 nA, the
+       one-shot's delay and extension, the leakage and the ring from their
+       own decks. The compared core run supplies only its period.
+     - ``model`` bench at every corner, row ``model_agreement``:
+       @AGREEMENT@.
+   * - T5
+     - moderate
+     - In Icarus, ``assert ... else $error`` prints an ERROR line that the
+       sign-off reads as a crash rather than a failed check, so the
+       bit-order fault would no longer count as caught.
+     - The bench reports its checks only as printed counts and ends normally
+       when a check fails.
+     - ``signoff run``, faults check: the bit-order fault
+       (tests/faults/packetizer_bit_order.patch) fails ``logic_bench`` with
+       @BITORDER@ failed checks.

@@ -1,205 +1,355 @@
 // ----------------------------------------------------------------------------
-// packetizer_tb.sv   Self-checking packetizer testbench
+// packetizer_tb.sv   Self-checking packetizer testbench around the model
 // ----------------------------------------------------------------------------
 
-`timescale 1ns / 1ps
+`timescale 1s / 1fs
 
-module packetizer_tb;
+module packetizer_case #(
+    parameter real PERIOD  = 1.05e-6,
+    parameter real CURRENT = 3e-9
+);
 
-    localparam real HALF_PERIOD = 500.0;   // 1 MHz ring
-    localparam real RING_DELAY  = 200.0;   // enable to first clk rise, less than half a period
-    localparam real PULSE       = 1000.0;  // one-shot reset pulse
-    localparam real SPACING     = 25000.0; // shortest conversion period
+    // converter, typical
+    localparam real CAPACITANCE   = 229e-15;
+    localparam real START_LEVEL   = -4.4e-3;
+    localparam real TRIP_LEVEL    = 0.5975;
+    localparam real HYSTERESIS    = 12.2e-3;
+    localparam real SLOPE_SLOW    = 4.36e3;
+    localparam real SLOPE_FAST    = 2.18e4;
+    localparam real DELAY_SLOW    = 1.23e-6;
+    localparam real DELAY_FAST    = 0.80e-6;
+    localparam real FALL_DELAY    = 135e-9;
+    localparam real ONESHOT_DELAY = 0.5e-9;
+    localparam real EXTENSION     = 386e-9;
+    localparam real LEAKAGE       = 0.63e-12;
+    localparam real FIRST_EDGE    = 0.45 * PERIOD;
 
-    logic       clk     = 1'b0;
-    logic       start;
-    logic       tx_en   = 1'b0;
-    logic [2:0] addr    = 3'd0;
+    // bench timing
+    localparam real RAMP       = CAPACITANCE * (TRIP_LEVEL - START_LEVEL) / (CURRENT - LEAKAGE);
+    localparam real TIMEOUT    = 2.0 * RAMP + 10e-6;
+    localparam real PACKET     = FIRST_EDGE + 5.0 * PERIOD + 1e-6;
+    localparam real MID_PACKET = FIRST_EDGE + 1.5 * PERIOD;
+
+    // A current burst of 100 nA trips the converter again about 2 us after
+    // an event, well inside the packet at either ring period.
+    localparam real BURST = 100e-9;
+
+    real        current = CURRENT;
+    logic       tx_en   = 1'b1;
+    logic [2:0] addr    = 3'd5;
     logic       rst_n;
+    logic       rst;
+    logic       event_out;
     logic       data;
     logic       ring_en;
+    logic       clk;
 
-    packetizer dut (
-        .clk     (clk),
-        .start   (start),
-        .tx_en   (tx_en),
-        .addr    (addr),
-        .rst_n   (rst_n),
-        .data    (data),
-        .ring_en (ring_en)
+    piatik_model #(
+        .CAPACITANCE   (CAPACITANCE),
+        .START_LEVEL   (START_LEVEL),
+        .TRIP_LEVEL    (TRIP_LEVEL),
+        .HYSTERESIS    (HYSTERESIS),
+        .SLOPE_SLOW    (SLOPE_SLOW),
+        .SLOPE_FAST    (SLOPE_FAST),
+        .DELAY_SLOW    (DELAY_SLOW),
+        .DELAY_FAST    (DELAY_FAST),
+        .FALL_DELAY    (FALL_DELAY),
+        .ONESHOT_DELAY (ONESHOT_DELAY),
+        .EXTENSION     (EXTENSION),
+        .LEAKAGE       (LEAKAGE),
+        .PERIOD        (PERIOD),
+        .FIRST_EDGE    (FIRST_EDGE)
+    ) dut (
+        .current   (current),
+        .tx_en     (tx_en),
+        .addr      (addr),
+        .rst_n     (rst_n),
+        .rst       (rst),
+        .event_out (event_out),
+        .data      (data),
+        .ring_en   (ring_en),
+        .clk       (clk)
     );
 
     int         failures        = 0;
     int         unknown_outputs = 0;
+    bit         done            = 1'b0;
     bit         reset_seen      = 1'b0;
+    bit         stray           = 1'b0;
+
+    bit         sending         = 1'b0;
+    bit         decoding        = 1'b0;
+    logic [4:0] expected;
+    logic [4:0] received;
     int         rises           = 0;
-    logic [4:0] bits;
 
-    // gated ring model
-    // A disabled ring idles with clk low. An enable that falls while clk is
-    // high lets the half cycle finish, as the gated ring does.
-    always begin
-        wait (ring_en === 1'b1);
-        #(RING_DELAY) clk = 1'b1;
-        #(HALF_PERIOD) clk = 1'b0;
-        while (ring_en === 1'b1) begin
-            #(HALF_PERIOD) clk = 1'b1;
-            #(HALF_PERIOD) clk = 1'b0;
-        end
-    end
-
-    // bit capture, sampled mid-bit
-    always @(posedge clk) begin
-        rises = rises + 1;
-        #(HALF_PERIOD / 2) bits = {bits[3:0], data};
-    end
-
-    // unknown outputs after reset
-    always @(data or ring_en or posedge reset_seen) begin
-        if (reset_seen && ($isunknown(data) || $isunknown(ring_en))) begin
-            unknown_outputs = unknown_outputs + 1;
-            $display("%t  unknown output: data=%b ring_en=%b", $realtime, data, ring_en);
-        end
-    end
+    int         events          = 0;
+    int         trips           = 0;
+    int         accepted        = 0;
+    int         enables         = 0;
+    int         packets         = 0;
+    int         silences        = 0;
+    int         busy_events     = 0;
+    int         aborted         = 0;
 
     task automatic check(input bit condition, input string message);
         if (!condition) begin
-            failures = failures + 1;
-            $display("%t  FAIL  %s", $realtime, message);
+            failures++;
+            $display("%12.3f us  %m  FAIL  %s", $realtime * 1e6, message);
         end
     endtask
 
-    task automatic pulse_start();
-        start = 1'b1;
-        #(PULSE) start = 1'b0;
+    // ------------------------------------------------------------------------
+    // Scoreboard
+    // ------------------------------------------------------------------------
+
+    // expected traffic
+    // An event sends a packet when tx_en is high and no packet is under way,
+    // and nothing otherwise.
+    always @(posedge event_out) begin
+        events++;
+        if (sending)
+            busy_events++;
+        else if (tx_en === 1'b1) begin
+            sending  = 1'b1;
+            decoding = 1'b1;
+            expected = {1'b1, addr, 1'b0};
+            received = 'x;
+            rises    = 0;
+            accepted++;
+        end else
+            silences++;
+    end
+
+    // packet decoding
+    // The busy period ends at clk rise 5, and data is sampled at every clk
+    // fall, half a bit after it changed.
+    always @(posedge clk)
+        if (!stray) begin
+            check(sending, "clk rise with no packet due");
+            rises++;
+            if (rises == 5)
+                sending = 1'b0;
+        end
+
+    always @(negedge clk)
+        if (!stray && decoding) begin
+            received = {received[3:0], data};
+            if (rises == 5) begin
+                check(received === expected, $sformatf("packet for address %0d: bits %b, %b expected",
+                                                       expected[3:1], received, expected));
+                check(ring_en === 1'b0, "ring_en still high after clk rise 5");
+                packets++;
+                decoding = 1'b0;
+            end
+        end
+
+    always @(negedge rst_n)
+        if (decoding) begin
+            aborted++;
+            sending  = 1'b0;
+            decoding = 1'b0;
+        end
+
+    always @(posedge data)
+        if (reset_seen && !decoding)
+            check(1'b0, "data rose with no packet due");
+
+    always @(posedge ring_en)
+        if (reset_seen)
+            enables++;
+
+    always @(posedge dut.converter.compare)
+        if (rst_n === 1'b1)
+            trips++;
+
+    // unknown outputs after reset
+    always @(data or ring_en or posedge reset_seen)
+        if (reset_seen && ($isunknown(data) || $isunknown(ring_en))) begin
+            unknown_outputs++;
+            $display("%12.3f us  %m  unknown output: data=%b ring_en=%b", $realtime * 1e6, data, ring_en);
+        end
+
+    // ------------------------------------------------------------------------
+    // Stimulus
+    // ------------------------------------------------------------------------
+
+    task automatic await_event(input string name);
+        bit seen = 1'b0;
+        fork
+            begin
+                @(posedge event_out);
+                seen = 1'b1;
+            end
+            #(TIMEOUT);
+        join_any
+        disable fork;
+        check(seen, {name, ": no conversion event"});
     endtask
 
-    // one event and the packet it must or must not send
-    task automatic event_packet(input bit expect_packet, input logic [2:0] address,
-                                input string name);
+    task automatic settled(input string name);
+        check(!decoding, $sformatf("%s: packet unfinished after %0d clk rises", name, rises));
+        check(data === 1'b0 && ring_en === 1'b0, {name, ": outputs not idle after the packet"});
+        sending  = 1'b0;
+        decoding = 1'b0;
+    endtask
+
+    // one event, and the packet or silence it must give
+    task automatic conversion(input logic enable, input logic [2:0] address, input string name);
+        int sent  = packets;
+        int quiet = silences;
+        tx_en = enable;
         addr  = address;
-        rises = 0;
-        bits  = 'x;
-        fork
-            pulse_start();
-            begin
-                #20;
-                check(ring_en === expect_packet, {name, ": ring_en after start"});
-            end
-        join
-        #(10 * HALF_PERIOD + 2000.0);
-        if (expect_packet) begin
-            check(rises == 5, $sformatf("%s: %0d clk rises, 5 expected", name, rises));
-            check(bits === {1'b1, address, 1'b0},
-                  $sformatf("%s: bits %b, %b expected", name, bits, {1'b1, address, 1'b0}));
-        end else
-            check(rises == 0, $sformatf("%s: %0d clk rises, none expected", name, rises));
-        check(ring_en === 1'b0, {name, ": ring_en low after the packet"});
-        check(data === 1'b0, {name, ": data low after the packet"});
-        #(SPACING);
+        await_event(name);
+        #(PACKET);
+        settled(name);
+        if (enable)
+            check(packets == sent + 1, {name, ": no packet"});
+        else
+            check(silences == quiet + 1, {name, ": event not silent"});
+    endtask
+
+    // a release of rst_n, which must send nothing
+    task automatic release_reset(input string name);
+        int earlier = events;
+        rst_n = 1'b1;
+        #(EXTENSION + PACKET);
+        check(events == earlier && enables == accepted && ring_en === 1'b0, {name, " sent a packet"});
     endtask
 
     initial begin
-        // power-on reset, start held high by the integrator reset
-        // Both begin unknown, so that the flip-flops see real edges.
-        rst_n = 1'b0;
-        #1 start = 1'b1;
-        #100;
-        check(data === 1'b0 && ring_en === 1'b0, "outputs cleared by rst_n");
-        reset_seen = 1'b1;
-        tx_en = 1'b1;
-        addr  = 3'd5;
-        #1000;
+        int address;
 
-        // rst_n released under a high start
-        rises = 0;
-        rst_n = 1'b1;
-        #(20 * HALF_PERIOD);
-        check(ring_en === 1'b0 && rises == 0, "release of rst_n with start high sent a packet");
-        start = 1'b0;
-        #(SPACING);
+        // power-on hold
+        // rst_n starts unknown, so that the flip-flops see a real edge.
+        #(1e-9) rst_n = 1'b0;
+        #(100e-9);
+        check(data === 1'b0 && ring_en === 1'b0 && event_out === 1'b0, "outputs cleared by rst_n");
+        reset_seen = 1'b1;
+        #(1e-6);
+        release_reset("release of rst_n under a high rst");
 
         // every address
-        for (int address = 0; address < 8; address++)
-            event_packet(1'b1, address[2:0], $sformatf("address %0d", address));
+        for (address = 0; address < 8; address++)
+            conversion(1'b1, address[2:0], $sformatf("address %0d", address));
 
         // tx_en low at the event
-        tx_en = 1'b0;
-        #1000;
-        event_packet(1'b0, 3'd5, "tx_en low");
+        conversion(1'b0, 3'd5, "tx_en low");
 
-        // tx_en rising while start is high must not count
-        fork
-            pulse_start();
-            #(PULSE / 2) tx_en = 1'b1;
-        join
-        #(10 * HALF_PERIOD);
-        check(ring_en === 1'b0, "tx_en rising during start sent a packet");
-        #(SPACING);
-        event_packet(1'b1, 3'd5, "tx_en back high");
+        // tx_en rising while rst is high must not count
+        await_event("tx_en rising during rst");
+        #(EXTENSION / 2.0) tx_en = 1'b1;
+        check(rst === 1'b1, "tx_en rising during rst: rst already low");
+        #(PACKET);
+        settled("tx_en rising during rst");
+        conversion(1'b1, 3'd5, "tx_en back high");
 
-        // tx_en falling mid-packet
-        addr  = 3'd6;
-        rises = 0;
-        bits  = 'x;
-        fork
-            pulse_start();
-            #(RING_DELAY + 3 * HALF_PERIOD) tx_en = 1'b0;
-        join
-        #(10 * HALF_PERIOD + 2000.0);
-        check(rises == 5, "tx_en falling mid-packet: packet cut short");
-        check(bits === 5'b11100, $sformatf("tx_en falling mid-packet: bits %b", bits));
-        check(ring_en === 1'b0, "tx_en falling mid-packet: ring_en left high");
-        tx_en = 1'b1;
-        #(SPACING);
+        // tx_en falling mid-packet, then low at the next event
+        addr = 3'd6;
+        await_event("tx_en falling mid-packet");
+        #(MID_PACKET) tx_en = 1'b0;
+        #(PACKET);
+        settled("tx_en falling mid-packet");
+        conversion(1'b0, 3'd6, "tx_en low after the packet");
 
         // event while busy
+        tx_en = 1'b1;
         addr  = 3'd3;
-        rises = 0;
-        bits  = 'x;
-        pulse_start();
-        #(RING_DELAY + HALF_PERIOD);
-        pulse_start();
-        #(10 * HALF_PERIOD + 2000.0);
-        check(rises == 5, $sformatf("event while busy: %0d clk rises", rises));
-        check(bits === 5'b10110, $sformatf("event while busy: bits %b", bits));
-        check(ring_en === 1'b0, "event while busy: ring_en left high");
-        #(SPACING);
-        event_packet(1'b1, 3'd3, "after the event while busy");
+        await_event("current burst");
+        current = BURST;
+        await_event("event while busy");
+        current = CURRENT;
+        check(busy_events == 1, "event while busy: it came after the packet");
+        #(PACKET);
+        settled("event while busy");
+        conversion(1'b1, 3'd3, "after the event while busy");
 
         // stray clk edges while idle, as a stopping ring may leave
-        rises = 0;
+        stray = 1'b1;
         repeat (3) begin
-            #(HALF_PERIOD) clk = 1'b1;
-            #(HALF_PERIOD) clk = 1'b0;
+            force dut.clk = 1'b1;
+            #(PERIOD / 2.0) force dut.clk = 1'b0;
+            #(PERIOD / 2.0);
         end
-        check(data === 1'b0 && ring_en === 1'b0, "stray clk edges while idle moved the outputs");
-        #(SPACING);
-        event_packet(1'b1, 3'd1, "after stray clk edges");
+        release dut.clk;
+        stray = 1'b0;
+        check(data === 1'b0 && ring_en === 1'b0 && enables == accepted,
+              "stray clk edges while idle moved the outputs");
+        conversion(1'b1, 3'd1, "after stray clk edges");
 
         // rst_n low mid-packet
-        addr  = 3'd7;
-        fork
-            pulse_start();
-            #(RING_DELAY + 2 * HALF_PERIOD) rst_n = 1'b0;
-        join
-        #10;
+        addr = 3'd7;
+        await_event("rst_n low mid-packet");
+        #(MID_PACKET) rst_n = 1'b0;
+        #(10e-9);
         check(data === 1'b0 && ring_en === 1'b0, "rst_n low mid-packet: outputs not cleared");
-        start = 1'b1;
-        #1000;
-        rises = 0;
-        rst_n = 1'b1;
-        #(20 * HALF_PERIOD);
-        check(ring_en === 1'b0 && rises == 0, "second release of rst_n with start high");
-        start = 1'b0;
-        #(SPACING);
-        event_packet(1'b1, 3'd2, "after reset mid-packet");
+        check(rst === 1'b1, "rst_n low mid-packet: rst not held");
+        #(2e-6);
+        release_reset("release of rst_n after a packet was cut");
+        conversion(1'b1, 3'd2, "after reset mid-packet");
 
-        check(unknown_outputs == 0, "unknown outputs after reset");
-        // The counts are the bench's figures; a failed check is reported
-        // by them, so the run itself still ends normally.
-        $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
+        // rst_n low before clk rise 1, while rst is still high
+        addr = 3'd4;
+        await_event("rst_n low before the first bit");
+        #(FIRST_EDGE / 2.0) rst_n = 1'b0;
+        #(10e-9);
+        check(data === 1'b0 && ring_en === 1'b0, "rst_n low before the first bit: outputs not cleared");
+        #(2e-6);
+        release_reset("release of rst_n before the first bit");
+        conversion(1'b1, 3'd4, "after reset before the first bit");
+
+        // rst_n low during a ramp
+        rst_n = 1'b0;
+        #(2e-6);
+        release_reset("release of rst_n during a ramp");
+        conversion(1'b1, 3'd0, "after reset during a ramp");
+
+        // tallies
+        check(aborted == 2, $sformatf("%0d packets cut by rst_n, 2 expected", aborted));
+        check(events == trips, $sformatf("%0d events for %0d comparator trips", events, trips));
+        check(enables == accepted, $sformatf("ring enabled %0d times for %0d packets", enables, accepted));
+        done = 1'b1;
+    end
+
+endmodule
+
+module packetizer_tb;
+
+    localparam real WATCHDOG = 20e-3;
+
+    packetizer_case #(.PERIOD(0.75e-6), .CURRENT(1e-9)) fast_ring_low_current  ();
+    packetizer_case #(.PERIOD(0.75e-6), .CURRENT(5e-9)) fast_ring_high_current ();
+    packetizer_case #(.PERIOD(1.35e-6), .CURRENT(1e-9)) slow_ring_low_current  ();
+    packetizer_case #(.PERIOD(1.35e-6), .CURRENT(5e-9)) slow_ring_high_current ();
+
+    string netlist = "rtl";
+    int    failures;
+    int    unknown_outputs;
+    bit    finished;
+
+    // The run reports its counts under its own label, and the Makefile adds
+    // those of the RTL and mapped runs into the bench's figures.
+    initial begin
+        void'($value$plusargs("netlist=%s", netlist));
+        fork
+            wait (fast_ring_low_current.done && fast_ring_high_current.done &&
+                  slow_ring_low_current.done && slow_ring_high_current.done);
+            #(WATCHDOG);
+        join_any
+        disable fork;
+
+        finished = fast_ring_low_current.done && fast_ring_high_current.done &&
+                   slow_ring_low_current.done && slow_ring_high_current.done;
+        failures = fast_ring_low_current.failures + fast_ring_high_current.failures +
+                   slow_ring_low_current.failures + slow_ring_high_current.failures;
+        unknown_outputs = fast_ring_low_current.unknown_outputs + fast_ring_high_current.unknown_outputs +
+                          slow_ring_low_current.unknown_outputs + slow_ring_high_current.unknown_outputs;
+        if (!finished) begin
+            failures++;
+            $display("%12.3f us  FAIL  cases unfinished at the watchdog", $realtime * 1e6);
+        end
+
+        $display("%s run: %0d failed checks, %0d unknown outputs", netlist, failures, unknown_outputs);
         $finish;
     end
 

@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------------
+# packetizer.sdc   Packetizer constraints for the stock flow
+# ----------------------------------------------------------------------------
+
+# ----------------------------------------------------------------------------
+# Clocks
+# ----------------------------------------------------------------------------
+
+# The ring is timed at the short end of its 0.75 to 1.35 us period window.
+create_clock -name clk   -period 750.0   [get_ports clk]
+
+# start is the one-shot's reset pulse, once a conversion. 22.9 us is the
+# shortest conversion period (5 nA at 8.75 kHz/nA), and the pulse is high
+# for at least the 200 ns extension.
+create_clock -name start -period 22900.0 -waveform {0.0 200.0} [get_ports start]
+
+set_clock_uncertainty -setup 0.2  [all_clocks]
+set_clock_uncertainty -hold  0.05 [all_clocks]
+
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# ----------------------------------------------------------------------------
+# Drivers and loads
+# ----------------------------------------------------------------------------
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
+
+# data drives the modulator's first inverter and ring_en the ring's gating
+# NAND, each about 3 fF of gate behind 6 to 8 fF of wire.
+set_load 0.015 [all_outputs]
+
+# ----------------------------------------------------------------------------
+# Port budgets
+# ----------------------------------------------------------------------------
+
+# tx_en must be steady 1 us before an event and may change at the event.
+set_input_delay  -clock start -max 21900.0 [get_ports tx_en]
+set_input_delay  -clock start -min 0.0     [get_ports tx_en]
+
+# addr is a strap and rst_n is released while the ring is stopped, so both
+# get the usual fifth of the ring period.
+set_input_delay  -clock clk -max 150.0   [get_ports {addr[*] rst_n}]
+set_input_delay  -clock clk -min 0.0     [get_ports {addr[*] rst_n}]
+
+set_output_delay -clock clk -max 150.0   [get_ports {data ring_en}]
+set_output_delay -clock clk -min 0.0     [get_ports {data ring_en}]
+
+# ----------------------------------------------------------------------------
+# Handshake crossings
+# ----------------------------------------------------------------------------
+
+# A new request must reach the frame register, and ring_en its pin, before
+# the ring's first rising edge. That edge comes 0.45 to 0.47 us after the
+# enable at ff, tt and ss, so 0.3 us leaves 150 ns for mismatch and the
+# clock tree, which this bound does not count.
+set_max_delay 300.0 -ignore_clock_latency -from [get_clocks start] -to [get_clocks clk]
+
+# acknowledge toggles on the fifth ring edge of a packet, and busy must
+# settle before the next event. Events are 22.9 us apart at least and a
+# packet lasts at most 5 x 1.35 us, which leaves 15.9 us.
+set_max_delay 15900.0 -ignore_clock_latency -from [get_clocks clk] -to [get_clocks start]
+
+# The handshake never lets both ends change together. The ring is stopped
+# when request toggles, and request is held by busy while acknowledge
+# toggles, so a hold check between the two clocks has no meaning. rst_n,
+# budgeted on the ring clock, rises while the one-shot holds start high,
+# far from any rising edge of start.
+set_false_path -hold -from [get_clocks start] -to [get_clocks clk]
+set_false_path -hold -from [get_clocks clk]   -to [get_clocks start]
+
+# ----------------------------------------------------------------------------
+# Built tree
+# ----------------------------------------------------------------------------
+
+# The repair after the tree and the final timing read this file again, and
+# must time the clocks through the tree, not as ideal.
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}

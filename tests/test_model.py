@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# test_model.py   Model parameters and the real-number model's period
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from piatik import model
+
+
+def levels(values, rst=0.0, vbn=0.55):
+    return [{"level_v": level, "c_ff": value, "rst_v": rst, "vbn_v": vbn} for level, value in values]
+
+
+# ----------------------------------------------------------------------------
+# Capacitance over the ramp
+# ----------------------------------------------------------------------------
+
+def test_constant_capacitance():
+    points = levels([(0.0, 200.0), (0.3, 200.0), (0.6, 200.0)])
+    assert model.ramp_capacitance(points, 0.0, 0.6) == pytest.approx(200e-15, rel=1e-9)
+
+
+def test_linear_capacitance_is_its_mean():
+    # C = 300 fF - 200 fF/V * v, mean over 0.1 to 0.5 V is C(0.3 V) = 240 fF
+    points = levels([(0.0, 300.0), (0.6, 180.0)])
+    assert model.ramp_capacitance(points, 0.1, 0.5) == pytest.approx(240e-15, rel=1e-6)
+
+
+def test_capacitance_held_beyond_the_last_level():
+    points = levels([(0.0, 250.0), (0.5, 200.0)])
+    assert model.ramp_capacitance(points, 0.5, 0.6) == pytest.approx(200e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("rst, vbn", [(1.8, 0.55), (0.0, 0.0)])
+def test_capacitance_refused_with_reset_on_or_bias_off(rst, vbn):
+    points = levels([(0.0, 200.0), (0.6, 200.0)], rst=rst, vbn=vbn)
+    with pytest.raises(model.ModelError):
+        model.ramp_capacitance(points, 0.0, 0.6)
+
+
+# ----------------------------------------------------------------------------
+# Model period against its own equation
+# ----------------------------------------------------------------------------
+
+PARAMETERS = {
+    "CAPACITANCE": 229e-15, "START_LEVEL": -4.4e-3, "TRIP_LEVEL": 0.5975, "HYSTERESIS": 12.2e-3,
+    "SLOPE_SLOW": 4.36e3, "SLOPE_FAST": 2.18e4, "DELAY_SLOW": 1.23e-6, "DELAY_FAST": 0.80e-6,
+    "FALL_DELAY": 135e-9, "ONESHOT_DELAY": 0.5e-9, "EXTENSION": 386e-9, "LEAKAGE": 0.63e-12,
+    "PERIOD": 1.05e-6, "FIRST_EDGE": 0.47e-6,
+}
+
+
+def expected_period(current, p):
+    slope = (current - p["LEAKAGE"]) / p["CAPACITANCE"]
+    b = (p["DELAY_SLOW"] - p["DELAY_FAST"]) / (1 / p["SLOPE_SLOW"] - 1 / p["SLOPE_FAST"])
+    a = p["DELAY_FAST"] - b / p["SLOPE_FAST"]
+    return ((p["TRIP_LEVEL"] - p["START_LEVEL"]) / slope + a + b / slope
+            + p["ONESHOT_DELAY"] + p["FALL_DELAY"] + p["EXTENSION"])
+
+
+def test_model_period_follows_its_equation(tmp_path):
+    model.write_parameters(PARAMETERS, tmp_path / "model_parameters.svh")
+    currents = [1e-9, 3e-9, 5e-9]
+    points = model.run_model(tmp_path, currents)
+    for current, (_, period_us, _) in zip(currents, points):
+        assert period_us * 1e-6 == pytest.approx(expected_period(current, PARAMETERS), rel=1e-6)
+
+
+def test_model_without_parameters_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.run_model(tmp_path, [3e-9])

@@ -2,6 +2,8 @@
 
 Piatik is an open SKY130 uplink macro for a battery-less ingestible biosensing tag. A sensor current of 1 to 5 nA is converted to a pulse rate of 7 kHz/nA, and every conversion event sends an on-off-keyed backscatter packet (a header 1 and three address bits) into the tag's piezo transducer. The count is kept while the tag's own transmitter switches on the same supply. Every analog block is hand-written SPICE on the kit's devices, and the packetizer is SystemVerilog mapped to sky130_fd_sc_hd and simulated as the cells' transistors.
 
+The datasheet is doc/datasheet.md, with the electrical characteristics at every corner, the main curves, the real-number model and the packetizer's timing.
+
 ## 1 Design
 
 The sensor current charges a MIM capacitor on vint. A continuous-time comparator fires when vint crosses the 0.6 V threshold vref, and the level-sensitive one-shot holds the integrator discharged while the comparator is high and for about 300 ns after it falls. That reset pulse is the conversion event. It also starts a packet: the packetizer enables the gated current-starved ring, whose 1 MHz clock shifts out {1, A2, A1, A0} to the NMOS switch across the piezo, and the ring stops after the fourth bit.
@@ -54,7 +56,8 @@ Each block is one subcircuit in circuits/, with the reasons for its sizes beside
 | ring | ring.spice | three starved stages with 200 fF lvt PMOS gate capacitors, NAND gating held through the clock's high phase, Schmitt trigger and clock driver |
 | modulator | modulator.spice | two-inverter driver, 7 um NMOS switch, Rm of 3552 ohm high poly |
 | packetizer | rtl/packetizer.sv | toggle handshake between event and ring clock, five-bit frame register; 7 flip-flops and 23 gates |
-| core | core.spice, layout/core.py | integrator, comparator, one-shot and bias, drawn (section 4) |
+| core | core.spice, layout/core.py | integrator, comparator, one-shot and bias, drawn (section 3.1) |
+| model | model/ | real-number SystemVerilog model of the converter, ring and event logic around the packetizer RTL |
 
 ### 3.1 Layout
 
@@ -63,6 +66,12 @@ The converter core is drawn by layout/core.py with gdstk, and every device size 
 The core measures 154.0 by 33.6 um (5,167 um2, core.area_um2 of `signoff run signoff/core.toml`). It passes Magic's and KLayout's DRC and netgen's LVS in signoff/core.toml, which also runs the row core_gain_3na on the extracted core and a planted layout fault (tests/faults/core_via_off_track.patch) that LVS must catch. The picture below is drawn from the GDS by layout/plot.py (`make layout-plot`).
 
 ![Converter core layout](doc/core_layout.png)
+
+### 3.2 Model and packetizer flow
+
+The real-number model in model/ runs in Icarus. Its parameters come from block runs at the same corner, made by the `model` bench (piatik/model.py with the decks in benches/model/): the capacitance from the admittance at vint of the extracted core, the comparator's trip and delays from ramps at the 1 and 5 nA slopes, the start level, the one-shot's timing, the leakage and the ring. Its gain at 3 nA is compared with a separate transistor run of the extracted core. `make model-linearity` sweeps the model from 1 to 5 nA in 0.05 nA steps at each corner's parameters (doc/model_linearity.csv and .png, datasheet section 7).
+
+The packetizer's testbench (tb/packetizer_tb.sv, `make logic`) drives the RTL and the mapped netlist from the model, and flow/run.sh takes the packetizer through the kit's stock OpenROAD flow for sky130hd at slow and fast corners (datasheet section 13). The flow's own `make lvs` fails as installed, so the packetizer's layout has no LVS.
 
 ## 4 Results
 
@@ -111,7 +120,7 @@ make typical
 make test
 ```
 
-`make signoff` runs the whole sign-off, `make layout` draws the core, `make crossings` runs the blocks at the crossings of the specification's ranges (doc/crossings.md), `make crossings-decode` decodes packets at those crossings, and `make tables` writes the sizing tables. The Python code needs numpy, pytest and gdstk, which the Makefile installs into build/venv; `make layout-plot` also needs KLayout's Python module.
+`make signoff` runs the whole sign-off, `make layout` draws the core, `make crossings` runs the blocks at the crossings of the specification's ranges (doc/crossings.md), `make crossings-decode` decodes packets at those crossings, and `make tables` writes the sizing tables. `make logic` runs the packetizer's testbench and `make flow` the OpenROAD flow. After a sign-off run, `make plots`, `make model-linearity` and `make characteristics` redraw the datasheet's curves, the model's dense linearity sweep and its characteristics table from that run's records (SPEC names the run's spec folder, build/signoff/piatik/spec by default). The Python code needs numpy, pytest, gdstk and matplotlib, which the Makefile installs into build/venv; `make layout-plot` also needs KLayout's Python module.
 
 ## 6 Sign-off and CI
 
@@ -165,7 +174,7 @@ The run of .ci/run on a clean clone of commit e19f56a, with an empty HOME, took 
 
 ## 7 Open items
 
-Every row not yet met and every part of the specification not built yet stands in signoff/pending, which CI prints: the real-number model and its agreement row, the packetizer's OpenROAD flow and its rows, the capacitor fault that waits for the model, and the datasheet. The design failures met so far are in doc/failures.md, and the review findings with their tests are in doc/design_review.rst.
+signoff/pending, which CI prints, is empty: every row of the specification is built and met. The thinnest margin is the ring period over mismatch at ff with a 1.98 V source, 0.6% inside the window's lower edge, and at one combination outside the six required crossings (ff, 0 C, passives high) the ring period is 1.394 us, outside the ring's window but inside the decoder's (doc/crossings.md, section 3). The design failures met so far are in doc/failures.md, and the review findings with their tests are in doc/design_review.rst.
 
 ## 8 References
 

@@ -41,6 +41,9 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 3 | packetizer bench | The RTL bench never reset the flip-flops. | rst_n was set in its declaration, which gives no falling edge. | rst_n and start start unknown and are driven at 0 and 1 ns. |
 | 4 | packetizer bench | The gate-level bench saw the old tx_en at an event. | tx_en changed at the same instant as the start edge. | tx_en is set 1 us before the event. |
 | 5 | packetizer bench | With a planted bug the bench ended with a fatal error, which reads as a crash rather than as failed checks. | `$fatal` on any failed check. | The bench prints its counts and ends normally; the counts are the figures. |
+| 6 | model | The event gate of the model pulsed when rst_n fell, although no conversion had happened. | rst rises and armed clears at the same instant when rst_n falls, and the zero-time overlap passed the AND. | The gate keeps the cell's own delay as an inertial 100 ps, which swallows the overlap. |
+| 7 | flow | Synthesis in the stock flow would have read the ring clock's 750 ns as 750 ps. | The flow takes the first -period of the SDC as picoseconds for ABC. | ABC_CLOCK_PERIOD_IN_PS is set to 750000 in flow/config.mk. |
+| 8 | flow | The first constraint file timed the repair after the clock tree, and the final timing, with ideal clocks. | The flow reads the SDC again after the tree is built, which creates the clocks anew as ideal. | The SDC propagates its clocks once the tree is built; hold slack fell from 0.59 to 0.13 ns at slow and stays positive. |
 
 ## 3 Measurement
 
@@ -56,6 +59,10 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 8 | `core` bench at the crossings | The core gain read 9.73 kHz/nA at ss devices with passives low, over the 8.75 limit. | The crossings simulated the schematic core, which lacks the wiring that the resized MIM was sized against. | signoff/crossings.toml simulates the extracted core: 5.76 to 8.32 kHz/nA. |
 | 9 | `core_startup` bench | Its first version read the start-up as 44 to 66 us at every corner. | vint ramped and the core converted, and each reset coupled into vbn through the one-shot's mirror, which read as unsettled bias. | vint is held at 0.3 V, so no conversion runs. |
 | 10 | `convert` bench | The carrier came on only at each event, and the figures were refused because the carrier was off where the envelope is read. | The threshold was written as v(vint) - {0.6 - 11e6 * isense}, and ngspice put the braced value in as text without brackets, so the carrier waited for 0.633 V instead of 0.567 V. | The threshold is written as v(vint) - 0.6 + {11e6 * isense}. The post's check that the carrier covers every window it reads caught the fault. |
+| 11 | `model` bench | Under the capacitor fault the start-level deck stopped before its second event and the bench gave no value, so the fault would have read as a crash. | The deck's record had a fixed length, sized for the real capacitor. | The start-level and period decks take their record length from the capacitance measured first. |
+| 12 | `model` bench | The capacitance deck read 367 fF at 0.59 V with rst high. | 0.59 V lies between the comparator's falling and rising trips, and the operating point found the tripped state. | The highest level is 0.575 V, below the falling trip, and a level with rst high or the bias off is refused. |
+| 13 | `jitter` bench | At ss the operating point held 5 mV below the rising trip landed in the tripped state, even with a nodeset on the comparator's output. | Between its two trips the comparator has two operating points. | A nodeset on every internal node of the comparator and the bias, and the deck stops if out is not low. |
+| 14 | `jitter` bench | A DC sweep gave a trip of 0.5877 V. | The sweep hopped between the two branches during gmin stepping. | The trip comes from a slow transient ramp (0.5975 V at tt). |
 
 ## 4 Run time
 
