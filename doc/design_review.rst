@@ -220,7 +220,7 @@ the runs that cover them are given below.
 
 The plan for the model, the packetizer's bench and its flow was reviewed
 against the drawn core before they were built. The findings and the runs that
-cover them are given below, with results from @RUN@.
+cover them are given below, with results from the run of .ci/run on a clean clone of commit 3af62de on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +242,9 @@ cover them are given below, with results from @RUN@.
        ``build = "make layout"``, and the model takes its capacitance from the
        extracted core.
      - ``signoff run``, faults check: the capacitor fault fails the model's
-       gain row (``model_gain``) with @FAULT_GAIN@.
+       gain row (``model_gain``) with 3.71 to 4.11 kHz/nA at the three
+       corners. The extracted capacitance at vint reads 398 to 440 fF, and
+       the model still agrees with the faulty core within 0.54%.
    * - T2
      - serious
      - A ring clock of 833.33 ns and an event clock of 25 us have no common
@@ -276,7 +278,7 @@ cover them are given below, with results from @RUN@.
        one-shot's delay and extension, the leakage and the ring from their
        own decks. The compared core run supplies only its period.
      - ``model`` bench at every corner, row ``model_agreement``:
-       @AGREEMENT@.
+       0.62% at tt, 0.78% at ss and 0.37% at ff, against at most 3%.
    * - T5
      - moderate
      - In Icarus, ``assert ... else $error`` prints an ERROR line that the
@@ -286,4 +288,4 @@ cover them are given below, with results from @RUN@.
        when a check fails.
      - ``signoff run``, faults check: the bit-order fault
        (tests/faults/packetizer_bit_order.patch) fails ``logic_bench`` with
-       @BITORDER@ failed checks.
+       72 failed checks.

@@ -75,7 +75,7 @@ The packetizer's testbench (tb/packetizer_tb.sv, `make logic`) drives the RTL an
 
 ## 4 Results
 
-The table below gives each row with its figure at the three corners (tt: 1.8 V, 27 C; ss: 1.62 V, 0 C, resistors and capacitors high; ff: 1.98 V, 70 C, low). Every figure of the macro comes from the run `signoff run signoff/piatik.toml` that .ci/run made on a clean clone of commit e19f56a on 2026-12-25 (section 6.2). In that run the converter core is the netlist extracted from its layout, and the ring, modulator, packetizer cells and event logic are schematic. The rows marked core come from `signoff run signoff/core.toml` in the same CI run, on the extracted core alone.
+The table below gives each row with its figure at the three corners (tt: 1.8 V, 27 C; ss: 1.62 V, 0 C, resistors and capacitors high; ff: 1.98 V, 70 C, low). Every figure of the macro comes from the run `signoff run signoff/piatik.toml` that .ci/run made on a clean clone of commit 3af62de on 2026-12-25 (section 6.2). In that run the converter core is the netlist extracted from its layout, and the ring, modulator, packetizer cells and event logic are schematic. The rows marked core come from `signoff run signoff/core.toml` in the same CI run, on the extracted core alone.
 
 | Row | Limit | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
@@ -91,6 +91,10 @@ The table below gives each row with its figure at the three corners (tt: 1.8 V, 
 | Events with a correctly decoded packet (function_tt, function) | at least 4 | 4 | 4 | 4 | |
 | Bias start-up after a supply step, schematic bias (bias_startup) | at most 20 | 0 | 0 | 0 | us |
 | Packetizer bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0, 0 | | | |
+| Model gain at 3 nA against the transistors (model_agreement) | at most 3 | 0.62 | 0.78 | 0.37 | % |
+| Packetizer routing violations (flow_violations) | 0 | 0 | | | |
+| Packetizer setup slack, slow and fast Liberty (flow_setup_slow, flow_setup_fast) | at least 0 | 147.77, 149.31 | | | ns |
+| Packetizer hold slack, slow and fast Liberty (flow_hold_slow, flow_hold_fast) | at least 0 | 0.135, 0.118 | | | ns |
 | Ring clock (ring_clock, stretch) | 0.8 to 1.2 | 0.949 | 0.951 | 1.060 | MHz |
 | Shift under 50 mV, 1 MHz ripple (ripple_shift, stretch) | at most 0.5 | 0.0009 | 0.0084 | 0.0067 | % |
 | Core alone, gain at 3 nA (core_gain_3na, core) | 5.25 to 8.75 | 6.993 | 6.749 | 6.818 | kHz/nA |
@@ -107,9 +111,10 @@ The project's own rows are given in the next table, from the same runs.
 | First event after release, in periods; worst of 1 and 5 nA, release at 2 and 60 us (powerup_first_event) | at most 2 | 1.023 | 1.251 | 0.999 | periods |
 | First period over the next, same cases (powerup_period) | 0.99 to 1.01 | 0.9989 to 1 | 0.9997 to 1 | 0.9983 to 1 | |
 | Current drawn from vint at 0.55 V, reset off (reset_leakage) | at most 30 | 0.63 | 0.56 | 2.26 | pA |
+| Model gain at 3 nA (model_gain) | 5.25 to 8.75 | 7.037 | 6.802 | 6.843 | kHz/nA |
 | Capacitance from rst to vint, extracted (rst_vint_coupling, core) | at most 1 | 0.230 | 0.219 | 0.253 | fF |
 
-A bias start-up time of 0 means that Iref settles within 5% before the rail reaches 90% of its final value. The logic rows come from Icarus, not from a corner. The ring's mismatch range at ff and 1.98 V comes within 0.6% of the window's lower edge, which is the thinnest margin of any row. The model and the OpenROAD flow are not built yet, so their rows are not measured (section 7). The blocks at the crossings of the specification's ranges are in doc/crossings.md.
+A bias start-up time of 0 means that Iref settles within 5% before the rail reaches 90% of its final value. The logic rows come from Icarus and the flow rows from OpenSTA on the routed packetizer, not from a corner. The model's figures come from its own parameters at each corner, and its dense linearity sweep is in the datasheet, section 7. The ring's mismatch range at ff and 1.98 V comes within 0.6% of the window's lower edge, which is the thinnest margin of any row. The blocks at the crossings of the specification's ranges are in doc/crossings.md. The three planted faults of this configuration were caught in the same run: the bias without its start-up failed bias_startup (100 us), the reversed address bits failed logic_bench (72 failed checks), and the capacitor of the wrong size failed model_gain (3.71 to 4.11 kHz/nA).
 
 ## 5 Use
 
@@ -158,19 +163,21 @@ Gain and frequencies move by at most 0.007% and the shift and deviation figures 
 
 ### 6.2 CI run
 
-The run of .ci/run on a clean clone of commit e19f56a, with an empty HOME, took 1317 s of wall time on 8 cores on 2026-12-25. signoff/core.toml and signoff/crossings.toml ended in SIGNOFF PASS, and signoff/piatik.toml in SIGNOFF OPEN, with only the rows of signoff/pending failing; `make test` gave 114 passed. The table below gives each deck's CPU time in that run as `rusage` reports it, with eight runs sharing the machine, which makes each run slower than alone (section 6.1).
+The run of .ci/run on a clean clone of commit 3af62de, with an empty HOME, took 1381 s of wall time on 8 cores on 2026-12-25. signoff/core.toml, signoff/crossings.toml and signoff/piatik.toml each ended in SIGNOFF PASS, signoff/pending was empty, and `make test` gave 126 passed. The table below gives each deck's CPU time in that run as `rusage` reports it, with eight runs sharing the machine, which makes each run slower than alone (section 6.1). The `model` runs are the sum of their seven decks, and the flow's time is the user and system time that its tools logged.
 
 | Deck | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| convert (3 corners, 8 mismatch samples) | 11 | 305 to 354 | 3,651 |
-| packets (1 and 5 nA) | 6 | 261 to 318 | 1,724 |
-| linearity | 3 | 256 to 345 | 884 |
-| ring (corners, sources and 32 mismatch runs) | 41 | 16 to 25 | 832 |
-| supply | 3 | 167 to 178 | 522 |
-| ripple | 3 | 113 to 129 | 363 |
-| packet_path (two sources) | 6 | 35 to 43 | 237 |
-| powerup, leakage, core_startup, startup, switch | 22 | under 8 | 82 |
-| crossings.toml, every bench | 42 | | 1,191 |
+| convert (3 corners, 8 mismatch samples) | 11 | 296 to 347 | 3,636 |
+| packets (1 and 5 nA) | 6 | 257 to 304 | 1,707 |
+| linearity | 3 | 284 to 319 | 921 |
+| ring (corners, sources and 32 mismatch runs) | 41 | 15 to 24 | 779 |
+| supply | 3 | 153 to 205 | 548 |
+| ripple | 3 | 109 to 124 | 356 |
+| packet_path (two sources) | 6 | 35 to 41 | 231 |
+| model (seven decks a corner) | 3 | 29 to 35 | 98 |
+| powerup, leakage, core_startup, startup, switch | 22 | under 7 | 71 |
+| flow (stock OpenROAD flow and two timing runs) | 1 | about 60 | about 60 |
+| crossings.toml, every bench | 42 | | 1,098 |
 
 ## 7 Open items
 
