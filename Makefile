@@ -57,20 +57,23 @@ layout-plot: layout
 
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
+# A sign-off bench writes only in its own run folder.
+LOGIC_DIR ?= $(or $(SIGNOFF_DIR),$(BUILD)/packetizer)
+MODEL_SV  := model/piatik_model.sv model/converter.sv model/ring.sv
+
 logic: $(BUILD)/packetizer/packetizer.spice
-	rm -f $(BUILD)/packetizer/tb_rtl.log $(BUILD)/packetizer/tb_gate.log
-	iverilog -g2012 -o $(BUILD)/packetizer/tb_rtl tb/packetizer_tb.sv \
-	    model/piatik_model.sv model/converter.sv model/ring.sv rtl/packetizer.sv
-	vvp -n -l $(BUILD)/packetizer/tb_rtl.log $(BUILD)/packetizer/tb_rtl +netlist=rtl
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(BUILD)/packetizer/tb_gate tb/packetizer_tb.sv \
-	    model/piatik_model.sv model/converter.sv model/ring.sv \
+	mkdir -p $(LOGIC_DIR)
+	rm -f $(LOGIC_DIR)/tb_rtl.log $(LOGIC_DIR)/tb_gate.log
+	iverilog -g2012 -o $(LOGIC_DIR)/tb_rtl tb/packetizer_tb.sv $(MODEL_SV) rtl/packetizer.sv
+	vvp -n -l $(LOGIC_DIR)/tb_rtl.log $(LOGIC_DIR)/tb_rtl +netlist=rtl
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(LOGIC_DIR)/tb_gate tb/packetizer_tb.sv $(MODEL_SV) \
 	    $(BUILD)/packetizer/packetizer.v $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
-	vvp -n -l $(BUILD)/packetizer/tb_gate.log $(BUILD)/packetizer/tb_gate +netlist=mapped
+	vvp -n -l $(LOGIC_DIR)/tb_gate.log $(LOGIC_DIR)/tb_gate +netlist=mapped
 # figures of the bench, summed over both runs. A run that printed no counts fails.
 	awk '/ run: [0-9]+ failed checks, [0-9]+ unknown outputs$$/ { runs++; failures += $$3; unknown += $$6 } \
 	    END { if (runs != 2) { print "error: " runs + 0 " of 2 logic runs printed their counts"; exit 1 } \
 	          print "failures = " failures; print "unknown_outputs = " unknown }' \
-	    $(BUILD)/packetizer/tb_rtl.log $(BUILD)/packetizer/tb_gate.log
+	    $(LOGIC_DIR)/tb_rtl.log $(LOGIC_DIR)/tb_gate.log
 
 # ----------------------------------------------------------------------------
 # Packetizer through the stock OpenROAD flow, slow and fast corners

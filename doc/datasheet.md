@@ -146,7 +146,7 @@ Fixed-seed mismatch samples are run where matching matters. Over eight samples a
 
 ## 9 Crossings
 
-Each block's shortest bench was also run at six crossings of the ranges (slow and cold, fast and hot at the low source, passives against transistors), by `make crossings`. Every block held its rows there, and doc/crossings.md gives the figures. The converter core alone gives 5.76 to 8.32 kHz/nA at those crossings. Packets of every address decode at ff with a 1.62 V source and at ss with 1.98 V (`make crossings-decode`).
+Each block's shortest bench is also run at six crossings of the ranges (slow and cold, fast and hot at the low source, passives against transistors) by signoff/crossings.toml, which ended in SIGNOFF PASS in the run of section 5. doc/crossings.md gives the figures. The converter core alone gives 5.76 to 8.32 kHz/nA at those crossings. Packets of every address decoded at ff with a 1.62 V source and at ss with 1.98 V in `make crossings-decode` on commit e19f56a, whose circuits are unchanged since.
 
 ## 10 Noise and jitter
 
@@ -162,7 +162,7 @@ With independent trips the period jitter is about 1.4 times the trip jitter, abo
 
 ## 11 Layout
 
-The converter core is drawn by layout/core.py, which reads every device size from circuits/. The comparator's input pair is an interdigitated ABBA ABBA array with dummies, the mirrors and bias units are interdigitated with dummies, and vint runs on a short track between the integrator and the comparator, away from rst. The core measures 154.0 by 33.6 um (5,167 um2) and passes Magic's and KLayout's DRC and netgen's LVS in signoff/core.toml. The extracted vint carries about 28 fF of wiring.
+The converter core is drawn by layout/core.py, which reads every device size from circuits/. The comparator's input pair is an interdigitated ABBA ABBA array with dummies, the mirrors and bias units are interdigitated with dummies, and vint runs on a short track between the integrator and the comparator, away from rst. The core measures 154.0 by 33.6 um (5,167 um2) and passes Magic's and KLayout's DRC and netgen's LVS in signoff/core.toml. The extracted vint carries about 28 fF of wiring (doc/failures.md, circuits item 20).
 
 ![Converter core layout](core_layout.png)
 
