@@ -6,7 +6,7 @@ The datasheet is doc/datasheet.md, with the electrical characteristics at every 
 
 ## 1 Design
 
-The sensor current charges a MIM capacitor on vint. A continuous-time comparator fires when vint crosses the 0.6 V threshold vref, and the level-sensitive one-shot holds the integrator discharged while the comparator is high and for about 300 ns after it falls. That reset pulse is the conversion event. It also starts a packet: the packetizer enables the gated current-starved ring, whose 1 MHz clock shifts out {1, A2, A1, A0} to the NMOS switch across the piezo, and the ring stops after the fourth bit.
+The sensor current charges a MIM capacitor on vint. A continuous-time comparator fires when vint crosses the 0.6 V threshold vref, and the level-sensitive one-shot holds the integrator discharged while the comparator is high and for 297 to 499 ns after it falls (the reset extension over the corners, from the model bench of the run in section 6.2). That reset pulse is the conversion event. It also starts a packet: the packetizer enables the gated current-starved ring, whose 1 MHz clock shifts out {1, A2, A1, A0} to the NMOS switch across the piezo, and the ring stops after the fourth bit.
 
 ```
                  +---------------------------- core ---------------------------+
@@ -178,6 +178,8 @@ The run of .ci/run on a clean clone of commit 3af62de, with an empty HOME, took 
 | powerup, leakage, core_startup, startup, switch | 22 | under 7 | 71 |
 | flow (stock OpenROAD flow and two timing runs) | 1 | about 60 | about 60 |
 | crossings.toml, every bench | 42 | | 1,098 |
+
+The run of .ci/run on a clean clone of commit 0fdb43b, which only moves the logic bench's files into its run folder and edits documents, took 1269 s on the same machine. It ended in SIGNOFF PASS on every configuration with the same values.csv, figure for figure, and `make test` gave 126 passed.
 
 ## 7 Open items
 
