@@ -50,10 +50,6 @@ def record(path):
     return wave.read_wrdata(path)
 
 
-def frequency(path):
-    return 1.0 / post.mean_period(record(path), post.RELEASE_SHORT, post.MEASURED_PERIODS)
-
-
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -69,10 +65,8 @@ def frequency_current(spec, out):
     currents = np.array(post.LINEARITY_CURRENTS)
     figure, axes = plt.subplots(figsize=SIZE_INCHES)
     for corner in CORNERS:
-        folder = spec / "linearity" / corner
-        values = np.array([frequency(folder / f"linearity_{index}.txt")
-                           for index in range(1, len(currents) + 1)])
-        slope, offset = np.polyfit(currents, values, 1)
+        values = post.linearity_frequencies(spec / "linearity" / corner)
+        slope, offset, _ = post.line_fit(currents, values)
         span = np.linspace(0, currents[-1] * 1.05, 2)
         axes.plot(span * 1e9, (slope * span + offset) * 1e-3, color=COLOURS[corner], linewidth=0.8)
         axes.plot(currents * 1e9, values * 1e-3, "o", color=COLOURS[corner],
@@ -91,11 +85,9 @@ def frequency_current(spec, out):
 def frequency_supply(spec, out):
     figure, axes = plt.subplots(figsize=SIZE_INCHES)
     for corner in CORNERS:
-        folder = spec / "supply" / corner
-        values = np.array([frequency(folder / f"supply_{name}.txt") for name in post.SUPPLY_RUNS])
-        shift = (values.max() - values.min()) / values.mean() * 100
+        values = post.supply_frequencies(spec / "supply" / corner)
         axes.plot(SUPPLIES, values * 1e-3, "o-", color=COLOURS[corner],
-                  label=f"{corner}, {shift:.2f}% across the range")
+                  label=f"{corner}, {post.spread_pct(values):.2f}% across the range")
 
     axes.set_title("Conversion frequency at 3 nA against source voltage")
     axes.set_xlabel("Source voltage (V)")

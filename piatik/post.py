@@ -171,38 +171,52 @@ def convert(folder):
     print(f"event_excess = {len(pulses) - conversions}")
 
 
-def linearity(folder):
-    currents = np.array(LINEARITY_CURRENTS)
-    frequencies = []
-    for index in range(1, len(currents) + 1):
-        record = wave.read_wrdata(folder / f"linearity_{index}.txt")
-        frequencies.append(1.0 / mean_period(record, RELEASE_SHORT, MEASURED_PERIODS))
-    frequencies = np.array(frequencies)
+def record_frequency(path):
+    """Conversion frequency of one record, from the periods after release."""
+    return 1.0 / mean_period(wave.read_wrdata(path), RELEASE_SHORT, MEASURED_PERIODS)
+
+
+def linearity_frequencies(folder):
+    return np.array([record_frequency(folder / f"linearity_{index}.txt")
+                     for index in range(1, len(LINEARITY_CURRENTS) + 1)])
+
+
+def supply_frequencies(folder):
+    return np.array([record_frequency(folder / f"supply_{name}.txt") for name in SUPPLY_RUNS])
+
+
+def line_fit(currents, frequencies):
+    """Best-fit line, and each point's deviation from it in % of the fitted span."""
     slope, offset = np.polyfit(currents, frequencies, 1)
     fitted = slope * currents + offset
-    span = fitted[-1] - fitted[0]
-    deviation = float(np.max(np.abs(frequencies - fitted)) / span * 100)
+    return slope, offset, (frequencies - fitted) / (fitted[-1] - fitted[0]) * 100
+
+
+def spread_pct(frequencies):
+    """Largest less smallest frequency, in % of their mean."""
+    return (frequencies.max() - frequencies.min()) / frequencies.mean() * 100
+
+
+def linearity(folder):
+    currents = np.array(LINEARITY_CURRENTS)
+    frequencies = linearity_frequencies(folder)
+    slope, _, deviation = line_fit(currents, frequencies)
     for current, value in zip(currents, frequencies):
         print(f"freq_{current * 1e9:.0f}na_khz = {value * 1e-3:.5f}")
     print(f"slope_khz_per_na = {slope * 1e-12:.5f}")
-    print(f"deviation_pct_fs = {deviation:.5f}")
+    print(f"deviation_pct_fs = {float(np.max(np.abs(deviation))):.5f}")
 
 
 def supply(folder):
-    frequencies = []
-    for name in SUPPLY_RUNS:
-        record = wave.read_wrdata(folder / f"supply_{name}.txt")
-        value = 1.0 / mean_period(record, RELEASE_SHORT, MEASURED_PERIODS)
-        frequencies.append(value)
+    frequencies = supply_frequencies(folder)
+    for name, value in zip(SUPPLY_RUNS, frequencies):
         print(f"freq_{name}_khz = {value * 1e-3:.5f}")
-    frequencies = np.array(frequencies)
-    shift = (frequencies.max() - frequencies.min()) / frequencies.mean() * 100
-    print(f"shift_pct = {shift:.5f}")
+    print(f"shift_pct = {spread_pct(frequencies):.5f}")
 
 
 def ripple(folder):
-    quiet = 1.0 / mean_period(wave.read_wrdata(folder / "ripple_off.txt"), RELEASE_SHORT, MEASURED_PERIODS)
-    noisy = 1.0 / mean_period(wave.read_wrdata(folder / "ripple_on.txt"), RELEASE_SHORT, MEASURED_PERIODS)
+    quiet = record_frequency(folder / "ripple_off.txt")
+    noisy = record_frequency(folder / "ripple_on.txt")
     print(f"freq_quiet_khz = {quiet * 1e-3:.5f}")
     print(f"freq_ripple_khz = {noisy * 1e-3:.5f}")
     print(f"shift_pct = {abs(noisy - quiet) / quiet * 100:.5f}")

@@ -148,6 +148,15 @@ The carrier runs only around each event, from about 2.5 us of ramp ahead of the 
 
 Every run is within the plan's 5 CPU-minutes, and linearity is at the bound, with no margin left.
 
+The command benches and the benches that no row judges were timed alone in the same way on the sources that commit 0fdb43b holds, 2026-12-25, as given in the next table. The `model` bench's time is the sum of its seven decks' `rusage`, and the flow's is the user and system time of `time flow/run.sh` from an empty work area.
+
+| Bench | CPU time (s) |
+|---|---|
+| model at tt (capacitance 1.5, start 2.2, comparator 2.1, one-shot 2.6, leakage 0.7, ring 14.8, period 3.6) | 27 |
+| flow (stock OpenROAD flow with two cores, and two timing runs) | 67 |
+| logic (RTL and mapped netlist in Icarus) | 3 |
+| jitter at tt | 0.3 |
+
 The new settings were checked against the old ones (carrier on throughout, a 50 ns maximum step in convert, three periods a point) on the same netlists, with the extracted core, at tt and ss (`signoff sim` of each deck in both versions, 2026-12-25). The largest differences are given below.
 
 | Figure | tt, old | tt, new | ss, old | ss, new |
