@@ -148,7 +148,7 @@ The carrier runs only around each event, from about 2.5 us of ramp ahead of the 
 
 Every run is within the plan's 5 CPU-minutes, and linearity is at the bound, with no margin left.
 
-The command benches and the benches that no row judges were timed alone in the same way on the sources that commit 0fdb43b holds, 2026-12-25, as given in the next table. The `model` bench's time is the sum of its seven decks' `rusage`, and the flow's is the user and system time of `time flow/run.sh` from an empty work area.
+The command benches and the jitter bench were timed alone in the same way on the sources that commit 0fdb43b holds, 2026-12-25, as given in the next table. The `model` bench's time is the sum of its seven decks' `rusage`, and the flow's is the user and system time of `time flow/run.sh` from an empty work area.
 
 | Bench | CPU time (s) |
 |---|---|
