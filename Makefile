@@ -43,9 +43,16 @@ $(BUILD)/packetizer/packetizer.spice: rtl/packetizer.sv rtl/packetizer.tcl piati
 # Converter core layout, sizes read from circuits/
 # ----------------------------------------------------------------------------
 
+# The benches simulate Magic's extraction less the MIM plate coupling that it
+# counts beside the kit's own model (piatik/extraction.py). A layout that does
+# not match its schematic leaves no netlist, so that signoff's LVS reports it.
 layout: $(VENV)/ready
 	mkdir -p $(BUILD)/layout
 	$(PYTHON) layout/core.py $(BUILD)/layout/core.gds
+	rm -f $(BUILD)/extracted/core.spice $(BUILD)/layout/core.spice
+	signoff extract -D core_netlist= signoff/core.toml core || true
+	if [ -f $(BUILD)/extracted/core.spice ]; then \
+	    $(PYTHON) -m piatik.extraction $(BUILD)/extracted/core.spice $(BUILD)/layout/core.spice; fi
 
 # the committed picture doc/core_layout.png, drawn by KLayout's Python module
 layout-plot: layout
