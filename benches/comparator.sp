@@ -25,7 +25,7 @@ Vramp   ramp  0     pwl(0 0.58  10n 1.5  30u 1.5  30.02u 0
 +                       222u 0  253.417u 0.66  253.437u 0
 +                       263u 0  264u 0.57  384u 0.63  504u 0.57  506u 0.57)  ac 1
 Rramp   ramp  vint  1k
-Xint    vint  0     0     integrator
+Xint    vint  0     vdd   0     integrator
 Vin     vint  inp   0
 
 Xcmp    inp   inn   out   vbp   vddc  0     comparator

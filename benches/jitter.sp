@@ -31,7 +31,7 @@ Vhold   hold  0     dc 0.58  pwl(0 0.58  60u 0.61)  ac 1
 Vprobe  hold  ramp  0
 Rramp   ramp  vint  1k
 Csens   vint  0     10f
-Xint    vint  0     0     integrator
+Xint    vint  0     vdd   0     integrator
 Vin     vint  inp   0
 
 Xcmp    inp   inn   out   vbp   vdd   0     comparator

@@ -5,7 +5,7 @@
 .subckt core isense vref rst_n rst vbn vbp vdd vss
 
 Xbias  vbn    vbp   vdd   vss                     bias
-Xint   isense rst   vss                           integrator
+Xint   isense rst   vdd   vss                     integrator
 Xcmp   isense vref  trig  vbp   vdd   vss         comparator
 Xone   trig   rst_n rst   vbn   vdd   vss         oneshot
 

@@ -21,8 +21,14 @@ from devices import TRACK, Device, array, dummy, frame, label, mim, mos, read, r
 
 def draw_integrator():
     circuit = read("integrator")
-    bottom = row("integrator_n", [mos(circuit["XM1"]), mim(circuit["XC1"])], "p", "vss")
-    return frame("integrator", bottom, [], ["vint", "vss", "rst"], ["vint", "vss", "rst"])
+    vdd, vss = circuit["XM4"].nodes[3], circuit["XM1"].nodes[3]
+    bottom = row("integrator_n", [mos(circuit[name]) for name in ("XM3", "XM1", "XM2")] + [mim(circuit["XC1"])],
+                 "p", vss)
+    top = row("integrator_p", [mos(circuit["XM4"])], "n", vdd)
+
+    # vss keeps a track between vint and the reset lines
+    order = ["vint", "vss", "rstb", "rst", "vdd"]
+    return frame("integrator", bottom, [(top, 0.0)], ["vint", "vss", "rst", "vdd"], order)
 
 
 # ----------------------------------------------------------------------------
@@ -86,7 +92,9 @@ SPACE = 2.0                 # between blocks, clears a MIM's bottom plate by 1.2
 LADDER_CLEARANCE = 1.0
 BELOW = ["isense", "vss", "vref", "trig", "vbp", "vbn", "vdd"]
 ABOVE = ["rst_n", "rst"]    # rst runs over the blocks, away from the integrating node
-FACING_RIGHT = {"integrator"}   # mirrored, so that vint meets the comparator's input
+# Turned half a turn, so that vint meets the comparator's input and the
+# integrator's channel lies next to the tracks below rather than over its MIM.
+TURNED = {"integrator"}
 
 
 def draw_blocks():
@@ -112,14 +120,13 @@ def draw_core():
         (x0, y0), (x1, y1) = block.cell.bounding_box()
         if block.right is not None:
             x1 = block.right
-        sign = -1 if instance.model in FACING_RIGHT else 1
+        sign = -1 if instance.model in TURNED else 1
         if sign < 0:
-            x0, x1 = -x1, -x0
+            x0, x1, y0, y1 = -x1, -x0, -y1, -y0
         origin = (round(x - x0, 3), round(-y0, 3))
-        core.add(gdstk.Reference(block.cell, origin, rotation=math.pi if sign < 0 else 0,
-                                 x_reflection=sign < 0))
+        core.add(gdstk.Reference(block.cell, origin, rotation=math.pi if sign < 0 else 0))
         for port, (px, py) in block.ports.items():
-            columns.setdefault(nets[port], []).append((origin[0] + sign * px, origin[1] + py))
+            columns.setdefault(nets[port], []).append((origin[0] + sign * px, origin[1] + sign * py))
         x += x1 - x0 + SPACE
         height = max(height, y1 - y0)
 
