@@ -29,6 +29,10 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 21 | ring | At the passive crossings the period was 0.739 us (ss devices, passives low) and 1.417 us (ff devices, passives high), against 0.75 to 1.35 us. | Iref follows the resistor corner and the MIM stage capacitors the capacitor corner, so the period followed both. The W 8.9 um, L 8 um sink had been sized to cancel a spread that includes the resistor corner, and overcorrected once the passives moved apart from the devices. | Stage capacitors of 200 fF as lvt PMOS gates, which follow the devices, and a W 5.8 um, L 4 um sink: 0.795 to 1.222 us at the six crossings (doc/crossings.md). |
 | 22 | ring | With regular PMOS gate capacitors the period moved 16% across the source at tt (0.92 to 1.07 us). | The gates sat in weak inversion over the 0 to 0.6 V stage ramp at 1.62 V. | lvt PMOS gates, which stay inverted: 1.046 and 1.037 us. |
 | 23 | bias | In the extracted core the bias started 18 us after the rail reached 90% at ss (`core_startup`), against 0 on the schematic. | At ss and 0 C the sense node x only reaches about 0.5 V, so the regular-Vt pull-down XMS1 ran in weak inversion, and the drawn core adds 45 fF of wiring to vbp. | XMS1 is an lvt device of the same size: 4.2 us at ss and 0 at tt and ff, with Iref unchanged. |
+| 24 | integrator | Across a 1.62 to 1.98 V source the frequency at 3 nA moved 0.33%, 0.28% and 0.39% at tt, ss and ff (`supply`), and the start level fell from -3.16 to -4.22 mV at tt (`core` at both source limits). | The reset NMOS released part of its channel charge onto vint at turn-off, and that charge follows the rst swing, which is the rail. | A W 0.42, L 0.35 um dummy with source and drain on vint, driven by an inverter from rst. The start level now rises from +2.89 to +3.45 mV at tt, which offsets the reset extension's growth with the rail, and the shift is 0.013%, 0.053% and 0.071% (`supply` at tt, ss and ff, corrected extraction). |
+| 25 | integrator | The dummy was meant to turn on after the reset switch had turned off, but rstb passes 0.45 V only 0.1 ns after rst passes 0.9 V (extracted core at tt and 1.98 V). | rst falls in about 2 ns under its loads, and the dummy's inverter is light. | The dummy's size was set by simulation with this overlap, at both source limits of every corner. Mismatch of the race was not simulated. |
+| 26 | integrator | Magic put 17.8 fF between vint and vss. 7.1 fF of it is met4 over met3 inside the MIM's outline (84 aF/um2 of plate and 26 aF/um of edge), beside the kit model's own area and perimeter terms, and the MIM had been shrunk to 9.0 um against it (item 20). | Magic does not see that the capm top plate, at met4's potential, shields met3 there. | piatik/extraction.py removes that coupling in `make layout`, the configurations simulate the corrected netlist through signoff's `extracted` key, and the MIM is 9.2 um: 7.015, 6.728 and 6.880 kHz/nA at tt, ss and ff (`signoff run signoff/core.toml`). |
+| 27 | integrator layout | vint's met3 column ran 14.7 um down the integrator's height to the track below the blocks. | The integrator's channel lay above its MIM. | The integrator is turned half a turn, and vint to vss fell by 1.5 fF. |
 
 ## 2 Logic and mapping
 
@@ -63,6 +67,7 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 12 | `model` bench | The capacitance deck read 367 fF at 0.59 V with rst high. | 0.59 V lies between the comparator's falling and rising trips, and the operating point found the tripped state. | The highest level is 0.575 V, below the falling trip, and a level with rst high or the bias off is refused. |
 | 13 | `jitter` bench | At ss the operating point held 5 mV below the rising trip landed in the tripped state, even with a nodeset on the comparator's output. | Between its two trips the comparator has two operating points. | A nodeset on every internal node of the comparator and the bias, and the deck stops if out is not low. |
 | 14 | `jitter` bench | A DC sweep gave a trip of 0.5877 V. | The sweep hopped between the two branches during gmin stepping. | The trip comes from a slow transient ramp (0.5975 V at tt). |
+| 15 | `make layout` | Once the core's `extracted` key was set, `signoff extract signoff/core.toml` refused to run. | The key named the corrected netlist, which exists only after the extraction. | The key reads a `[vars]` entry that `make layout` empties for the extraction (`-D core_netlist=`). |
 
 ## 4 Run time
 
@@ -76,3 +81,26 @@ Each attempt at the macro run time is listed with its result. The first three we
 | 4 | The carrier only around each event, through smooth gates, in `convert` and `packets` | `convert` at tt from 89,000 to 62,000 points; 19,000 steps of 1 to 10 ns remain inside the carrier's spans. |
 | 5 | Records that end at the event the figures need, and one period a point in `linearity`, `supply` and `ripple` | Every figure within 0.007% or 0.0002 points of the old settings at tt and ss (README, section 6.1). Each macro run at tt alone: 126 to 300 s of CPU. |
 
+
+## 5 Reset injection and the wiring on vint
+
+The reset NMOS (W 0.42, L 0.7 um) holds about 3 fC of channel charge with its gate at the rail, and part of it lands on vint at turn-off. That charge follows the rst swing, which is the rail, so the start level, and with it the period, moved with the source (circuits item 24). The start levels below are vint just after the reset ends, from `signoff sim signoff/piatik.toml core --corner C --at vdd=1.62,1.98` on the extracted core, before the dummy (Magic's netlist, commit 6954c45) and after it (corrected netlist, 9.2 um MIM). The shift is the core bench's own period change between the two source limits.
+
+| Corner | Start level before, 1.62 and 1.98 V (mV) | Shift before (%) | Start level after, 1.62 and 1.98 V (mV) | Shift after (%) |
+|---|---|---|---|---|
+| tt | -3.16, -4.22 | 0.334 | +2.89, +3.45 | -0.011 |
+| ss | -3.04, -4.33 | 0.288 | +3.24, +3.71 | -0.048 |
+| ff | -2.93, -4.00 | 0.390 | +3.06, +3.48 | +0.066 |
+
+The extracted core put 17.8 fF between vint and vss (circuits item 26). The integrator, the comparator and a lone MIM were extracted apart with `signoff extract`, on the 9.0 um layout, and the table below says where that capacitance lies.
+
+| Part | fF | Kind |
+|---|---|---|
+| MIM plate, met4 over met3 inside the capm outline | 7.11 | counted beside the kit model's own terms, now taken out |
+| top plate's lead across the bottom plate's margin | 0.12 | real |
+| top plate's edge and stub to substrate | 1.57 | real |
+| the integrator's own pins and channel | 1.73 | real |
+| the comparator's input wiring | 3.30 | real |
+| core-level routing, mostly a 14.7 um met3 column | 3.94 | real, the column now about 5.5 um |
+
+The kit's model of the 9.0 um MIM holds 161.1 fF of area and 6.82 fF of perimeter at tt. The lone MIMs from 3.5 to 13 um fit Magic's plate coupling as 84.14 aF/um2 of met4 plate and 25.9 aF/um of its edge within 0.4 aF, and the first figure is Magic's own met4-over-met3 value. The double count is therefore about 3% of the 231 fF on vint, not the 8% first feared. With it taken out, the gain at tt is 7.015 kHz/nA on the core alone, 7.014 in `convert` and 7.057 in the model.
