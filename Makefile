@@ -40,16 +40,18 @@ $(BUILD)/packetizer/packetizer.spice: rtl/packetizer.sv rtl/packetizer.tcl piati
 	$(PYTHON) -m piatik.netlist $(BUILD)/packetizer/packetizer.json $@
 
 # ----------------------------------------------------------------------------
-# Converter core layout, sizes read from circuits/
+# Drawn blocks, sizes read from circuits/
 # ----------------------------------------------------------------------------
 
 layout: $(VENV)/ready
 	mkdir -p $(BUILD)/layout
 	$(PYTHON) layout/core.py $(BUILD)/layout/core.gds
+	$(PYTHON) layout/modulator.py $(BUILD)/layout/modulator.gds
 
-# the committed picture doc/core_layout.png, drawn by KLayout's Python module
+# the committed pictures in doc/, drawn by KLayout's Python module
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/core.gds doc/core_layout.png
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/modulator.gds doc/modulator_layout.png 1200x360
 
 # ----------------------------------------------------------------------------
 # Packetizer bench in Icarus, on the RTL and on the mapped cells

@@ -11,7 +11,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bias import draw_bias
-from devices import TRACK, Device, array, dummy, frame, label, mim, mos, read, rect, row, via
+from devices import TRACK, Device, array, dummy, frame, label, mim, mos, read, rect, row, via, write
 
 
 # ----------------------------------------------------------------------------
@@ -141,12 +141,6 @@ def draw_core():
 # ----------------------------------------------------------------------------
 # Standalone blocks for checks, and the core
 # ----------------------------------------------------------------------------
-
-
-def write(cell, path):
-    library = gdstk.Library()
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(path)
 
 
 def standalone(name, path):

@@ -5,18 +5,19 @@
 #   read(block)                                   -> Circuit (.ports, [name] -> Device)
 #   Device(name, model, nodes, params)            -> .w, .l from params
 #   mos(device, fingers=1, name=None)             -> Part, pins face +y at y = 0
-#   array(model, w, l, gates, diffusions, name)   -> Part, one diffusion, gate per finger
+#   array(model, w, l, gates, diffusions, name)   -> Part, one diffusion, gate per finger (sd, columns)
 #   tap(kind, length, net, reach, name)           -> Part, "n" or "p" strip, pins at both ends
 #   mim(device, name=None)                        -> Part, top plate met4, bottom met3, pins on met1
-#   res_high_po(w, l, count, name)                -> Part of segments along x, .heads [(y, x_left, x_right)]
+#   res_high_po(w, l, count, name, slots)         -> Part of segments along x, .heads [(y, x_left, x_right)]
 #   place(cell, part, x, y, mirror=False)         -> pins in cell coordinates
-#   row(name, parts, kind, net, gap=0.7)          -> Part of parts side by side with a tap strip
+#   row(name, parts, kind, net, gap=0.7)          -> Part of parts side by side with a tap strip, .tap (y0, y1)
 #   channel(cell, pins, y, preference, reach)     -> {net: track y}, top of the channel
 #   rect(cell, layer, x0, y0, x1, y1)
 #   via(cell, x, y, low, high)                    -> stack of cuts and pads centred on x, y
 #   label(cell, layer, text, x, y)
 #   dummy(model, w, l, net, name)                 -> Part, every terminal on net
 #   frame(name, bottom, tops, ports, preference)  -> Block: row facing up, channel, rows above
+#   write(cell, path)                             -> GDS of the cell and everything under it
 
 import re
 from pathlib import Path
@@ -258,19 +259,22 @@ def kind_of(model):
     return "p" if "pfet" in model else "n"
 
 
-def sd_strip(cell, x, y0, y1, net, part):
+def sd_strip(cell, x, y0, y1, net, part, columns=1):
     # licons, li, mcons and met1 up to the pin edge at y = 0
     x = snap(x)
     n = max(1, int((y1 - y0 - 0.12 - LICON) / (LICON + CUT_SPACE["licon"]) + 1e-6) + 1)
     pitch = LICON + CUT_SPACE["licon"]
     first = snap((y0 + y1) / 2 - (n - 1) * pitch / 2)
-    for i in range(n):
-        box(cell, "licon", x, first + i * pitch, LICON, LICON)
     li0 = first - LICON / 2 - 0.08
     li1 = first + (n - 1) * pitch + LICON / 2 + 0.08
-    rect(cell, "li", x - 0.085, li0, x + 0.085, li1)
-    low, _ = cuts(cell, "mcon", x - 0.085, li0, x + 0.085, li1, CUT["mcon"], CUT_SPACE["mcon"])
-    rect(cell, "met1", x - PIN / 2, low - 0.06, x + PIN / 2, 0)
+    offsets = [(j - (columns - 1) / 2) * pitch for j in range(columns)]
+    for offset in offsets:
+        for i in range(n):
+            box(cell, "licon", x + offset, first + i * pitch, LICON, LICON)
+    rect(cell, "li", x + offsets[0] - 0.085, li0, x + offsets[-1] + 0.085, li1)
+    low, _ = cuts(cell, "mcon", x + offsets[0] - 0.085, li0, x + offsets[-1] + 0.085, li1,
+                  CUT["mcon"], CUT_SPACE["mcon"])
+    rect(cell, "met1", x + offsets[0] - PIN / 2, low - 0.06, x + offsets[-1] + PIN / 2, 0)
     part.pins.append(Pin(net, x, 0))
 
 
@@ -286,15 +290,17 @@ def gate_contact(cell, x, y, net, part):
     part.pins.append(Pin(net, x, 0))
 
 
-def array(model, w, l, gates, diffusions, name=None):
+def array(model, w, l, gates, diffusions, name=None, sd=SD, columns=1):
+    # sd: width of each source and drain strip, with that many columns of contacts
     assert len(diffusions) == len(gates) + 1
+    assert sd >= SD + (columns - 1) * (LICON + CUT_SPACE["licon"]) - 1e-6
     for value in (w, l):
         assert abs(value / GRID - round(value / GRID)) < 1e-6, f"{value} is off the 5 nm grid"
     part = Part(name or "mos")
     cell = part.cell
     kind = kind_of(model)
-    pitch = SD + l
-    length = len(gates) * pitch + SD
+    pitch = sd + l
+    length = len(gates) * pitch + sd
     top = -EDGE
     bottom = top - w
     shared = len(set(gates)) == 1
@@ -308,7 +314,7 @@ def array(model, w, l, gates, diffusions, name=None):
     # gates
     bar = top + GATE_GAP
     for i, net in enumerate(gates):
-        x0 = SD + i * pitch
+        x0 = sd + i * pitch
         if shared:
             rect(cell, "poly", x0, bottom - 0.13, x0 + l, bar + 0.33)
         else:
@@ -316,17 +322,17 @@ def array(model, w, l, gates, diffusions, name=None):
             rect(cell, "poly", x0, bottom - 0.13, x0 + l, top + 0.25)
             gate_contact(cell, x0 + l / 2, top + 0.32, net, part)
     if shared:
-        rect(cell, "poly", -0.465, bar, length - SD, bar + 0.33)
+        rect(cell, "poly", -0.465, bar, length - sd, bar + 0.33)
         gate_contact(cell, -0.3, bar + 0.165, gates[0], part)
     else:
-        rect(cell, "npc", SD + l / 2 - 0.185, top + 0.135, length - SD - l / 2 + 0.185, top + 0.505)
+        rect(cell, "npc", sd + l / 2 - 0.185, top + 0.135, length - sd - l / 2 + 0.185, top + 0.505)
     if "lvt" in model:
-        rect(cell, "lvtn", SD - LVT, bottom - LVT, length - SD + LVT, top + LVT)
+        rect(cell, "lvtn", sd - LVT, bottom - LVT, length - sd + LVT, top + LVT)
 
     # sources and drains; None is an inner node of a series stack, left without contact
     for i, net in enumerate(diffusions):
         if net is not None:
-            sd_strip(cell, i * pitch + SD / 2, bottom, top, net, part)
+            sd_strip(cell, i * pitch + sd / 2, bottom, top, net, part, columns)
     return part
 
 
@@ -406,7 +412,10 @@ RES_HEAD = 2.16             # poly head: the contact and 0.08 at each end
 RES_SPACE = 0.48            # segment to segment, as the kit's generator draws them
 
 
-def res_high_po(w, l, count, name=None):
+RES_SLOT_PITCH = 0.36       # head contacts across a wide segment, licon and 0.17
+
+
+def res_high_po(w, l, count, name=None, slots=1):
     # segments along x, body from x = 0 to l, the first centred on y = 0 and the rest below
     assert abs(w / GRID - round(w / GRID)) < 1e-6 and abs(l / GRID - round(l / GRID)) < 1e-6
     part = Part(name or "res_high_po")
@@ -424,11 +433,15 @@ def res_high_po(w, l, count, name=None):
         y = -i * pitch
         rect(cell, "poly", x0, y - w / 2, x1, y + w / 2)
         rect(cell, "polyres", 0, y - w / 2, l, y + w / 2)
+        offsets = [(j - (slots - 1) / 2) * RES_SLOT_PITCH for j in range(slots)]
         for start in (x0 + 0.08, l + 0.08):
-            rect(cell, "licon", start, y - 0.095, start + RES_CONTACT, y + 0.095)
+            for offset in offsets:
+                rect(cell, "licon", start, y + offset - 0.095, start + RES_CONTACT, y + offset + 0.095)
             rect(cell, "li", start - 0.08, y - w / 2, start + RES_CONTACT + 0.08, y + w / 2)
-            cuts(cell, "mcon", start, y - 0.085, start + RES_CONTACT, y + 0.085, CUT["mcon"], CUT_SPACE["mcon"])
-            rect(cell, "met1", start - 0.05, y - 0.125, start + RES_CONTACT + 0.05, y + 0.125)
+            for offset in offsets:
+                cuts(cell, "mcon", start, y + offset - 0.085, start + RES_CONTACT, y + offset + 0.085,
+                     CUT["mcon"], CUT_SPACE["mcon"])
+            rect(cell, "met1", start - 0.05, y + offsets[0] - 0.125, start + RES_CONTACT + 0.05, y + offsets[-1] + 0.125)
         part.heads.append((y, x0 + RES_HEAD / 2, x1 - RES_HEAD / 2))
     return part
 
@@ -455,6 +468,7 @@ def row(name, parts, kind, net, gap=0.7, margin=0.8):
     length = x - gap + margin
     strip_part = tap(kind, length, net, -depth + 0.4, f"{name}_tap")
     pins += place(result.cell, strip_part, 0, 0)
+    result.tap = (depth - 0.4 - SD, depth - 0.4)
     if kind == "n":
         rect(result.cell, "nwell", -WELL, depth - 0.4, length + WELL, 0.0)
     result.pins = pins
@@ -543,8 +557,8 @@ def channel_height(nets):
     return GAP + 0.3 + (len(nets) - 1) * TRACK + 0.3 + GAP
 
 
-def frame(name, bottom, tops, ports, preference=()):
-    # bottom: Part facing up at y = 0; tops: [(Part, x)] mirrored to face down
+def frame(name, bottom, tops, ports, preference=(), reach=None):
+    # bottom: Part facing up at y = 0; tops: [(Part, x)] mirrored to face down; reach: {net: [x]} more track ends
     block = Block(name)
     cell = block.cell
     pins = place(cell, bottom, 0, 0)
@@ -553,9 +567,23 @@ def frame(name, bottom, tops, ports, preference=()):
     for part, x in tops:
         pins += place(cell, part, x, height, mirror=True)
     columns = {net: -1.0 - i * COLUMN for i, net in enumerate(ports)}
-    tracks, _ = channel(cell, pins, GAP, preference, {net: [x] for net, x in columns.items()})
+    ends = {net: list(xs) for net, xs in (reach or {}).items()}
+    for net, x in columns.items():
+        ends.setdefault(net, []).append(x)
+    tracks, _ = channel(cell, pins, GAP, preference, ends)
     for net, x in columns.items():
         via(cell, x, tracks[net], "met2", "met3")
         block.ports[net] = (x, tracks[net])
     block.tracks = tracks
     return block
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+
+def write(cell, path):
+    library = gdstk.Library()
+    library.add(cell, *cell.dependencies(True))
+    library.write_gds(path)
