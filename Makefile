@@ -47,11 +47,13 @@ layout: $(VENV)/ready
 	mkdir -p $(BUILD)/layout
 	$(PYTHON) layout/core.py $(BUILD)/layout/core.gds
 	$(PYTHON) layout/modulator.py $(BUILD)/layout/modulator.gds
+	$(PYTHON) layout/ring.py $(BUILD)/layout/ring.gds
 
 # the committed pictures in doc/, drawn by KLayout's Python module
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/core.gds doc/core_layout.png
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/modulator.gds doc/modulator_layout.png 1200x360
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/ring.gds doc/ring_layout.png 1400x400
 
 # ----------------------------------------------------------------------------
 # Packetizer bench in Icarus, on the RTL and on the mapped cells
