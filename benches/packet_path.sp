@@ -23,7 +23,7 @@ Rtx    src    tx_en  1k
 * blocks and wiring
 Xbias  vbn    vbp    vdd    0      bias
 Xpkt   clk    start  tx_en  addr2  addr1  addr0  rst_n  data  ring_en  vdd  0  packetizer
-Xring  ring_en clk   vbn    vbp    vdd    0      ring
+Xring  ring_en rst_n  clk    vbn    vbp    vdd    0      ring
 Xmod   data   piezo  vdd    0      modulator
 Cw1    clk    0      8f
 Cw2    data   0      8f

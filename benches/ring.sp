@@ -1,6 +1,6 @@
-Ring oscillator clock into five flip-flop clock pins
+Gated ring clocking two packets into five flip-flop clock pins
 * ----------------------------------------------------------------------------
-* ring.sp   Ring period, first edge and supply current
+* ring.sp   Ring period, start, stop and held bias over two packets
 * ----------------------------------------------------------------------------
 
 * supply, with the ring and its load measured apart
@@ -11,12 +11,7 @@ Vring  vdd    vring  0
 Vload  vdd    vload  0
 
 Xbias  vbn    vbp    vdd    0      bias
-
-* enable from 5 us to 20 us
-Ven    es     0      pwl(0 0 5u 0 5.005u {vdd} 20u {vdd} 20.005u 0)
-Ren    es     en     1k
-
-Xdut   en     clk    vbn    vbp    vring  0      ring
+Xdut   en     rst_n  clk    vbn    vbp    vring  0      ring
 
 * packetizer load: five clock pins and wiring
 Vrst   rs     0      pwl(0 0 1u 0 1.005u {vdd})
@@ -28,42 +23,114 @@ Xff4   clk    0      rst_n  0      0      vload  vload  q4     sky130_fd_sc_hd__
 Xff5   clk    0      rst_n  0      0      vload  vload  q5     sky130_fd_sc_hd__dfrtp_1
 Cwire  clk    0      8f
 
+* ----------------------------------------------------------------------------
+* Enable as the packetizer drives it
+* ----------------------------------------------------------------------------
+
+* A start at 5 us and another at 162 us sets en, and en falls 1 ns after
+* clk rise 5 of its packet, so the stop between the packets lasts at least
+* 150 us for any first packet shorter than 7 us.
+Vgo    go     0      pwl(0 0 5u 0 5.005u 1.8 5.1u 1.8 5.105u 0 162u 0 162.005u 1.8 162.1u 1.8 162.105u 0)
+Agate  [go clk]   [start tick]   ring_adc
+Aone   one                       ring_high
+Azero  zero                      ring_low
+
+* thermometer of clk rises, cleared by each start
+Ar1    one   tick  null  start  r1    r1b   ring_dff
+Ar2    r1    tick  null  start  r2    r2b   ring_dff
+Ar3    r2    tick  null  start  r3    r3b   ring_dff
+Ar4    r3    tick  null  start  r4    r4b   ring_dff
+Ar5    r4    tick  null  start  r5    r5b   ring_dff
+Aen    zero  zero  start r5     en_d  en_db ring_dff
+Aout   [en_d]     [en]           ring_dac
+
+.model ring_adc  adc_bridge(in_low=0.5 in_high=0.7)
+.model ring_dac  dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
+.model ring_high d_pullup(load=1p)
+.model ring_low  d_pulldown(load=1p)
+.model ring_dff  d_dff(clk_delay=1n set_delay=1n reset_delay=1n ic=0)
+
 * Gear integration: trapezoidal ringing on the 0 V meters spoils the current averages
 .option method=gear
 
-.save v(clk) v(en) i(vring) i(vload)
+.save v(clk) v(en) v(vbn) v(vbp) i(vring) i(vload)
+
+* ----------------------------------------------------------------------------
+* Figures from the second packet
+* ----------------------------------------------------------------------------
 
 .control
-tran 1n 25u 0 5n
+tran 1n 172u 0 2u
 
-let t_en    = -1
+let t_en1   = -1
+let t_stop1 = -1
+let t_en2   = -1
 let t_first = -1
 let t_second = -1
-let t_last  = -1
+let t_fifth = -1
+let t_stop2 = -1
 let i_ring  = -1
 let i_load  = -1
 let i_stop  = -1
-meas tran t_en     when v(en)=0.9 rise=1
-meas tran t_first  when v(clk)=0.9 rise=1
-meas tran t_second when v(clk)=0.9 rise=2
-meas tran t_last   when v(clk)=0.9 rise=10
-meas tran i_ring   avg i(vring) from=t_second to=t_last
-meas tran i_load   avg i(vload) from=t_second to=t_last
-meas tran i_stop   avg i(vring) from=22u to=25u
+meas tran t_en1    when v(en)=0.9 rise=1
+meas tran t_stop1  when v(clk)=0.9 fall=5
+meas tran t_en2    when v(en)=0.9 rise=2
+meas tran t_first  when v(clk)=0.9 rise=6
+meas tran t_second when v(clk)=0.9 rise=7
+meas tran t_fifth  when v(clk)=0.9 rise=10
+meas tran t_stop2  when v(clk)=0.9 fall=10
 
-if (t_en > 0) & (t_first > t_en) & (t_last > t_second) & (i_ring > 0) & (i_stop > -1e-9)
-  let period_us     = (t_last - t_second)/8*1e6
-  let freq_mhz      = 1/period_us
-  let first_edge_us = (t_first - t_en)*1e6
-  let i_run_ua      = (i_ring + i_load)*1e6
-  let i_stop_na     = i_stop*1e9
+if (t_en1 > 0) & (t_stop1 > t_en1) & (t_en2 > t_stop1 + 20u) & (t_first > t_en2) & (t_second > t_first) & (t_fifth > t_second) & (t_stop2 > t_fifth)
+  let stop_from = t_stop1 + 10u
+  let stop_to   = t_en2 - 2u
+  meas tran i_ring avg i(vring) from=t_second to=t_fifth
+  meas tran i_load avg i(vload) from=t_second to=t_fifth
+  meas tran i_stop avg i(vring) from=stop_from to=stop_to
+
+  * bias excursions within 2 us of the second enable and stop
+  let before_en   = t_en2 - 10n
+  let after_en    = t_en2 + 2u
+  let before_stop = t_stop2 - 10n
+  let after_stop  = t_stop2 + 2u
+  meas tran vbn_en0   find v(vbn) at=before_en
+  meas tran vbn_en_hi max  v(vbn) from=t_en2 to=after_en
+  meas tran vbn_en_lo min  v(vbn) from=t_en2 to=after_en
+  meas tran vbp_en0   find v(vbp) at=before_en
+  meas tran vbp_en_hi max  v(vbp) from=t_en2 to=after_en
+  meas tran vbp_en_lo min  v(vbp) from=t_en2 to=after_en
+  meas tran vbn_st0   find v(vbn) at=before_stop
+  meas tran vbn_st_hi max  v(vbn) from=t_stop2 to=after_stop
+  meas tran vbn_st_lo min  v(vbn) from=t_stop2 to=after_stop
+  meas tran vbp_st0   find v(vbp) at=before_stop
+  meas tran vbp_st_hi max  v(vbp) from=t_stop2 to=after_stop
+  meas tran vbp_st_lo min  v(vbp) from=t_stop2 to=after_stop
+
+  let period_us          = (t_fifth - t_second)/3*1e6
+  let freq_mhz           = 1/period_us
+  let first_period_ratio = (t_second - t_first)*1e6/period_us
+  let first_edge_us      = (t_first - t_en2)*1e6
+  let stop_us            = (t_stop2 - t_en2)*1e6
+  let pause_us           = (t_en2 - t_stop1)*1e6
+  let i_run_ua           = (i_ring + i_load)*1e6
+  let i_stop_na          = i_stop*1e9
+  let vbn_enable_mv      = max(abs(vbn_en_hi - vbn_en0), abs(vbn_en_lo - vbn_en0))*1e3
+  let vbp_enable_mv      = max(abs(vbp_en_hi - vbp_en0), abs(vbp_en_lo - vbp_en0))*1e3
+  let vbn_stop_mv        = max(abs(vbn_st_hi - vbn_st0), abs(vbn_st_lo - vbn_st0))*1e3
+  let vbp_stop_mv        = max(abs(vbp_st_hi - vbp_st0), abs(vbp_st_lo - vbp_st0))*1e3
   echo "freq_mhz = $&freq_mhz"
   echo "period_us = $&period_us"
+  echo "first_period_ratio = $&first_period_ratio"
   echo "first_edge_us = $&first_edge_us"
+  echo "stop_us = $&stop_us"
+  echo "pause_us = $&pause_us"
   echo "i_run_ua = $&i_run_ua"
   echo "i_stop_na = $&i_stop_na"
+  echo "vbn_enable_mv = $&vbn_enable_mv"
+  echo "vbp_enable_mv = $&vbp_enable_mv"
+  echo "vbn_stop_mv = $&vbn_stop_mv"
+  echo "vbp_stop_mv = $&vbp_stop_mv"
 else
-  echo "error: ring did not run or was not measured"
+  echo "error: ring did not run two packets of five rises or was not measured"
 end
 rusage
 .endc

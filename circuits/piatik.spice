@@ -9,7 +9,7 @@
 
 Xcore  isense vref  rst_n  rst   vbn   vbp   vdd  vss                        core
 Xpkt   clk    rst   tx_en  addr2 addr1 addr0 rst_n data ring_en vdd vss       packetizer
-Xring  ring_en clk  vbn    vbp   vdd   vss                                  ring
+Xring  ring_en rst_n clk  vbn   vbp   vdd   vss                            ring
 Xmod   data   piezo vdd    vss                                              modulator
 
 * event qualifier
