@@ -48,6 +48,7 @@ layout: $(VENV)/ready
 	$(PYTHON) layout/core.py $(BUILD)/layout/core.gds
 	$(PYTHON) layout/modulator.py $(BUILD)/layout/modulator.gds
 	$(PYTHON) layout/ring.py $(BUILD)/layout/ring.gds
+	$(PYTHON) layout/core.py $(BUILD)/layout/bias.gds bias
 
 # the committed pictures in doc/, drawn by KLayout's Python module
 layout-plot: layout
