@@ -8,7 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from devices import Part, Pin, array, channel_height, frame, label, mos, order_tracks, place, read, row, write
+from devices import (Part, Pin, array, channel_height, frame, label, mos, order_tracks, place, read, row, snap,
+                     write)
 
 SHIFT = 0.1                 # step of the search for a top-row offset the channel can order
 SEARCH = 200                # offsets tried each way
@@ -120,9 +121,10 @@ def spread(pins, net):
 
 
 def placed_pins(bottom, tops, height):
-    pins = list(bottom.pins)
+    # the pins as frame() will place them, snapped alike
+    pins = [Pin(p.net, snap(p.x), snap(p.y), p.direction) for p in bottom.pins]
     for part, x in tops:
-        pins += [Pin(p.net, x + p.x, height - p.y, -p.direction) for p in part.pins]
+        pins += [Pin(p.net, snap(x + p.x), snap(height - p.y), -p.direction) for p in part.pins]
     return pins
 
 
@@ -154,13 +156,13 @@ def draw_ring():
     height = channel_height(nets)
     best = None
     for step in range(-SEARCH, SEARCH + 1):
-        tops = [(top, step * SHIFT)]
+        tops = [(top, round(step * SHIFT, 3))]
         pins = placed_pins(bottom, tops, height)
         try:
             order_tracks(pins, preference)
         except AssertionError:
             continue
-        length = sum(spread(pins, net) for net in nets)
+        length = round(sum(spread(pins, net) for net in sorted(nets)), 3)
         if best is None or length < best[0]:
             best = (length, tops)
     assert best, "no offset of the top row gives tracks that can be ordered"
