@@ -410,8 +410,6 @@ def mim(device, name=None):
 RES_CONTACT = 2.0           # licon length on a head (licon.1c)
 RES_HEAD = 2.16             # poly head: the contact and 0.08 at each end
 RES_SPACE = 0.48            # segment to segment, as the kit's generator draws them
-
-
 RES_SLOT_PITCH = 0.36       # head contacts across a wide segment, licon and 0.17
 
 
@@ -441,7 +439,8 @@ def res_high_po(w, l, count, name=None, slots=1):
             for offset in offsets:
                 cuts(cell, "mcon", start, y + offset - 0.085, start + RES_CONTACT, y + offset + 0.085,
                      CUT["mcon"], CUT_SPACE["mcon"])
-            rect(cell, "met1", start - 0.05, y + offsets[0] - 0.125, start + RES_CONTACT + 0.05, y + offsets[-1] + 0.125)
+            rect(cell, "met1", start - 0.05, y + offsets[0] - 0.125,
+                 start + RES_CONTACT + 0.05, y + offsets[-1] + 0.125)
         part.heads.append((y, x0 + RES_HEAD / 2, x1 - RES_HEAD / 2))
     return part
 
