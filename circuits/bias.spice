@@ -5,7 +5,13 @@
 .subckt bias vbn vbp vdd vss
 
 * vbp branch
-XMP1   vbp   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8  w=1    l=2  ad=0.29   as=0.29   pd=2.58 ps=2.58    $ unit diode, VSG 0.99 V at 100 nA (pfet_01v8 L 2)
+* The diode is two stacks of two unit devices, one unit's W/L at four times
+* its area. Its threshold mismatch against XMP2 to XMP5 sets Iref, and a
+* single unit gave 4.4% of period sigma in the ring (`ring_sigma` at tt).
+XMP1A1 vbp   vbp   p11   vdd   sky130_fd_pr__pfet_01v8  w=1    l=2  ad=0.29   as=0.145  pd=2.58 ps=1.29    $ VSG 0.99 V at 100 nA, as a unit diode (pfet_01v8 L 2)
+XMP1A2 p11   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8  w=1    l=2  ad=0.145  as=0.29   pd=1.29 ps=2.58
+XMP1B1 vbp   vbp   p21   vdd   sky130_fd_pr__pfet_01v8  w=1    l=2  ad=0.29   as=0.145  pd=2.58 ps=1.29
+XMP1B2 p21   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8  w=1    l=2  ad=0.145  as=0.29   pd=1.29 ps=2.58
 
 * vbp branch sink
 * Three stacks of three unit devices equal one unit at the same gate voltage
@@ -31,7 +37,20 @@ XMP2   vbn   vbp   vr    vr    sky130_fd_pr__pfet_01v8  w=1    l=2  ad=0.29   as
 XMP3   vbn   vbp   vr    vr    sky130_fd_pr__pfet_01v8  w=1    l=2  ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMP4   vbn   vbp   vr    vr    sky130_fd_pr__pfet_01v8  w=1    l=2  ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMP5   vbn   vbp   vr    vr    sky130_fd_pr__pfet_01v8  w=1    l=2  ad=0.29   as=0.29   pd=2.58 ps=2.58
-XMN2   vbn   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=2  ad=0.29   as=0.29   pd=2.58 ps=2.58    $ unit diode, vbn
+
+* vbn diode
+* Three stacks of three unit devices, as the vbp branch sink. Every mirror of
+* vbn (the ring's sink, the one-shot and the start-up) copies this diode,
+* and as a single unit its mismatch gave 69% of the ring period's variance.
+XMN2A1 vbn   vbn   m11   vss   sky130_fd_pr__nfet_01v8  w=1    l=2  ad=0.29   as=0.145  pd=2.58 ps=1.29
+XMN2A2 m11   vbn   m12   vss   sky130_fd_pr__nfet_01v8  w=1    l=2  ad=0.145  as=0.145  pd=1.29 ps=1.29
+XMN2A3 m12   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=2  ad=0.145  as=0.29   pd=1.29 ps=2.58
+XMN2B1 vbn   vbn   m21   vss   sky130_fd_pr__nfet_01v8  w=1    l=2  ad=0.29   as=0.145  pd=2.58 ps=1.29
+XMN2B2 m21   vbn   m22   vss   sky130_fd_pr__nfet_01v8  w=1    l=2  ad=0.145  as=0.145  pd=1.29 ps=1.29
+XMN2B3 m22   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=2  ad=0.145  as=0.29   pd=1.29 ps=2.58
+XMN2C1 vbn   vbn   m31   vss   sky130_fd_pr__nfet_01v8  w=1    l=2  ad=0.29   as=0.145  pd=2.58 ps=1.29
+XMN2C2 m31   vbn   m32   vss   sky130_fd_pr__nfet_01v8  w=1    l=2  ad=0.145  as=0.145  pd=1.29 ps=1.29
+XMN2C3 m32   vbn   vss   vss   sky130_fd_pr__nfet_01v8  w=1    l=2  ad=0.145  as=0.29   pd=1.29 ps=2.58
 
 * degeneration, 830 kohm
 XR1    vdd   r1    vss   sky130_fd_pr__res_high_po  w=0.35 l=110                                            $ 315 squares a segment at 325 ohm

@@ -66,8 +66,10 @@ XMH2   starve  link    diode   vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.
 * because copies made with m share one mismatch draw. The sink's size was
 * found by simulation: its narrow-width threshold shift takes up part of the
 * corner spread of Iref (Piatik design failures, section 1, items 7 and 21).
-XMS1A  sink    hold    vss     vss     sky130_fd_pr__nfet_01v8      w=5.8   l=10.5  ad=1.682   as=1.682   pd=12.18  ps=12.18  $ about 0.45 uA in all at tt
-XMS1B  sink    hold    vss     vss     sky130_fd_pr__nfet_01v8      w=5.8   l=10.5  ad=1.682   as=1.682   pd=12.18  ps=12.18
+XMS1A  sink    hold    vss     vss     sky130_fd_pr__nfet_01v8      w=1.8   l=3.7   ad=0.522   as=0.522   pd=4.18   ps=4.18   $ about 0.45 uA in all at tt
+XMS1B  sink    hold    vss     vss     sky130_fd_pr__nfet_01v8      w=1.8   l=3.7   ad=0.522   as=0.522   pd=4.18   ps=4.18
+XMS1C  sink    hold    vss     vss     sky130_fd_pr__nfet_01v8      w=1.8   l=3.7   ad=0.522   as=0.522   pd=4.18   ps=4.18
+XMS1D  sink    hold    vss     vss     sky130_fd_pr__nfet_01v8      w=1.8   l=3.7   ad=0.522   as=0.522   pd=4.18   ps=4.18
 XMS2   diode   feed    sink    vss     sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMS3A  diode   starve  vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58    as=0.58    pd=4.58   ps=4.58   $ each stage source matches this pair
 XMS3B  diode   starve  vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58    as=0.58    pd=4.58   ps=4.58

@@ -120,14 +120,21 @@ def draw_ladder(resistors, depth):
 def draw_bias(clearance=0.0):
     # clearance: height over the block's bottom edge that the ladder must clear
     circuit = read("bias")
-    diode_n, mirror, pull = circuit["XMN2"], circuit["XMS3"], circuit["XMS1"]
-    diode_p, lift = circuit["XMP1"], circuit["XMS2"]
-    nfet, vss, vdd = diode_n.model, diode_n.nodes[3], diode_p.nodes[3]
+    mirror, pull, lift = circuit["XMS3"], circuit["XMS1"], circuit["XMS2"]
+    vdd, vss = lift.nodes[3], mirror.nodes[3]
+    chains = stacks(circuit)
+    nfet = mirror.model
 
-    # unit NMOS interdigitated: sinks around the diode and the mirror
-    sink_a, sink_b, sink_c = [stack(chain, "bias_sink") for chain in stacks(circuit)]
-    left, right = (dummy(nfet, diode_n.w, diode_n.l, vss, "bias_dummy_n") for _ in range(2))
-    bottom = row("bias_n", [left, sink_a, mos(diode_n), sink_b, mos(mirror), sink_c, right, mos(pull)], "p", vss)
+    # unit NMOS stacks interdigitated, vbp sinks and vbn diodes in turn, the start-up mirror mid-row
+    vbn = circuit.ports[0]
+    sinks = [stack(chain, "bias_sink") for chain in chains if "nfet" in chain[0].model and chain[0].nodes[0] != vbn]
+    diodes = [stack(chain, "bias_diode_n") for chain in chains if "nfet" in chain[0].model and chain[0].nodes[0] == vbn]
+    assert len(sinks) == len(diodes), "each vbp sink stack pairs with a vbn diode stack"
+    unit = next(chain[0] for chain in chains if "nfet" in chain[0].model)
+    left, right = (dummy(nfet, unit.w, unit.l, vss, "bias_dummy_n") for _ in range(2))
+    middle = [part for pair in zip(sinks, diodes) for part in pair]
+    middle.insert(len(middle) // 2, mos(mirror))
+    bottom = row("bias_n", [left] + middle + [right, mos(pull)], "p", vss)
 
     # vr units in their own well, one diffusion with a dummy at each end
     units = [d for d in circuit.devices.values() if "pfet" in d.model and d.nodes[3] != vdd]
@@ -138,7 +145,8 @@ def draw_bias(clearance=0.0):
     gates = [source] + [gate] * len(units) + [source]
     diffusions = [source, source] + [drain if i % 2 == 0 else source for i in range(len(units))] + [source]
     degenerated = array(unit.model, unit.w, unit.l, gates, diffusions, "bias_units")
-    supply_row = row("bias_p", [mos(diode_p), mos(lift)], "n", vdd)
+    diode_p = [stack(chain, "bias_diode_p") for chain in chains if "pfet" in chain[0].model]
+    supply_row = row("bias_p", diode_p + [mos(lift)], "n", vdd)
     vr_row = row("bias_p_vr", [degenerated], "n", unit.nodes[3])
 
     # ladder deep enough to clear the PMOS rows here and the other blocks in the core

@@ -24,7 +24,7 @@ PELGROM = {
 
 # device groups: cell, name pattern
 GROUPS = [
-    ("bias_pmos_diode",   "bias", r"XMP1$"),
+    ("bias_pmos_diode",   "bias", r"XMP1\w*$"),
     ("bias_pmos_units",   "bias", r"XMP[2-5]\w*$"),
     ("bias_nmos_diode",   "bias", r"XMN2\w*$"),
     ("bias_nmos_mirror",  "bias", r"XMN1\w*$"),
