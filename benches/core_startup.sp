@@ -27,9 +27,9 @@ Vbias   vdd   vddb  0
 Xdut    vint  vref  rst_n rst vbn vbp vddb 0  core
 
 * ring loads
-* The stopped ring's wide sink on vbn, and ten units on vbp as margin for a
-* PMOS starving mirror.
-XLRN    drn   vbn   0     0     sky130_fd_pr__nfet_01v8  w=5.8 l=4  ad=1.682 as=1.682 pd=12.18 ps=12.18
+* The ring's four-unit sink, which the reset joins to vbn, as one device of
+* the same area, and ten units on vbp as margin for a PMOS mirror.
+XLRN    drn   vbn   0     0     sky130_fd_pr__nfet_01v8  w=6.4 l=3.15 ad=1.856 as=1.856 pd=13.38 ps=13.38
 Vrn     drn   0     0
 XLRP    drp   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8  w=10  l=2  ad=2.9   as=2.9   pd=20.58 ps=20.58
 Vrp     vdd   drp   0

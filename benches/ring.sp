@@ -62,25 +62,30 @@ Aout   [en_d]     [en]           ring_dac
 .control
 tran 1n 172u 0 2u
 
-let t_en1   = -1
-let t_stop1 = -1
-let t_en2   = -1
-let t_first = -1
+let t_en1    = -1
+let t_fifth1 = -1
+let t_stop1  = -1
+let t_en2    = -1
+let t_first  = -1
 let t_second = -1
-let t_fifth = -1
-let t_stop2 = -1
-let i_ring  = -1
-let i_load  = -1
-let i_stop  = -1
-meas tran t_en1    when v(en)=0.9 rise=1
-meas tran t_stop1  when v(clk)=0.9 fall=5
-meas tran t_en2    when v(en)=0.9 rise=2
-meas tran t_first  when v(clk)=0.9 rise=6
-meas tran t_second when v(clk)=0.9 rise=7
-meas tran t_fifth  when v(clk)=0.9 rise=10
-meas tran t_stop2  when v(clk)=0.9 fall=10
+let t_fifth  = -1
+let t_stop2  = -1
+let i_ring   = -1
+let i_load   = -1
+let i_stop   = -1
 
-if (t_en1 > 0) & (t_stop1 > t_en1) & (t_en2 > t_stop1 + 20u) & (t_first > t_en2) & (t_second > t_first) & (t_fifth > t_second) & (t_stop2 > t_fifth)
+* edges counted from each enable, because the operating point can leave the
+* ring in its unstable equilibrium with clk high until it settles
+meas tran t_en1    when v(en)=0.9 rise=1
+meas tran t_en2    when v(en)=0.9 rise=2
+meas tran t_fifth1 when v(clk)=0.9 rise=5 td=t_en1
+meas tran t_stop1  when v(clk)=0.9 fall=1 td=t_fifth1
+meas tran t_first  when v(clk)=0.9 rise=1 td=t_en2
+meas tran t_second when v(clk)=0.9 rise=2 td=t_en2
+meas tran t_fifth  when v(clk)=0.9 rise=5 td=t_en2
+meas tran t_stop2  when v(clk)=0.9 fall=1 td=t_fifth
+
+if (t_en1 > 0) & (t_fifth1 > t_en1) & (t_stop1 > t_fifth1) & (t_en2 > t_stop1 + 20u) & (t_first > t_en2) & (t_second > t_first) & (t_fifth > t_second) & (t_stop2 > t_fifth)
   let stop_from = t_stop1 + 10u
   let stop_to   = t_en2 - 2u
   meas tran i_ring avg i(vring) from=t_second to=t_fifth

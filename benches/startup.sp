@@ -13,16 +13,16 @@ Xbias   vbn   vbp   vddb  0     bias
 
 * consumer mirrors
 * Comparator tail (two units) and second stage (1.5 units) from vbp, the
-* one-shot sink from vbn, and the starving devices of the stopped ring,
-* whose drains sit on their own rails: the ring's wide sink on vbn and ten
-* units on vbp, which leaves margin for a PMOS starving mirror.
+* one-shot sink from vbn, and the ring's devices, whose drains sit on their
+* own rails: its four-unit sink, which the reset joins to vbn, as one device
+* of the same area, and ten units on vbp as margin for a PMOS mirror.
 XLT1    dcmp  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8  w=1   l=2  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XLT2    dcmp  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8  w=1   l=2  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XLS2    dcmp  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8  w=1.5 l=2  ad=0.435 as=0.435 pd=3.58  ps=3.58
 Vcmp    dcmp  0     0
 XLO     dshot vbn   0     0     sky130_fd_pr__nfet_01v8  w=1   l=2  ad=0.29  as=0.29  pd=2.58  ps=2.58
 Vshot   vdd   dshot 0
-XLRN    drn   vbn   0     0     sky130_fd_pr__nfet_01v8  w=5.8 l=4  ad=1.682 as=1.682 pd=12.18 ps=12.18
+XLRN    drn   vbn   0     0     sky130_fd_pr__nfet_01v8  w=6.4 l=3.15 ad=1.856 as=1.856 pd=13.38 ps=13.38
 Vrn     drn   0     0
 XLRP    drp   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8  w=10  l=2  ad=2.9   as=2.9   pd=20.58 ps=20.58
 Vrp     vdd   drp   0

@@ -66,18 +66,18 @@ XMH2   starve  link    diode   vss     sky130_fd_pr__nfet_01v8      w=0.42  l=0.
 * because copies made with m share one mismatch draw. The sink's size was
 * found by simulation: its narrow-width threshold shift takes up part of the
 * corner spread of Iref (Piatik design failures, section 1, items 7 and 21).
-XMS1A  sink    hold    vss     vss     sky130_fd_pr__nfet_01v8      w=1.8   l=3.7   ad=0.522   as=0.522   pd=4.18   ps=4.18   $ about 0.45 uA in all at tt
-XMS1B  sink    hold    vss     vss     sky130_fd_pr__nfet_01v8      w=1.8   l=3.7   ad=0.522   as=0.522   pd=4.18   ps=4.18
-XMS1C  sink    hold    vss     vss     sky130_fd_pr__nfet_01v8      w=1.8   l=3.7   ad=0.522   as=0.522   pd=4.18   ps=4.18
-XMS1D  sink    hold    vss     vss     sky130_fd_pr__nfet_01v8      w=1.8   l=3.7   ad=0.522   as=0.522   pd=4.18   ps=4.18
-XMS2   diode   feed    sink    vss     sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMS1A  sink    hold    vss     vss     sky130_fd_pr__nfet_01v8      w=1.6   l=3.15  ad=0.464   as=0.464   pd=3.78   ps=3.78   $ about 0.45 uA in all at tt
+XMS1B  sink    hold    vss     vss     sky130_fd_pr__nfet_01v8      w=1.6   l=3.15  ad=0.464   as=0.464   pd=3.78   ps=3.78
+XMS1C  sink    hold    vss     vss     sky130_fd_pr__nfet_01v8      w=1.6   l=3.15  ad=0.464   as=0.464   pd=3.78   ps=3.78
+XMS1D  sink    hold    vss     vss     sky130_fd_pr__nfet_01v8      w=1.6   l=3.15  ad=0.464   as=0.464   pd=3.78   ps=3.78
+XMS2   diode   feed    sink    vss     sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ L 0.5 cuts its leakage through the held sink at ff and 70 C
 XMS3A  diode   starve  vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58    as=0.58    pd=4.58   ps=4.58   $ each stage source matches this pair
 XMS3B  diode   starve  vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58    as=0.58    pd=4.58   ps=4.58
 
 * stage 1, NAND with run
 XMP11A top1    starve  vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMP11B top1    starve  vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58    as=0.58    pd=4.58   ps=4.58
-XMP12  stage1  stage3  top1    vdd     sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMP12  stage1  stage3  top1    vdd     sky130_fd_pr__pfet_01v8      w=1     l=0.35  ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMP13  stage1  run     vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ holds stage1 high when stopped
 XMN11  stage1  stage3  stack   vss     sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.29    as=0.145   pd=2.58   ps=1.29
 XMN12  stack   run     vss     vss     sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.145   as=0.29    pd=1.29   ps=2.58
@@ -86,14 +86,14 @@ XC1    vdd     stage1  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.5   l=4.
 * stage 2
 XMP21A top2    starve  vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMP21B top2    starve  vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58    as=0.58    pd=4.58   ps=4.58
-XMP22  stage2  stage1  top2    vdd     sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMP22  stage2  stage1  top2    vdd     sky130_fd_pr__pfet_01v8      w=1     l=0.35  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ every stage switch at L 0.35, which leaks less when off in a stop
 XMN21  stage2  stage1  vss     vss     sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ L 0.5 shifts less with corner than L 0.15
 XC2    vdd     stage2  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.5   l=4.8   ad=1.595   as=1.595   pd=11.58  ps=11.58
 
 * stage 3
 XMP31A top3    starve  vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMP31B top3    starve  vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58    as=0.58    pd=4.58   ps=4.58
-XMP32  stage3  stage2  top3    vdd     sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMP32  stage3  stage2  top3    vdd     sky130_fd_pr__pfet_01v8      w=1     l=0.35  ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMN31  stage3  stage2  vss     vss     sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMP33  stage3  run     vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ keeper, starving is off when stopped
 XC3    vdd     stage3  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.5   l=4.8   ad=1.595   as=1.595   pd=11.58  ps=11.58
@@ -103,7 +103,7 @@ XC3    vdd     stage3  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.5   l=4.
 * on a small node restores the full swing before the Schmitt trigger.
 XMP41A top4    starve  vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMP41B top4    starve  vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58    as=0.58    pd=4.58   ps=4.58
-XMP42  sense   stage3  top4    vdd     sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMP42  sense   stage3  top4    vdd     sky130_fd_pr__pfet_01v8      w=1     l=0.35  ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMN41  sense   stage3  vss     vss     sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.29    as=0.29    pd=2.58   ps=2.58
 
 * Schmitt trigger
