@@ -40,7 +40,7 @@ $(BUILD)/packetizer/packetizer.spice: rtl/packetizer.sv rtl/packetizer.tcl piati
 	$(PYTHON) -m piatik.netlist $(BUILD)/packetizer/packetizer.json $@
 
 # ----------------------------------------------------------------------------
-# Converter core layout, sizes read from circuits/
+# Drawn blocks, sizes read from circuits/
 # ----------------------------------------------------------------------------
 
 # The benches simulate Magic's extraction less the MIM plate coupling that it
@@ -49,14 +49,19 @@ $(BUILD)/packetizer/packetizer.spice: rtl/packetizer.sv rtl/packetizer.tcl piati
 layout: $(VENV)/ready
 	mkdir -p $(BUILD)/layout
 	$(PYTHON) layout/core.py $(BUILD)/layout/core.gds
+	$(PYTHON) layout/modulator.py $(BUILD)/layout/modulator.gds
+	$(PYTHON) layout/ring.py $(BUILD)/layout/ring.gds
+	$(PYTHON) layout/core.py $(BUILD)/layout/bias.gds bias
 	rm -f $(BUILD)/extracted/core.spice $(BUILD)/layout/core.spice
 	signoff extract -D core_netlist= signoff/core.toml core || true
 	if [ -f $(BUILD)/extracted/core.spice ]; then \
 	    $(PYTHON) -m piatik.extraction $(BUILD)/extracted/core.spice $(BUILD)/layout/core.spice; fi
 
-# the committed picture doc/core_layout.png, drawn by KLayout's Python module
+# the committed pictures in doc/, drawn by KLayout's Python module
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/core.gds doc/core_layout.png
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/modulator.gds doc/modulator_layout.png 1200x360
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/ring.gds doc/ring_layout.png 1400x400
 
 # ----------------------------------------------------------------------------
 # Packetizer bench in Icarus, on the RTL and on the mapped cells
