@@ -34,7 +34,7 @@ Rrst   rsts   rst_n  1k
 * the macro's blocks as circuits/piatik.spice joins them
 Xcore  vint   vref   rst_n  rst    vbn    vbp    vcore  0                   core
 Xpkt   clk    rst    tx_en  addr2  addr1  addr0  rst_n  data  ring_en vpkt 0 packetizer
-Xring  ring_en clk   vbn    vbp    vring  0                                 ring
+Xring  ring_en rst_n  clk   vbn    vbp    vring  0                          ring
 Xmod   data   piezo  vmod   0                                               modulator
 Xarm   rst    vevt   rst_n  0      0      vevt   vevt   armed               sky130_fd_sc_hd__dfrtn_1
 Xeout  rst    armed  0      0      vevt   vevt   event                      sky130_fd_sc_hd__and2_2
