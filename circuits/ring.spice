@@ -81,14 +81,14 @@ XMP12  stage1  stage3  top1    vdd     sky130_fd_pr__pfet_01v8      w=1     l=0.
 XMP13  stage1  run     vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ holds stage1 high when stopped
 XMN11  stage1  stage3  stack   vss     sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.29    as=0.145   pd=2.58   ps=1.29
 XMN12  stack   run     vss     vss     sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.145   as=0.29    pd=1.29   ps=2.58
-XC1    vdd     stage1  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.5   l=4.8   ad=1.595   as=1.595   pd=11.58  ps=11.58  $ 200 fF over 0 to 0.6 V at tt; lvt stays inverted at 1.62 V
+XC1    vdd     stage1  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.14  l=4.8   ad=1.491   as=1.491   pd=10.86  ps=10.86  $ about 187 fF over 0 to 0.6 V at tt, and 16 to 23 fF of drawn wiring a stage besides; lvt stays inverted at 1.62 V
 
 * stage 2
 XMP21A top2    starve  vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMP21B top2    starve  vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58    as=0.58    pd=4.58   ps=4.58
 XMP22  stage2  stage1  top2    vdd     sky130_fd_pr__pfet_01v8      w=1     l=0.35  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ every stage switch at L 0.35, which leaks less when off in a stop
 XMN21  stage2  stage1  vss     vss     sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.29    as=0.29    pd=2.58   ps=2.58   $ L 0.5 shifts less with corner than L 0.15
-XC2    vdd     stage2  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.5   l=4.8   ad=1.595   as=1.595   pd=11.58  ps=11.58
+XC2    vdd     stage2  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.14  l=4.8   ad=1.491   as=1.491   pd=10.86  ps=10.86
 
 * stage 3
 XMP31A top3    starve  vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58    as=0.58    pd=4.58   ps=4.58
@@ -96,7 +96,7 @@ XMP31B top3    starve  vdd     vdd     sky130_fd_pr__pfet_01v8      w=2     l=4 
 XMP32  stage3  stage2  top3    vdd     sky130_fd_pr__pfet_01v8      w=1     l=0.35  ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMN31  stage3  stage2  vss     vss     sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.29    as=0.29    pd=2.58   ps=2.58
 XMP33  stage3  run     vdd     vdd     sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42   $ keeper, starving is off when stopped
-XC3    vdd     stage3  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.5   l=4.8   ad=1.595   as=1.595   pd=11.58  ps=11.58
+XC3    vdd     stage3  vdd     vdd     sky130_fd_pr__pfet_01v8_lvt  w=5.14  l=4.8   ad=1.491   as=1.491   pd=10.86  ps=10.86
 
 * sense stage
 * The stage nodes swing from vss to 1.2 to 1.4 V only, so a replica stage

@@ -151,7 +151,11 @@ def draw_ring():
     top = row("ring_p", others + [mirror], "n", vdd)
 
     # top row at the offset with the shortest tracks that the channel can order
-    preference = [vss] + [net for net in ports if net != vss]
+    # The bias tracks lie next to vss with a free track above them. Beside clk
+    # and the enable nets, vbn took 3.5 fF of their swing, and each packet
+    # moved the conversion under way by 0.1%.
+    quiet = [net for net in ("vbn", "vbp") if net in ports]
+    preference = [vss] + quiet + ["free_bias"] + [net for net in ports if net != vss and net not in quiet]
     nets = {p.net for p in bottom.pins + top.pins} | set(preference)
     height = channel_height(nets)
     best = None

@@ -10,9 +10,24 @@ from pathlib import Path
 CORNERS = ("tt", "ss", "ff")
 
 # what each bench simulates
-EXTRACTED = {"convert", "linearity", "supply", "packets", "ripple", "core_startup",
-             "powerup", "leakage"}
-NETLIST = {"model": "model", "logic": "RTL and mapped cells", "flow": "routed cells"}
+MACRO = "schematic, core, ring and modulator extracted"
+NETLIST = {
+    "convert":      MACRO,
+    "linearity":    MACRO,
+    "supply":       MACRO,
+    "packets":      MACRO,
+    "ripple":       MACRO,
+    "power":        MACRO,
+    "packet_path":  "schematic, ring and modulator extracted",
+    "ring":         "schematic bias, ring extracted",
+    "switch":       "modulator extracted",
+    "core_startup": "core extracted",
+    "powerup":      "core extracted",
+    "leakage":      "core extracted",
+    "model":        "model",
+    "logic":        "RTL and mapped cells",
+    "flow":         "routed cells",
+}
 
 
 def rows(configuration):
@@ -36,10 +51,7 @@ def limit(row):
 
 
 def netlist(row):
-    bench = row["figure"].split(".")[0]
-    if bench in NETLIST:
-        return NETLIST[bench]
-    return "schematic, core extracted" if bench in EXTRACTED else "schematic"
+    return NETLIST.get(row["figure"].split(".")[0], "schematic")
 
 
 def cell(values):

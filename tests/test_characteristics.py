@@ -39,7 +39,7 @@ def test_range_over_cases_in_either_order(tmp_path, order):
 
 def test_model_row_and_unmeasured_row(tmp_path):
     lines = run(tmp_path, "agreement,tt,0.62,%,schematic\nagreement,ff,0.37,%,schematic\n")
-    assert lines[2].endswith("| not measured |  |  | schematic, core extracted |")
+    assert lines[2].endswith("| not measured |  |  | schematic, core, ring and modulator extracted |")
     assert lines[3] == "| agreement | at most 3 |  | 0.62 |  | 0.37 | model |"
 
 

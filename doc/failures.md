@@ -33,6 +33,16 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 25 | integrator | The dummy was meant to turn on after the reset switch had turned off, but rstb passes 0.45 V only 0.1 ns after rst passes 0.9 V (extracted core at tt and 1.98 V). | rst falls in about 2 ns under its loads, and the dummy's inverter is light. | The dummy's size was set by simulation with this overlap, at both source limits of every corner. Mismatch of the race was not simulated. |
 | 26 | integrator | Magic put 17.8 fF between vint and vss. 7.1 fF of it is met4 over met3 inside the MIM's outline (84 aF/um2 of plate and 26 aF/um of edge), beside the kit model's own area and perimeter terms, and the MIM had been shrunk to 9.0 um against it (item 20). | Magic does not see that the capm top plate, at met4's potential, shields met3 there. | piatik/extraction.py removes that coupling in `make layout`, the configurations simulate the corrected netlist through signoff's `extracted` key, and the MIM is 9.2 um: 7.015, 6.728 and 6.880 kHz/nA at tt, ss and ff (`signoff run signoff/core.toml`). |
 | 27 | integrator layout | vint's met3 column ran 14.7 um down the integrator's height to the track below the blocks. | The integrator's channel lay above its MIM. | The integrator is turned half a turn, and vint to vss fell by 1.5 fF. |
+| 28 | ring | The steered sink of item 3 drew its 0.457 uA at all times, 43% of the macro's 1.064 uA at 3 nA (`power` at tt), for a ring that runs about a ninth of the time. | Steering keeps the current flowing so that vbn sees no step. | The sink is cut while stopped, and its gate (hold) and the stage mirrors' gate (starve) are held on their own gate capacitance by switches that open before the sink's drain falls and close after it runs again. The stopped ring draws 0.24 to 0.45 nA at tt and at most 26.5 nA at ff and 70 C, and the macro 0.65 uA. This replaces the fix of item 3. |
+| 29 | ring | The first packet after power-up cut 0.41 us from the first conversion (`convert` at tt, period shift 0.188%). | The held sink gate started at 0 V and took its charge from vbn at the first enable, a 135 mV dip in the ring bench. | The sink also runs while rst_n is low, with both hold switches closed, so both held nodes start from vbn and the release stops them as a packet does. |
+| 30 | ring | At each stop the held sink gate fell 61 mV and starve rose 38 mV (ring bench at tt). | The sink's drain, falling from 0.7 V to 0, coupled onto the isolated gates. | The switches open before the drain falls and close after the sink runs, so the swing reverses at the next enable. The first period after a 150 us stop is 0.990 to 0.998 of the next ones. |
+| 31 | ring | The stopped ring drew 36 to 47 nA at ff and 1.98 V over 8 mismatch samples. | Leakage of the L 0.15 um cut switch through the held sink, and of the off stage switches. | Cut switch at L 0.5 um and stage switches at L 0.35 um: 14.9 and 26.5 nA at ff, 0.24 and 0.45 nA at tt. |
+| 32 | ring | A dummy switch on vbn gated by feedb doubled the step at enable (8.1 against 3.9 mV). | feedb leads link by one gate delay. | Rejected. |
+| 33 | bias, ring | The period's mismatch sigma was 12.0% at tt (`ring_sigma`), and `convert` at tt with mismatch samples 4 and 5 sent every bit at about 1.5 us, so no packet decoded. | The single-unit vbn diode gave 69% of the variance, the vbp diode 14% and the ring's PMOS diode 9%. | A vbn diode of three stacks of three units, a vbp diode of two stacks of two, and two W 2, L 4 um copies in the ring's PMOS diode and each stage source: 6.4% (section 6). |
+| 34 | ring | With two W 5.8, L 10.5 um sinks the period reached 1.507 us at ff devices, 0 C and passives high. | The wide sink made ff devices 39% slower than ss at equal passives, which adds to the resistor corner. | Four sink units of W 1.6, L 3.15 um (section 6, attempt 4). |
+| 35 | ring | The drawn ring ran 5 to 7% slower than its schematic (`signoff run signoff/ring.toml`: 0.913 against 0.963 MHz at tt), and its slowest mismatch sample at ss reached 1.287 us, inside the window but not 5% inside it. | 16 to 23 fF of wiring on each stage node, 2 to 4 fF of it between neighbouring stage tracks. A weighted track order and free tracks gained about 1% for 10 to 19% more area. | The stage capacitors are W 5.14 in place of 5.5 um, which centres the drawn ring's combinations in the window. |
+| 36 | modulator | switch_ron_drawn was 168.6 ohm at ss with four fingers of 1.75 um and one contact column each, against 120.8 ohm on the schematic. | Magic's rc extraction charges about 185 ohm for each n-diffusion licon, and the narrow strips held five licons each. | Two fingers of 3.5 um with three contact columns a strip: 151.2 ohm. |
+| 37 | modulator | KLayout's DRC found 27 mcon spacing errors (ct.2) in the switch. | Two contact columns at the licon pitch of 0.34 um put the mcons 0.17 um apart, under the 0.19 um rule. | The licon columns stay at 0.34 um under one li strip, and the mcons are spread over the strip at their own pitch. |
 
 ## 2 Logic and mapping
 
@@ -68,6 +78,9 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 13 | `jitter` bench | At ss the operating point held 5 mV below the rising trip landed in the tripped state, even with a nodeset on the comparator's output. | Between its two trips the comparator has two operating points. | A nodeset on every internal node of the comparator and the bias, and the deck stops if out is not low. |
 | 14 | `jitter` bench | A DC sweep gave a trip of 0.5877 V. | The sweep hopped between the two branches during gmin stepping. | The trip comes from a slow transient ramp (0.5975 V at tt). |
 | 15 | `make layout` | Once the core's `extracted` key was set, `signoff extract signoff/core.toml` refused to run. | The key named the corrected netlist, which exists only after the extraction. | The key reads a `[vars]` entry that `make layout` empties for the extraction (`-D core_netlist=`). |
+| 16 | `ring` bench | A run at tt and 1.62 V read clk fall 10 before rise 10. | The operating point left the ring in its unstable equilibrium with clk high, which fell at 1.24 us. | Edges are counted from each enable. |
+| 17 | signoff/ring.toml | signoff reported that no binding row is measured by a bench, and with the bias listed with `layout = ""` the period row was met on the schematic only. | The locked ring_clock_drawn is a stretch row, and the ring bench instantiates the bias. | A project row ring_period_drawn, and the bias drawn alone (build/layout/bias.gds) and listed with its layout, where it passes DRC and LVS. |
+| 18 | ring layout | The fault's `make layout` failed in its copy with "tracks cannot be ordered". | The offset search tested pins before snapping them and broke ties in hash order, so another process could pick an offset that the frame refused. | Pins are snapped as the frame places them and nets are summed in sorted order, and the same GDS came out under ten hash seeds. |
 
 ## 4 Run time
 
@@ -104,3 +117,45 @@ The extracted core put 17.8 fF between vint and vss (circuits item 26). The inte
 | core-level routing, mostly a 14.7 um met3 column | 3.94 | real, the column now about 5.5 um |
 
 The kit's model of the 9.0 um MIM holds 161.1 fF of area and 6.82 fF of perimeter at tt. The lone MIMs from 3.5 to 13 um fit Magic's plate coupling as 84.14 aF/um2 of met4 plate and 25.9 aF/um of its edge within 0.4 aF, and the first figure is Magic's own met4-over-met3 value. The double count is therefore about 3% of the 231 fF on vint, not the 8% first feared. With it taken out, the gain at tt is 7.015 kHz/nA on the core alone, 7.014 in `convert` and 7.057 in the model.
+
+## 6 Ring period under mismatch and at the combinations
+
+In the CI run of commit 62e2a9f, `convert` at tt with mismatch samples 4 and 5 sent every bit at 1.50 and 1.52 us, outside the ring's 0.75 to 1.35 us window and the decoder's 0.7 to 1.45 us, so no packet decoded. The period follows Iref and the ring's mirrors, all in weak inversion. The design bench `ring_sigma` (piatik/sigma.py, `signoff sim signoff/piatik.toml ring_sigma --corner tt`) shifts the threshold of each device group by 2 mV either way in the ring bench, and multiplies that sensitivity by the group's Pelgrom sigma from the kit's mismatch coefficients (nfet 3.356 mV um, pfet 5.856 mV um), each unit of a group carrying an equal part of its slope. The table below gives each group's sigma of the period and its share of the variance, before (commit 6f951fe, single-unit bias diodes) and after (commit 693f532).
+
+| Group | Before, sigma (%) | Before, share (%) | After, sigma (%) | After, share (%) |
+|---|---|---|---|---|
+| bias vbn diode XMN2 | 9.99 | 68.8 | 3.84 | 36.6 |
+| bias vbp diode XMP1 | 4.44 | 13.6 | 2.72 | 18.4 |
+| bias degenerated PMOS XMP2 to XMP5 | 2.23 | 3.4 | 2.74 | 18.5 |
+| bias vbp sink XMN1 | 1.42 | 1.4 | 1.85 | 8.5 |
+| ring sink | 1.36 | 1.3 | 1.70 | 7.1 |
+| ring PMOS diode | 3.51 | 8.5 | 1.78 | 7.8 |
+| ring stage sources 1 to 3, each | 1.17 to 1.20 | about 1 each | 0.59 to 0.61 | about 1 each |
+| stage NMOS, capacitors and trigger | under 0.5 | | under 0.5 | |
+| total | 12.0 | | 6.36 | |
+
+The eight fixed-seed samples of the ring bench at tt, 1.62 V, span 0.959 to 1.098 us on the schematic ring at commit 693f532, which is about what a 5% sigma gives over eight draws. The bias's vbn diode is now three stacks of three unit devices and its vbp diode two stacks of two, and the ring's PMOS diode and each stage source are two W 2, L 4 um copies.
+
+The period at every combination of process, temperature and passives spans about 1.79 to 1, set by the resistor corner (about 1.35 to 1) and the temperature ratio of Iref (up to 1.11 to 1), against the window's 1.8 to 1. The sink's geometry was tried four times on the schematic ring over the eight combinations of signoff/crossings.toml, each result the shortest and longest period at both source limits.
+
+| # | Sink | Shortest (us) | Longest (us) | Result |
+|---|---|---|---|---|
+| 0 | one W 5.8, L 4 um, steered (commit 62e2a9f) | 0.772 | 1.394 | ff, 0 C, passives high outside |
+| 1 | two W 5.8, L 10.5 um | 0.808 | 1.507 | both ff corners with passives high outside |
+| 2 | three W 2.4, L 4.4 um | 0.802 | 1.477 | outside |
+| 3 | four W 1.8, L 3.7 um | 0.742 | 1.329 | ss, 70 C, passives low at 1.62 V outside by 1.1% |
+| 4 | four W 1.6, L 3.15 um | 0.753 | 1.347 | all inside |
+
+The drawn ring then ran 5 to 7% slower than its schematic (circuits item 35), and ff, 0 C, passives high reached 1.358 us at 1.62 V with the stage capacitors cut to W 5.2 um. They are now W 5.14 um, which places both ends of the combinations inside the window by under 1%.
+
+## 7 Period shift with the gated ring
+
+The project row packet_isolation_tight asks for a period shift of at most 0.05% at every corner, where the steered ring of commit 62e2a9f gave 0.004 to 0.016%. The attempts below were each run with `signoff sim signoff/piatik.toml convert --corner tt,ss,ff --samples 0`.
+
+| # | Attempt | tt (%) | ss (%) | ff (%) |
+|---|---|---|---|---|
+| 1 | gated ring with held bias nodes, schematic ring (commit 693f532, tt only) | 0.020 | | |
+| 2 | the same ring drawn, its vbn track beside clk and the enable nets in the channel (1.8 fF from clk, 1.6 fF from the enable nets) | 0.102 | 0.158 | 0.011 |
+| 3 | vbn and vbp tracks next to vss with a free track above them (0.06 fF from clk, 1.3 fF from the enable nets) | 0.045 | 0.020 | 0.087 |
+
+The remaining shift at ff is not understood. The enable nets still couple about 1.3 fF into vbn, most of it at the hold switch itself, and the held sink gate droops fastest at 70 C between packets, so either can move the one-shot's extension after each packet. The row stays in signoff/pending with these figures.
