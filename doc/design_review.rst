@@ -10,8 +10,9 @@ case, its severity, the fix and the test or run that covers it. Runs are named
 by their command; ``signoff run`` means ``signoff run signoff/piatik.toml`` in CI
 on the commit that carries this table, with the converter core extracted from
 its layout. The findings of the review of the first landing (S1 to S7) are in
-section 2, and those of the plan for the model, the logic and the flow (T1 to
-T5) in section 3.
+section 2, those of the plan for the model, the logic and the flow (T1 to
+T5) in section 3, and those of the landing that drew the core and of the plan
+for the gated ring (V1 to V5, W1 to W5) in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -289,3 +290,119 @@ cover them are given below, with results from the run of .ci/run on a clean clon
      - ``signoff run``, faults check: the bit-order fault
        (tests/faults/packetizer_bit_order.patch) fails ``logic_bench`` with
        72 failed checks.
+
+
+4 Review of the landing that drew the core, and the gated ring
+--------------------------------------------------------------
+
+The CI run of commit 62e2a9f was reviewed for the packet path under mismatch,
+the supply shift, the wiring on vint and the ring's idle current (V1 to V5),
+and the plan for the gated ring before it was built (W1 to W5). V6 to V9 are
+taken up by the modes and the whole macro. The results below come from the
+run of .ci/run on a clean clone of commit 91809d6 on 2026-12-25, with the
+core, the ring and the modulator extracted from their layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, result
+   * - V1
+     - critical
+     - ``convert`` at tt with mismatch samples 4 and 5 sent every bit at
+       1.50 and 1.52 us, outside the ring's and the decoder's windows, so no
+       packet decoded. The function row was judged at the nominal corners
+       only, and ring_period_mismatch left out tt.
+     - The bias's vbn diode is nine unit devices and its vbp diode four, and
+       the ring's PMOS diode and stage sources two W 2, L 4 um copies each,
+       which cut the period's sigma from 12.0% to 6.4% (doc/failures.md,
+       section 6). tt is back in ring_period_mismatch, without a reason.
+     - Project row ``function_mismatch`` over the eight samples that
+       gain_3na_mismatch runs: 4 in every sample. ``ring_period_mismatch`` at tt, ss
+       and ff, eight samples at each source limit: 0.815 to 1.283 us. Project
+       row ``ring_period_margin``, 0.7875 to 1.2825 us for 5% inside the
+       window: one sample at ss and 1.62 V at 1.2828 us, listed in
+       signoff/pending (doc/failures.md, section 6).
+   * - V2
+     - serious
+     - The reset switch's channel charge follows the rail and set most of
+       the 0.33% supply shift at tt.
+     - A half-length dummy on vint driven by the complement of rst
+       (doc/failures.md, circuits item 24, and section 5 for the start
+       levels before and after).
+     - Project row ``supply_shift_tight`` (at most 0.2%): 0.008, 0.069 and 0.110% at tt,
+       ss and ff.
+   * - V3
+     - moderate
+     - 17.8 fF of extracted wiring between vint and vss for a short track.
+     - 7.1 fF of it was Magic's met4-over-met3 coupling inside the MIM,
+       counted beside the kit model's own terms. piatik/extraction.py takes
+       it out in ``make layout``, every configuration simulates that
+       netlist through signoff's ``extracted`` key, the integrator is
+       turned so that vint's column is short, and the MIM is 9.2 um.
+     - doc/failures.md, section 5. ``core_gain_3na`` in
+       ``signoff run signoff/core.toml``: 7.008, 6.714 and 6.882 kHz/nA; ``gain_3na``:
+       7.004, 6.712 and 6.876 kHz/nA; ``model_gain``: 7.055, 6.768 and 6.912 kHz/nA.
+   * - V4
+     - serious
+     - The ring's steered sink drew 0.457 uA always, 43% of the macro's
+       1.064 uA at 3 nA.
+     - The sink is cut while stopped, and its gate and the stage mirrors'
+       gate are held through the stop by switches that open before the
+       sink's drain falls (doc/failures.md, circuits items 28 to 31).
+     - ``power`` bench, block currents at 3 nA at tt (datasheet, section 5):
+       ring 0.217 uA, macro 0.640 uA. Project row ``power_gated``
+       (at most 1.3 uW): 1.151 uW.
+   * - V5
+     - moderate
+     - Two combinations of devices, temperature and passives were missing
+       from the crossings, and one gave 1.394 us.
+     - Both are corners of signoff/crossings.toml. Four sink geometries were
+       tried on the schematic ring and the drawn ring's stage capacitors
+       were then cut to W 5.14 um (doc/failures.md, section 6).
+     - ``ring_period`` in ``signoff run signoff/crossings.toml``: 0.756 to 1.342 us
+       over the eight combinations at both source limits.
+   * - W1
+     - serious
+     - The packetizer needs at least the SDC's 300 ns from enable to the
+       first clock edge, plus the clock tree's latency.
+     - The ring bench prints the second enable to the first rise and the
+       enable to the ring's stop.
+     - Project rows ``ring_first_edge`` (eight samples) and
+       ``ring_first_edge_nominal``, at least 0.301 us: 0.361 at the least over every sample, 0.411 over those at tt us.
+       ``ring_stop``, at most 7 us: 4.31 to 5.76 us.
+   * - W2
+     - moderate
+     - A 1.2 uW row would have had no margin over the expected figure.
+     - The row is set at 1.3 uW from the block current table.
+     - Project row ``power_gated``: 1.151 uW at tt.
+   * - W3
+     - serious
+     - A gated ring node recharged from a small current takes longer than a
+       bit, and recharging it from vbn steps the core's bias.
+     - The ring's bias nodes are held through the stop, and the sink runs
+       while rst_n is low so that both start from vbn (doc/failures.md,
+       circuits item 29).
+     - Project row ``ring_first_period``, the first period after a 150 us
+       stop over the mean of periods 2 to 4, 0.95 to 1.05: 0.979 to 0.991.
+       ``packet_isolation_tight`` (at most 0.05%): 0.045, 0.020 and 0.087%, listed in
+       signoff/pending with three attempts (doc/failures.md, section 7).
+   * - W4
+     - serious
+     - A ring bench that enables once after an operating point reads a
+       start that no gated packet has.
+     - benches/ring.sp enables twice, the second time after at least
+       150 us, drops en after clock rise 5, and reads the second packet.
+     - ``ring_period_supply`` reads periods 2 to 4 of the second packet:
+       0.860 to 1.149 us.
+   * - W5
+     - moderate
+     - Centring the chip's gain on a corrected capacitance while CI
+       simulates Magic's would leave the rows about 3 to 8% low.
+     - The netlist that signoff simulates is corrected, so that the rows,
+       the model and the datasheet give one gain.
+     - As V3.

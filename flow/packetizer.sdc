@@ -51,9 +51,9 @@ set_output_delay -clock clk -min 0.0     [get_ports {data ring_en}]
 # ----------------------------------------------------------------------------
 
 # A new request must reach the frame register, and ring_en its pin, before
-# the ring's first rising edge. That edge comes 0.45 to 0.47 us after the
-# enable at ff, tt and ss, so 0.3 us leaves 150 ns for mismatch and the
-# clock tree, which this bound does not count.
+# the ring's first rising edge. That edge comes at least 0.36 us after the
+# enable over the corners and the mismatch samples, so 0.3 us leaves 60 ns
+# beyond the clock tree's 0.52 ns of latency, which this bound does not count.
 set_max_delay 300.0 -ignore_clock_latency -from [get_clocks start] -to [get_clocks clk]
 
 # acknowledge toggles on the fifth ring edge of a packet, and busy must

@@ -6,7 +6,7 @@ The datasheet is doc/datasheet.md, with the electrical characteristics at every 
 
 ## 1 Design
 
-The sensor current charges a MIM capacitor on vint. A continuous-time comparator fires when vint crosses the 0.6 V threshold vref, and the level-sensitive one-shot holds the integrator discharged while the comparator is high and for 297 to 499 ns after it falls (the reset extension over the corners, from the model bench of the run in section 6.2). That reset pulse is the conversion event. It also starts a packet: the packetizer enables the gated current-starved ring, whose 1 MHz clock shifts out {1, A2, A1, A0} to the NMOS switch across the piezo, and the ring stops after the fourth bit.
+The sensor current charges a MIM capacitor on vint. A continuous-time comparator fires when vint crosses the 0.6 V threshold vref, and the level-sensitive one-shot holds the integrator discharged while the comparator is high and for 312 to 522 ns after it falls (the reset extension over the corners, from the model bench of the run in section 6.2). That reset pulse is the conversion event. It also starts a packet: the packetizer enables the gated current-starved ring, whose 1 MHz clock shifts out {1, A2, A1, A0} to the NMOS switch across the piezo, and the ring stops after the fourth bit.
 
 ```
                  +---------------------------- core ---------------------------+
@@ -26,7 +26,7 @@ The sensor current charges a MIM capacitor on vint. A continuous-time comparator
 
 The event pin carries the comparator's trips only. The one-shot also holds rst high through the power-on hold and for one extension after rst_n rises, so a flip-flop clocked by the fall of rst, and cleared by rst_n, arms the gate that drives event.
 
-The burst follows a reset straight away, while the capacitor integrates charge that the supply cannot move, and the ring's starving current is steered rather than switched so that the bias lines see no step (doc/failures.md, circuits item 3). The tag's rail is the 1 nF storage capacitor behind 10 kohm, so a packet's charge is recovered long before the next comparator decision.
+The burst follows a reset straight away, while the capacitor integrates charge that the supply cannot move. The ring draws its starving current only while it clocks a packet, and its own bias nodes are held through each stop rather than recharged from the core's bias lines (doc/failures.md, circuits items 28 to 30). The tag's rail is the 1 nF storage capacitor behind 10 kohm, so a packet's charge is recovered long before the next comparator decision.
 
 ## 2 Ports
 
@@ -38,7 +38,7 @@ The macro subcircuit is `piatik` in circuits/piatik.spice, with the ports below 
 | vref | in | comparator threshold, 0.6 V |
 | addr2, addr1, addr0 | in | address A2 A1 A0 |
 | tx_en | in | high enables packets; sampled at each event |
-| rst_n | in | low resets the packetizer and holds the integrator discharged |
+| rst_n | in | low resets the packetizer, holds the integrator discharged and sets the ring's held bias nodes from vbn |
 | piezo | inout | modulator node to the transducer |
 | event | out | one pulse per conversion; none during the power-on hold or at its release |
 | vdd, vss | power | rail at the storage capacitor |
@@ -49,23 +49,37 @@ Each block is one subcircuit in circuits/, with the reasons for its sizes beside
 
 | Block | File | Contents |
 |---|---|---|
-| integrator | integrator.spice | 9.0 x 9.0 um MIM (167 fF at tt), one reset NMOS of 0.29 um2 |
+| integrator | integrator.spice | 9.2 x 9.2 um MIM (175 fF at tt), one reset NMOS of 0.29 um2, and a half-length dummy on the complement of rst that cancels its charge injection |
 | comparator | comparator.spice | low-Vt PMOS pair 10/2.5 um in weak inversion, hysteresis in stage 1, common-source stage 2, output inverter |
 | oneshot | oneshot.spice | level-sensitive reset, extension timed by Iref into a 27 fF MIM |
-| bias | bias.spice | beta multiplier, about 100 nA a branch, with a start-up that turns off; 830 kohm of high poly in eight segments |
-| ring | ring.spice | three starved stages with 200 fF lvt PMOS gate capacitors, NAND gating held through the clock's high phase, Schmitt trigger and clock driver |
-| modulator | modulator.spice | two-inverter driver, 7 um NMOS switch, Rm of 3552 ohm high poly |
+| bias | bias.spice | beta multiplier, about 100 nA a branch, with a start-up that turns off; 830 kohm of high poly in eight segments; the vbn diode is nine unit devices and the vbp diode four, for matching |
+| ring | ring.spice, layout/ring.py | three starved stages with lvt PMOS gate capacitors, NAND gating held through the clock's high phase, Schmitt trigger and clock driver; the starving sink is cut while stopped and its bias nodes are held, so a stopped ring draws leakage only; drawn (section 3.1) |
+| modulator | modulator.spice, layout/modulator.py | two-inverter driver, 7 um NMOS switch drawn as two fingers strapped on metal, Rm of 3552 ohm high poly; drawn (section 3.1) |
 | packetizer | rtl/packetizer.sv | toggle handshake between event and ring clock, five-bit frame register; 7 flip-flops and 23 gates |
 | core | core.spice, layout/core.py | integrator, comparator, one-shot and bias, drawn (section 3.1) |
 | model | model/ | real-number SystemVerilog model of the converter, ring and event logic around the packetizer RTL |
 
 ### 3.1 Layout
 
-The converter core is drawn by layout/core.py with gdstk, and every device size is read from circuits/, so `make layout` follows any change of size. The comparator's input pair is an interdigitated ABBA ABBA array with a dummy at each end, the rising-trip mirror is ABBA with dummies, the bias unit devices are interdigitated with dummies, and the eight resistor segments lie side by side with a dummy segment at each end. Every row has its well or substrate taps. rst runs over the blocks, away from vint, which stays on a short track between the integrator and the comparator.
+The converter core, the ring and the modulator are drawn by layout/core.py, layout/ring.py and layout/modulator.py with gdstk, on the shapes of layout/devices.py, and every device size is read from circuits/, so `make layout` follows any change of size. In the core the comparator's input pair is an interdigitated ABBA ABBA array with a dummy at each end, the rising-trip mirror is ABBA with dummies, the bias unit devices are interdigitated with dummies, and the eight resistor segments lie side by side with a dummy segment at each end. rst runs over the blocks, away from vint, and the integrator is turned so that vint's column to the comparator is short. In the ring the stage current sources and the starving diode form one array with a dummy at each end, the sink's unit copies share one diffusion, and the three stage capacitors share one diffusion with a dummy at each end in their own well. The ring's bias tracks lie next to vss, away from clk and the enable nets. The modulator's switch is two fingers whose source and drain are strapped on metal with three contact columns a strip, and Rm is one high-poly body with three contacts in each head. Every row has its well or substrate taps.
 
-The core measures 154.0 by 33.6 um (5,167 um2, core.area_um2 of `signoff run signoff/core.toml`). It passes Magic's and KLayout's DRC and netgen's LVS in signoff/core.toml, which also runs the row core_gain_3na on the extracted core and a planted layout fault (tests/faults/core_via_off_track.patch) that LVS must catch. The picture below is drawn from the GDS by layout/plot.py (`make layout-plot`).
+`make layout` also writes the core's extracted netlist less the MIM plate coupling that Magic counts beside the kit's own model (piatik/extraction.py, doc/failures.md section 5), and every configuration simulates that netlist through signoff's `extracted` key.
+
+Each drawn block has a configuration of its own, in which it passes Magic's and KLayout's DRC and netgen's LVS, and a planted layout fault that LVS must catch. The table below gives each block's size from the run of section 6.2.
+
+| Block | Configuration | Size (um) | Area (um2) | Rows on the extracted block | Planted fault |
+|---|---|---|---|---|---|
+| core | signoff/core.toml | 180.8 x 33.7 | 6,088 | core_gain_3na, rst_vint_coupling | tests/faults/core_via_off_track.patch |
+| ring | signoff/ring.toml | 101.7 x 26.4 | 2,686 | ring_clock_drawn (stretch), ring_period_drawn | tests/faults/ring_mirror_diode.patch |
+| modulator | signoff/modulator.toml | 31.7 x 9.2 | 290 | switch_ron_drawn, rm_drawn | tests/faults/modulator_gate_via.patch |
+
+In signoff/ring.toml the bias that the ring bench instantiates is drawn alone by layout/core.py and listed with its layout, so that the ring's rows are measured on extracted netlists only. The modulator is extracted with wire resistance (`parasitics = "rc"`), because the switch carries the carrier. The pictures below are drawn from the GDS by layout/plot.py (`make layout-plot`).
 
 ![Converter core layout](doc/core_layout.png)
+
+![Ring layout](doc/ring_layout.png)
+
+![Modulator layout](doc/modulator_layout.png)
 
 ### 3.2 Model and packetizer flow
 
@@ -75,46 +89,59 @@ The packetizer's testbench (tb/packetizer_tb.sv, `make logic`) drives the RTL an
 
 ## 4 Results
 
-The table below gives each row with its figure at the three corners (tt: 1.8 V, 27 C; ss: 1.62 V, 0 C, resistors and capacitors high; ff: 1.98 V, 70 C, low). Every figure of the macro comes from the run `signoff run signoff/piatik.toml` that .ci/run made on a clean clone of commit 3af62de on 2026-12-25 (section 6.2). In that run the converter core is the netlist extracted from its layout, and the ring, modulator, packetizer cells and event logic are schematic. The rows marked core come from `signoff run signoff/core.toml` in the same CI run, on the extracted core alone.
+The table below gives each row with its figure at the three corners (tt: 1.8 V, 27 C; ss: 1.62 V, 0 C, resistors and capacitors high; ff: 1.98 V, 70 C, low). Every figure of the macro comes from the run `signoff run signoff/piatik.toml` that .ci/run made on a clean clone of commit 91809d6 on 2026-12-25 (section 6.2). In that run the converter core, the ring and the modulator are the netlists extracted from their layouts, the modulator with wire resistance, and the packetizer cells and event logic are schematic. The rows marked core, ring or modulator come from those blocks' own configurations in the same CI run.
 
 | Row | Limit | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
-| Gain f/I at 3 nA (gain_3na) | 5.25 to 8.75 | 6.992 | 6.749 | 6.815 | kHz/nA |
-| Gain over 8 mismatch samples at tt (gain_3na_mismatch) | 5.25 to 8.75 | 6.875 to 7.038 | | | kHz/nA |
-| Deviation from the best-fit line, 1 to 5 nA (linearity) | at most 2 | 0.424 | 0.502 | 0.348 | % of span |
-| Frequency shift across a 1.62 to 1.98 V source (supply_shift) | at most 1 | 0.331 | 0.283 | 0.392 | % |
-| Period, packets enabled against disabled (packet_isolation) | at most 1 | 0.0142 | 0.0038 | 0.0164 | % |
+| Gain f/I at 3 nA (gain_3na) | 5.25 to 8.75 | 7.004 | 6.712 | 6.876 | kHz/nA |
+| Gain over 8 mismatch samples at tt (gain_3na_mismatch) | 5.25 to 8.75 | 6.928 to 7.122 | | | kHz/nA |
+| Deviation from the best-fit line, 1 to 5 nA (linearity) | at most 2 | 0.441 | 0.504 | 0.364 | % of span |
+| Frequency shift across a 1.62 to 1.98 V source (supply_shift) | at most 1 | 0.008 | 0.069 | 0.110 | % |
+| Period, packets enabled against disabled (packet_isolation) | at most 1 | 0.045 | 0.020 | 0.087 | % |
 | Packets of addresses 1 to 5 decoded, at 1 and 5 nA (packets_decoded) | at least 5 | 5, 5 | 5, 5 | 5, 5 | |
-| Modulation depth at 1 and 5 nA (modulation_depth) | at least 10 | 81.9, 81.9 | 80.4, 80.4 | 80.7, 80.7 | % |
-| Switch on-resistance (switch_ron) | at most 180 | | 120.8 | | ohm |
-| Average supply power at 3 nA (power) | at most 5 | 1.916 | | | uW |
+| Modulation depth at 1 and 5 nA (modulation_depth) | at least 10 | 78.1, 78.1 | 76.5, 76.5 | 78.6, 78.6 | % |
+| Switch on-resistance (switch_ron) | at most 180 | | 151.2 | | ohm |
+| Average supply power at 3 nA (power) | at most 5 | 1.153 | | | uW |
 | Events with a correctly decoded packet (function_tt, function) | at least 4 | 4 | 4 | 4 | |
 | Bias start-up after a supply step, schematic bias (bias_startup) | at most 20 | 0 | 0 | 0 | us |
 | Packetizer bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0, 0 | | | |
-| Model gain at 3 nA against the transistors (model_agreement) | at most 3 | 0.62 | 0.78 | 0.37 | % |
+| Model gain at 3 nA against the transistors (model_agreement) | at most 3 | 0.68 | 0.81 | 0.43 | % |
 | Packetizer routing violations (flow_violations) | 0 | 0 | | | |
 | Packetizer setup slack, slow and fast Liberty (flow_setup_slow, flow_setup_fast) | at least 0 | 147.77, 149.31 | | | ns |
 | Packetizer hold slack, slow and fast Liberty (flow_hold_slow, flow_hold_fast) | at least 0 | 0.135, 0.118 | | | ns |
-| Ring clock (ring_clock, stretch) | 0.8 to 1.2 | 0.949 | 0.951 | 1.060 | MHz |
-| Shift under 50 mV, 1 MHz ripple (ripple_shift, stretch) | at most 0.5 | 0.0009 | 0.0084 | 0.0067 | % |
-| Core alone, gain at 3 nA (core_gain_3na, core) | 5.25 to 8.75 | 6.993 | 6.749 | 6.818 | kHz/nA |
+| Ring clock (ring_clock, stretch) | 0.8 to 1.2 | 0.975 | 0.870 | 1.163 | MHz |
+| Shift under 50 mV, 1 MHz ripple (ripple_shift, stretch) | at most 0.5 | 0.0104 | 0.0051 | 0.0009 | % |
+| Core alone, gain at 3 nA (core_gain_3na, core) | 5.25 to 8.75 | 7.008 | 6.714 | 6.882 | kHz/nA |
+| Drawn ring alone, clock (ring_clock_drawn, stretch, ring) | 0.8 to 1.2 | 0.975 | 0.870 | 1.163 | MHz |
+| Drawn switch on-resistance, wiring included (switch_ron_drawn, modulator) | at most 180 | | 151.2 | | ohm |
 
 The project's own rows are given in the next table, from the same runs.
 
 | Row | Limit | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
-| Ring period at 1.62 and 1.98 V (ring_period_supply) | 0.75 to 1.35 | 1.046, 1.037 | 1.052, 1.086 | 0.972, 0.944 | us |
-| Ring period over 8 mismatch samples at 1.62 and 1.98 V (ring_period_mismatch) | 0.75 to 1.35 | | 0.792 to 1.284 | 0.755 to 1.120 | us |
+| Packets over the 8 mismatch samples at tt (function_mismatch) | at least 4 | 4 in every sample | | | |
+| Ring period, second packet, at 1.62 and 1.98 V (ring_period_supply) | 0.75 to 1.35 | 1.029, 1.020 | 1.149, 1.145 | 0.873, 0.860 | us |
+| Ring period over 8 mismatch samples at 1.62 and 1.98 V (ring_period_mismatch) | 0.75 to 1.35 | 0.958 to 1.139 | 1.069 to 1.283 | 0.815 to 0.956 | us |
+| Ring period over the same samples, 5% inside the window (ring_period_margin) | 0.7875 to 1.2825 | 0.958 to 1.139 | 1.069 to 1.283 | 0.815 to 0.956 | us |
+| First period after a 150 us stop over periods 2 to 4 (ring_first_period) | 0.95 to 1.05 | 0.983 to 0.989 | 0.985 to 0.991 | 0.979 to 0.986 | |
+| Enable to first clock edge, 8 samples at tt and nominal (ring_first_edge, ring_first_edge_nominal) | at least 0.301 | 0.411 to 0.490 | 0.478 to 0.484 | 0.379 to 0.383 | us |
+| Enable to the ring's stop (ring_stop) | at most 7 | 5.10 to 5.16 | 5.73 to 5.76 | 4.31 to 4.38 | us |
+| Ring current while stopped (ring_stopped_current) | at most 50 | 0.24 to 0.46 | 0.05 to 0.09 | 14.9 to 26.5 | nA |
 | Bits right in two packets at 1.62 and 1.98 V (packet_path_supply) | at least 10 | 10, 10 | 10, 10 | 10, 10 | |
+| Frequency shift across the source, injection cancelled (supply_shift_tight) | at most 0.2 | 0.008 | 0.069 | 0.110 | % |
+| Period shift with the gated ring (packet_isolation_tight) | at most 0.05 | 0.045 | 0.020 | 0.087, not met | % |
+| Supply power at 3 nA from the block current bench (power_gated) | at most 1.3 | 1.151 | | | uW |
 | Event pulses from t = 0 less the comparator's trips after release (event_conversions_only) | 0 | 0 | 0 | 0 | |
-| Bias start-up inside the extracted core (core_bias_startup) | at most 20 | 0 | 4.2 | 0 | us |
-| First event after release, in periods; worst of 1 and 5 nA, release at 2 and 60 us (powerup_first_event) | at most 2 | 1.023 | 1.251 | 0.999 | periods |
-| First period over the next, same cases (powerup_period) | 0.99 to 1.01 | 0.9989 to 1 | 0.9997 to 1 | 0.9983 to 1 | |
-| Current drawn from vint at 0.55 V, reset off (reset_leakage) | at most 30 | 0.63 | 0.56 | 2.26 | pA |
-| Model gain at 3 nA (model_gain) | 5.25 to 8.75 | 7.037 | 6.802 | 6.843 | kHz/nA |
-| Capacitance from rst to vint, extracted (rst_vint_coupling, core) | at most 1 | 0.230 | 0.219 | 0.253 | fF |
+| Bias start-up inside the extracted core (core_bias_startup) | at most 20 | 0 | 3.56 | 0 | us |
+| First event after release, in periods; worst of 1 and 5 nA, release at 2 and 60 us (powerup_first_event) | at most 2 | 1.035 | 1.259 | 0.999 | periods |
+| First period over the next, same cases (powerup_period) | 0.99 to 1.01 | 0.9988 to 1 | 0.9997 to 1 | 0.9981 to 1 | |
+| Current drawn from vint at 0.55 V, reset off (reset_leakage) | at most 30 | 1.74 | 1.66 | 3.69 | pA |
+| Model gain at 3 nA (model_gain) | 5.25 to 8.75 | 7.055 | 6.768 | 6.912 | kHz/nA |
+| Capacitance from rst to vint, extracted (rst_vint_coupling, core) | at most 1 | 0.338 | 0.326 | 0.361 | fF |
+| Drawn ring period (ring_period_drawn, ring) | 0.75 to 1.35 | 1.026 | 1.149 | 0.860 | us |
+| Drawn Rm, heads and wiring included (rm_drawn, modulator) | 3481 to 3623 | 3573 | | | ohm |
 
-A bias start-up time of 0 means that Iref settles within 5% before the rail reaches 90% of its final value. The logic rows come from Icarus and the flow rows from OpenSTA on the routed packetizer, not from a corner. The model's figures come from its own parameters at each corner, and its dense linearity sweep is in the datasheet, section 7. The ring's mismatch range at ff and 1.98 V comes within 0.6% of the window's lower edge, which is the thinnest margin of any row. The blocks at the crossings of the specification's ranges are in doc/crossings.md. The three planted faults of this configuration were caught in the same run: the bias without its start-up failed bias_startup (100 us), the reversed address bits failed logic_bench (72 failed checks), and the capacitor of the wrong size failed model_gain (3.71 to 4.11 kHz/nA).
+The ring_period_margin row was added after that run, on the sample runs that ring_period_mismatch already makes, and its figures are those of the same runs. A bias start-up time of 0 means that Iref settles within 5% before the rail reaches 90% of its final value. The logic rows come from Icarus and the flow rows from OpenSTA on the routed packetizer, not from a corner. The model's figures come from its own parameters at each corner, and its dense linearity sweep is in the datasheet, section 7. The block currents at 3 nA are in the datasheet, section 5: the gated ring averages 0.217 uA of the macro's 0.640 uA, against 0.619 uA of 1.063 uA before it was gated. The blocks at the crossings of the specification's ranges are in doc/crossings.md. The planted faults of the macro configuration were caught in the same run: the bias without its start-up failed bias_startup (100 us), the reversed address bits failed logic_bench (72 failed checks), and the capacitor of the wrong size failed model_gain (3.84 to 4.29 kHz/nA). The layout faults of the core, the ring and the modulator were each caught by LVS in their own configurations.
 
 ## 5 Use
 
@@ -125,13 +152,13 @@ make typical
 make test
 ```
 
-`make signoff` runs the whole sign-off, `make layout` draws the core, `make crossings` runs the blocks at the crossings of the specification's ranges (doc/crossings.md), `make crossings-decode` decodes packets at those crossings, and `make tables` writes the sizing tables. `make logic` runs the packetizer's testbench and `make flow` the OpenROAD flow. After a sign-off run, `make plots`, `make model-linearity` and `make characteristics` redraw the datasheet's curves, the model's dense linearity sweep and its characteristics table from that run's records (SPEC names the run's spec folder, build/signoff/piatik/spec by default). The Python code needs numpy, pytest, gdstk and matplotlib, which the Makefile installs into build/venv; `make layout-plot` also needs KLayout's Python module.
+`make signoff` runs the whole sign-off, `make layout` draws the core, the ring and the modulator, `make crossings` runs the blocks at the crossings of the specification's ranges (doc/crossings.md), `make crossings-decode` decodes packets at those crossings, and `make tables` writes the sizing tables. `make logic` runs the packetizer's testbench and `make flow` the OpenROAD flow. After a sign-off run, `make plots`, `make model-linearity` and `make characteristics` redraw the datasheet's curves, the model's dense linearity sweep and its characteristics table from that run's records (SPEC names the run's spec folder, build/signoff/piatik/spec by default). The Python code needs numpy, pytest, gdstk and matplotlib, which the Makefile installs into build/venv; `make layout-plot` also needs KLayout's Python module.
 
 ## 6 Sign-off and CI
 
-The project needs the sign-off command `signoff`, which judges the project's benches against the locked limits in signoff/piatik.limits.toml and signoff/core.limits.toml. Only a last line of SIGNOFF PASS is signed off. While any row or part stands in signoff/pending the verdict is SIGNOFF OPEN.
+The project needs the sign-off command `signoff`, which judges the project's benches against the locked limits in signoff/piatik.limits.toml, signoff/core.limits.toml, signoff/ring.limits.toml and signoff/modulator.limits.toml. Only a last line of SIGNOFF PASS is signed off. While any row or part stands in signoff/pending the verdict is SIGNOFF OPEN.
 
-CI (.ci/run) installs what it uses, builds everything from source, runs `signoff run` on each configuration in signoff/ (piatik, core and crossings), prints signoff/pending and calls `make test`.
+CI (.ci/run) installs what it uses, builds everything from source, runs `signoff run` on each configuration in signoff/ (core, crossings, modulator, piatik and ring), prints signoff/pending and calls `make test`.
 
 ### 6.1 Run time of the macro benches
 
@@ -172,27 +199,28 @@ Gain and frequencies move by at most 0.007% and the shift and deviation figures 
 
 ### 6.2 CI run
 
-The run of .ci/run on a clean clone of commit 3af62de, with an empty HOME, took 1381 s of wall time on 8 cores on 2026-12-25. signoff/core.toml, signoff/crossings.toml and signoff/piatik.toml each ended in SIGNOFF PASS, signoff/pending was empty, and `make test` gave 126 passed. The table below gives each deck's CPU time in that run as `rusage` reports it, with eight runs sharing the machine, which makes each run slower than alone (section 6.1). The `model` runs are the sum of their seven decks, and the flow's time is the user and system time that its tools logged.
+The run of .ci/run on a clean clone of commit 91809d6, with an empty HOME, took 2363 s of wall time on 8 cores on 2026-12-25, under `/usr/bin/time`, which gave 15,968 s of user time and 90 s of system time, 267.6 CPU-minutes in all, against 143 at commit 62e2a9f and the 180 planned. signoff/core.toml, signoff/crossings.toml, signoff/modulator.toml and signoff/ring.toml each ended in SIGNOFF PASS. signoff/piatik.toml ended in SIGNOFF OPEN, with packet_isolation_tight as its only failing row, which stands in signoff/pending. `make test` gave 129 passed, and .ci/run exited 0. The table below gives each deck's CPU time in that run as `rusage` reports it, with eight runs sharing the machine, which makes each run slower than alone (section 6.1). The `model` runs are the sum of their seven decks.
 
 | Deck | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| convert (3 corners, 8 mismatch samples) | 11 | 296 to 347 | 3,636 |
-| packets (1 and 5 nA) | 6 | 257 to 304 | 1,707 |
-| linearity | 3 | 284 to 319 | 921 |
-| ring (corners, sources and 32 mismatch runs) | 41 | 15 to 24 | 779 |
-| supply | 3 | 153 to 205 | 548 |
-| ripple | 3 | 109 to 124 | 356 |
-| packet_path (two sources) | 6 | 35 to 41 | 231 |
-| model (seven decks a corner) | 3 | 29 to 35 | 98 |
-| powerup, leakage, core_startup, startup, switch | 22 | under 7 | 71 |
-| flow (stock OpenROAD flow and two timing runs) | 1 | about 60 | about 60 |
-| crossings.toml, every bench | 42 | | 1,098 |
+| convert (3 corners, 8 mismatch samples) | 11 | 463 to 571 | 5,673 |
+| packets (1 and 5 nA) | 6 | 386 to 439 | 2,468 |
+| ring (corners, sources and 48 mismatch runs) | 57 | 24 to 41 | 1,781 |
+| linearity | 3 | 435 to 508 | 1,438 |
+| supply | 3 | 230 to 319 | 848 |
+| ripple | 3 | 170 to 216 | 571 |
+| packet_path (two sources) | 6 | 60 to 71 | 381 |
+| model (seven decks a corner) | 3 | | 141 |
+| power | 1 | 122 | 122 |
+| powerup, leakage, core_startup, startup, switch | 22 | under 10 | about 95 |
+| crossings.toml, every bench | 56 | up to 185 | 2,232 |
+| ring.toml, core.toml and modulator.toml | 14 | | 123 |
 
-The run of .ci/run on a clean clone of commit 0fdb43b, which only moves the logic bench's files into its run folder and edits documents, took 1269 s on the same machine. It ended in SIGNOFF PASS on every configuration with the same values.csv, figure for figure, and `make test` gave 126 passed.
+Against the run of commit 3af62de the macro decks cost about half as much again, because every macro bench now simulates the extracted ring, with some 200 wiring capacitors, and the modulator with its wire resistance, and the ring bench runs two packets around a 150 us stop. At 268 CPU-minutes a 2-core machine would need more than its 120 minutes, so the run time is listed in signoff/pending. The run-time figures of section 6.1 are those of commit e19f56a's circuits. On the drawn blocks, `convert` at tt took 421 to 454 s of CPU in runs three at a time (`signoff sim signoff/piatik.toml convert --corner tt,ss,ff`, sources of commit 91809d6), over the plan's 5 minutes, and was not timed alone.
 
 ## 7 Open items
 
-signoff/pending, which CI prints, is empty: every row of the specification is built and met. The thinnest margin is the ring period over mismatch at ff with a 1.98 V source, 0.6% inside the window's lower edge, and at one combination outside the six required crossings (ff, 0 C, passives high) the ring period is 1.394 us, outside the ring's window but inside the decoder's (doc/crossings.md, section 3). The design failures met so far are in doc/failures.md, and the review findings with their tests are in doc/design_review.rst.
+signoff/pending, which CI prints, lists what is not met, each with its best figure. The period shift with the gated ring is 0.087% at ff against the project's 0.05%, after three recorded attempts (doc/failures.md, section 7), while the specification's 1% is met. One mismatch sample of the ring at ss and 1.62 V lies 4.98% inside the window's upper edge against the 5% aimed for. The whole of .ci/run took 268 CPU-minutes against the 180 planned (section 6.2), and `convert` and `linearity` take more than 5 CPU-minutes a run, so a 2-core machine would need more than its 120 minutes. Every row of the specification is met at every corner. The design failures met so far are in doc/failures.md, and the review findings with their tests are in doc/design_review.rst.
 
 ## 8 References
 

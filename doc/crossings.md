@@ -2,7 +2,7 @@
 
 ## 1 Conditions
 
-The corners of signoff/piatik.toml move process, temperature, source and passives together. The ss corner runs cold at 1.62 V with resistors and capacitors high, and ff runs hot at 1.98 V with them low. Each block's shortest bench is also run at six crossings of those ranges, where the factors that a block may be tuned to cancel move apart. The crossings are listed in the following table, with the source ahead of the 10 kohm feed.
+The corners of signoff/piatik.toml move process, temperature, source and passives together. The ss corner runs cold at 1.62 V with resistors and capacitors high, and ff runs hot at 1.98 V with them low. Each block's shortest bench is also run at eight crossings of those ranges, where the factors that a block may be tuned to cancel move apart. The last two complete every combination of device corner, temperature and passives. The crossings are listed in the following table, with the source ahead of the 10 kohm feed.
 
 | Crossing         | Devices | Temperature | Source | Resistors and capacitors |
 |------------------|---------|-------------|--------|--------------------------|
@@ -12,40 +12,40 @@ The corners of signoff/piatik.toml move process, temperature, source and passive
 | ff_0c_1v98       | ff      | 0 C         | 1.98 V | low                      |
 | ss_passives_low  | ss      | 0 C         | 1.62 V | low                      |
 | ff_passives_high | ff      | 70 C        | 1.98 V | high                     |
+| ff_0c_passives_high | ff   | 0 C         | 1.98 V | high                     |
+| ss_70c_passives_low | ss   | 70 C        | 1.62 V | low                      |
 
-The benches and their rows are in signoff/crossings.toml, which holds these six corners only, and `make crossings` runs it. The converter core is simulated as extracted from its layout, and every other block from its schematic. The configuration runs at reltol 1e-5 and chgtol 1e-17, tighter than the macro's 1e-4 and 1e-16, because at those settings the mapped flip-flops lost the frame marker in packet_path at ff_passives_high with a 1.98 V source, and the same run at the tighter settings sends every bit.
+The benches and their rows are in signoff/crossings.toml, which holds these eight corners only, and `make crossings` runs it. The converter core and the ring are simulated as extracted from their layouts, and every other block from its schematic. The configuration runs at reltol 1e-5 and chgtol 1e-17, tighter than the macro's 1e-4 and 1e-16, because at those settings the mapped flip-flops lost the frame marker in packet_path at ff_passives_high with a 1.98 V source, and the same run at the tighter settings sends every bit.
 
 ## 2 Results
 
-The figures at each crossing are given in the following table. They come from `signoff run signoff/crossings.toml` in the run of .ci/run on a clean clone of commit e19f56a, 2026-12-25, which ended in SIGNOFF PASS.
+The figures at each crossing are given in the following table. They come from `signoff run signoff/crossings.toml` in the run of .ci/run on a clean clone of commit 91809d6, 2026-12-25, which ended in SIGNOFF PASS.
 
-| Bench       | Figure                       | Limit        | ss_0c_1v98 | ss_70c_1v62 | ff_70c_1v62 | ff_0c_1v98 | ss_passives_low | ff_passives_high |
-|-------------|------------------------------|--------------|-----------:|------------:|------------:|-----------:|----------------:|-----------------:|
-| startup     | bias start-up (us)           | at most 20   | 0          | 0           | 0           | 0          | 0               | 0                |
-| comparator  | delay at the 1 nA slope (us) | at most 1    | 0.799      | 0.725       | 0.450       | 0.538      | 0.582           | 0.668            |
-| oneshot     | reset extension (ns)         | 200 to 600   | 443.5      | 383.8       | 299.9       | 344.2      | 311.0           | 450.4            |
-| oneshot     | second extension (ns)        | 200 to 600   | 442.9      | 383.1       | 299.1       | 343.6      | 310.4           | 449.6            |
-| ring        | period (us)                  | 0.75 to 1.35 | 1.086      | 1.009       | 0.972       | 1.036      | 0.795           | 1.222            |
-| switch      | on-resistance (ohm)          | at most 180  | 101.4      | 146.7       | 127.1       | 81.3       | 120.8           | 115.1            |
-| core        | gain at 3 nA (kHz/nA)        | 5.25 to 8.75 | 6.730      | 6.420       | 6.844       | 7.461      | 8.319           | 5.757            |
-| packet_path | bits sent right              | at least 10  | 10         | 10          | 10          | 10         | 10              | 10               |
+| Bench       | Figure                       | Limit        | ss_0c_1v98 | ss_70c_1v62 | ff_70c_1v62 | ff_0c_1v98 | ss_passives_low | ff_passives_high | ff_0c_passives_high | ss_70c_passives_low |
+|-------------|------------------------------|--------------|-----------:|------------:|------------:|-----------:|----------------:|-----------------:|--------------------:|--------------------:|
+| startup     | bias start-up (us)           | at most 20   | 0          | 0           | 0           | 0          | 0               | 0                | 0                   | 0                   |
+| comparator  | delay at the 1 nA slope (us) | at most 1    | 0.886      | 0.836       | 0.529       | 0.595      | 0.611           | 0.815            | 0.911               | 0.528               |
+| oneshot     | reset extension (ns)         | 200 to 600   | 443.5      | 383.9       | 299.9       | 344.2      | 311.1           | 450.4            | 442.9               | 300.6               |
+| oneshot     | second extension (ns)        | 200 to 600   | 442.9      | 383.1       | 299.2       | 343.6      | 310.4           | 449.6            | 442.2               | 299.8               |
+| ring        | period (us)                  | 0.75 to 1.35 | 1.145      | 1.034       | 0.873       | 0.969      | 0.840           | 1.158            | 1.312               | 0.756               |
+| switch      | on-resistance (ohm)          | at most 180  | 101.4      | 146.7       | 127.1       | 81.3       | 120.8           | 115.1            | 81.3                | 146.7               |
+| core        | gain at 3 nA (kHz/nA)        | 5.25 to 8.75 | 6.718      | 6.392       | 6.887       | 7.531      | 8.352           | 5.766            | 6.191               | 7.815               |
+| packet_path | bits sent right              | at least 10  | 10         | 10          | 10          | 10         | 10              | 10               | 10                  | 10                  |
 
-A start-up time of 0 means that Iref had settled before the rail reached 90% of its final value. The core gain is that of the core alone, with no packets, so it is not the gain_3na row of the macro.
+A start-up time of 0 means that Iref had settled before the rail reached 90% of its final value. The core gain is that of the core alone, with no packets, so it is not the gain_3na row of the macro. Each figure is taken at the crossing's own source.
 
 ## 3 Ring period
 
-The ring period is the only figure that needed a change at the crossings. Iref is set by a poly resistor, so the starving current follows the resistor corner, and with MIM stage capacitors the period followed the product of the two passive corners. The wide, long sink also cancelled a process spread that, at the standard corners, includes the resistor corner. With ss devices and low passives the period was 0.739 us, and with ff devices and high passives it was 1.417 us, against the 0.75 to 1.35 us window.
+The ring period is the figure that needed most work at the crossings. Iref is set by a poly resistor, so the starving current follows the resistor corner, and with MIM stage capacitors the period followed the product of the two passive corners. The stage capacitors are therefore lvt PMOS gates, which follow the devices and stay inverted over the stage ramp at a 1.62 V source.
 
-The stage capacitors are now lvt PMOS gates of 200 fF, which follow the devices and not the capacitor corner, and the sink is W 5.8 um by L 4 um. The lvt device stays inverted over the stage ramp at a 1.62 V source; a regular PMOS gate capacitor moved the period by 16% across the source.
-
-Of the two combinations of device corner, temperature and passives that are not among the six crossings, one falls outside the ring window, though within the decoder's 0.7 to 1.45 us window. The following table gives both, from the ring bench run with these two corners added to the crossings (`signoff sim`, 2026-12-25).
+Over all eight combinations of device corner, temperature and passives the period spans about 1.78 to 1, set by the resistor corner (about 1.35 to 1) and the temperature ratio of Iref (up to 1.11 to 1), against the window's 1.8 to 1. The sink's geometry was tried four times on the schematic ring (doc/failures.md, section 6), and the drawn ring, which runs 5 to 7% slower than its schematic, was then centred by its stage capacitors. The two ends of the span, at both source limits, are given in the following table, from `signoff sim signoff/crossings.toml ring --corner ff_0c_passives_high,ss_70c_passives_low --at vdd=1.62,1.98` on the sources of commit 91809d6, with the ring extracted.
 
 | Devices | Temperature | Passives | Period at 1.62 V | Period at 1.98 V |
 |---------|-------------|----------|------------------|------------------|
-| ff      | 0 C         | high     | 1.394 us         | 1.352 us         |
-| ss      | 70 C        | low      | 0.772 us         | 0.785 us         |
+| ff      | 0 C         | high     | 1.342 us         | 1.312 us         |
+| ss      | 70 C        | low      | 0.756 us         | 0.762 us         |
 
-Across all eight combinations the period spans 1.81 to 1, slightly more than the window's 1.8 to 1, so no centring of this ring holds every one of them.
+Both lie inside the window, by 0.6% at the slow end and 0.7% at the fast end, so the combinations leave no room for a ring that spreads any further.
 
 ## 4 Envelope decoding
 

@@ -146,7 +146,7 @@ The period at every combination of process, temperature and passives spans about
 | 3 | four W 1.8, L 3.7 um | 0.742 | 1.329 | ss, 70 C, passives low at 1.62 V outside by 1.1% |
 | 4 | four W 1.6, L 3.15 um | 0.753 | 1.347 | all inside |
 
-The drawn ring then ran 5 to 7% slower than its schematic (circuits item 35), and ff, 0 C, passives high reached 1.358 us at 1.62 V with the stage capacitors cut to W 5.2 um. They are now W 5.14 um, which places both ends of the combinations inside the window by under 1%.
+The drawn ring then ran 5 to 7% slower than its schematic (circuits item 35), and ff, 0 C, passives high reached 1.358 us at 1.62 V with the stage capacitors cut to W 5.2 um. They are now W 5.14 um, which places both ends of the combinations inside the window by under 1% (doc/crossings.md, section 3).
 
 ## 7 Period shift with the gated ring
 
@@ -159,3 +159,5 @@ The project row packet_isolation_tight asks for a period shift of at most 0.05% 
 | 3 | vbn and vbp tracks next to vss with a free track above them (0.06 fF from clk, 1.3 fF from the enable nets) | 0.045 | 0.020 | 0.087 |
 
 The remaining shift at ff is not understood. The enable nets still couple about 1.3 fF into vbn, most of it at the hold switch itself, and the held sink gate droops fastest at 70 C between packets, so either can move the one-shot's extension after each packet. The row stays in signoff/pending with these figures.
+
+The same eight samples were to lie 5% inside the window, 0.7875 to 1.2825 us, at tt, ss and ff and both source limits (row ring_period_margin). On the schematic ring at commit 693f532 they spanned 0.825 to 1.244 us. Drawn with W 5.5 um stage capacitors, the slowest sample at ss reached 1.287 us. With W 5.2 um and the first channel order the samples spanned 0.836 to 1.245 us. With W 5.14 um and the bias tracks moved beside vss, the CI run of commit 91809d6 gave 0.815 to 1.283 us, the slowest at ss and 1.62 V, 4.98% inside the upper edge. A new layout renumbers the extracted devices, so each layout draws the samples afresh, and a sigma of about 6% leaves the eight samples little room on both sides while the combinations fill the window. The row stands in signoff/pending with that figure.
