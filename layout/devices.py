@@ -259,11 +259,10 @@ def kind_of(model):
     return "p" if "pfet" in model else "n"
 
 
-def sd_strip(cell, x, y0, y1, net, part, columns=1):
-    # licons, li, mcons and met1 up to the pin edge at y = 0
-    x = snap(x)
-    n = max(1, int((y1 - y0 - 0.12 - LICON) / (LICON + CUT_SPACE["licon"]) + 1e-6) + 1)
+def contact_stack(cell, x, y0, y1, columns=1):
+    # licon columns on a diffusion strip, li over them and mcons on the li
     pitch = LICON + CUT_SPACE["licon"]
+    n = max(1, int((y1 - y0 - 0.12 - LICON) / pitch + 1e-6) + 1)
     first = snap((y0 + y1) / 2 - (n - 1) * pitch / 2)
     li0 = first - LICON / 2 - 0.08
     li1 = first + (n - 1) * pitch + LICON / 2 + 0.08
@@ -272,9 +271,16 @@ def sd_strip(cell, x, y0, y1, net, part, columns=1):
         for i in range(n):
             box(cell, "licon", x + offset, first + i * pitch, LICON, LICON)
     rect(cell, "li", x + offsets[0] - 0.085, li0, x + offsets[-1] + 0.085, li1)
-    low, _ = cuts(cell, "mcon", x + offsets[0] - 0.085, li0, x + offsets[-1] + 0.085, li1,
-                  CUT["mcon"], CUT_SPACE["mcon"])
-    rect(cell, "met1", x + offsets[0] - PIN / 2, low - 0.06, x + offsets[-1] + PIN / 2, 0)
+    low, high = cuts(cell, "mcon", x + offsets[0] - 0.085, li0, x + offsets[-1] + 0.085, li1,
+                     CUT["mcon"], CUT_SPACE["mcon"])
+    return x + offsets[0], x + offsets[-1], low, high
+
+
+def sd_strip(cell, x, y0, y1, net, part, columns=1):
+    # contacts and met1 up to the pin edge at y = 0
+    x = snap(x)
+    left, right, low, _ = contact_stack(cell, x, y0, y1, columns)
+    rect(cell, "met1", left - PIN / 2, low - 0.06, right + PIN / 2, 0)
     part.pins.append(Pin(net, x, 0))
 
 

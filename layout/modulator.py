@@ -7,8 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from devices import (CUT, CUT_SPACE, EDGE, IMPLANT, LICON, PIN, RES_HEAD, array, box, cuts, frame, label, mos,
-                     place, read, rect, res_high_po, row, write)
+from devices import (CUT, CUT_SPACE, EDGE, IMPLANT, LICON, PIN, RES_HEAD, array, box, contact_stack, cuts, frame, label,
+                     mos, place, read, rect, res_high_po, row, write)
 
 FINGERS = 2                 # 3.5 um each; LVS merges them into the schematic's 7 um
 STRIP = 0.97                # switch source and drain strips, three columns of contacts
@@ -26,20 +26,9 @@ RES_SLOTS = 3               # head contacts across 1.41 um, as the kit's generat
 
 
 def source_strip(cell, x, y0, y1, plate):
-    # licons, li, mcons and met1 from the diffusion down to the plate
-    pitch = LICON + CUT_SPACE["licon"]
-    count = max(1, int((y1 - y0 - 0.12 - LICON) / pitch + 1e-6) + 1)
-    first = (y0 + y1) / 2 - (count - 1) * pitch / 2
-    li0 = first - LICON / 2 - 0.08
-    li1 = first + (count - 1) * pitch + LICON / 2 + 0.08
-    offsets = [(j - (COLUMNS - 1) / 2) * pitch for j in range(COLUMNS)]
-    for offset in offsets:
-        for i in range(count):
-            box(cell, "licon", x + offset, first + i * pitch, LICON, LICON)
-    rect(cell, "li", x + offsets[0] - 0.085, li0, x + offsets[-1] + 0.085, li1)
-    _, high = cuts(cell, "mcon", x + offsets[0] - 0.085, li0, x + offsets[-1] + 0.085, li1,
-                   CUT["mcon"], CUT_SPACE["mcon"])
-    rect(cell, "met1", x + offsets[0] - PIN / 2, plate, x + offsets[-1] + PIN / 2, high + 0.06)
+    # contacts and met1 from the diffusion down to the plate
+    left, right, _, high = contact_stack(cell, x, y0, y1, COLUMNS)
+    rect(cell, "met1", left - PIN / 2, plate, right + PIN / 2, high + 0.06)
 
 
 def draw_switch(cell, switch, x, bottom, plate):
