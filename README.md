@@ -216,11 +216,13 @@ The run of .ci/run on a clean clone of commit 91809d6, with an empty HOME, took 
 | crossings.toml, every bench | 56 | up to 185 | 2,232 |
 | ring.toml, core.toml and modulator.toml | 14 | | 123 |
 
+A second run of .ci/run on a clean clone of commit 1fda21d, which adds the row ring_period_margin and the documents, took 2184 s of wall time with nothing else on the machine, and 15,335 s of user and 84 s of system time, 257.0 CPU-minutes. piatik.toml ended in SIGNOFF OPEN with packet_isolation_tight and ring_period_margin failing, both in signoff/pending, every other configuration in SIGNOFF PASS, `make test` gave 129 passed, and .ci/run exited 0.
+
 Against the run of commit 3af62de the macro decks cost about half as much again, because every macro bench now simulates the extracted ring, with some 200 wiring capacitors, and the modulator with its wire resistance, and the ring bench runs two packets around a 150 us stop. At 268 CPU-minutes a 2-core machine would need more than its 120 minutes, so the run time is listed in signoff/pending. The run-time figures of section 6.1 are those of commit e19f56a's circuits. On the drawn blocks, `convert` at tt took 421 to 454 s of CPU in runs three at a time (`signoff sim signoff/piatik.toml convert --corner tt,ss,ff`, sources of commit 91809d6), over the plan's 5 minutes, and was not timed alone.
 
 ## 7 Open items
 
-signoff/pending, which CI prints, lists what is not met, each with its best figure. The period shift with the gated ring is 0.087% at ff against the project's 0.05%, after three recorded attempts (doc/failures.md, section 7), while the specification's 1% is met. One mismatch sample of the ring at ss and 1.62 V lies 4.98% inside the window's upper edge against the 5% aimed for. The whole of .ci/run took 268 CPU-minutes against the 180 planned (section 6.2), and `convert` and `linearity` take more than 5 CPU-minutes a run, so a 2-core machine would need more than its 120 minutes. Every row of the specification is met at every corner. The design failures met so far are in doc/failures.md, and the review findings with their tests are in doc/design_review.rst.
+signoff/pending, which CI prints, lists what is not met, each with its best figure. The period shift with the gated ring is 0.087% at ff against the project's 0.05%, after three recorded attempts (doc/failures.md, section 7), while the specification's 1% is met. One mismatch sample of the ring at ss and 1.62 V lies 4.98% inside the window's upper edge against the 5% aimed for. The whole of .ci/run took 257 to 268 CPU-minutes against the 180 planned (section 6.2), and `convert` and `linearity` take more than 5 CPU-minutes a run, so a 2-core machine would need more than its 120 minutes. Every row of the specification is met at every corner. The design failures met so far are in doc/failures.md, and the review findings with their tests are in doc/design_review.rst.
 
 ## 8 References
 
