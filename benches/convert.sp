@@ -52,7 +52,7 @@ Alast  [q8 event_d] last counter_and
 Aend   [last] [ends] counter_dac
 Rend   ends   0      1meg
 
-Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd 0  piatik
+Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd vdd 0  piatik
 
 .ic v(vint)=1.5
 .save v(event) v(piezo) v(tx_en) v(src) i(vsrc) v(ends) v(vint) v(carrier)

@@ -64,7 +64,7 @@ Bcar   0      piezo  i = v(carrier) * 10u * sin(4e6 * pi * time)
 * event probe
 Cev    event  0      50f
 
-Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd 0  piatik
+Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd vdd 0  piatik
 
 .save v(event) v(piezo) v(ends) v(carrier)
 

@@ -37,7 +37,7 @@ Alast  [q1 event_d] last counter_and
 Aend   [last] [ends] counter_dac
 Rend   ends   0      1meg
 
-Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd 0  piatik
+Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd vdd 0  piatik
 
 .save v(event) v(ends)
 

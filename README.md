@@ -41,7 +41,9 @@ The macro subcircuit is `piatik` in circuits/piatik.spice, with the ports below 
 | rst_n | in | low resets the packetizer, holds the integrator discharged and sets the ring's held bias nodes from vbn |
 | piezo | inout | modulator node to the transducer |
 | event | out | one pulse per conversion; none during the power-on hold or at its release |
-| vdd, vss | power | rail at the storage capacitor |
+| vdda | power | converter core (integrator, comparator, one-shot, bias), tied to vddd at the storage capacitor |
+| vddd | power | packet path (ring, packetizer, modulator driver, event logic) |
+| vss | ground | common to both |
 
 ## 3 Blocks
 

@@ -49,7 +49,9 @@ The macro is the subcircuit `piatik` in circuits/piatik.spice, with the ports be
 | rst_n | in | low resets the packetizer, holds the integrator discharged and sets the ring's held bias nodes from vbn |
 | piezo | inout | modulator node to the transducer |
 | event | out | one pulse per conversion, none during the power-on hold or at its release |
-| vdd, vss | power | rail at the storage capacitor |
+| vdda | power | converter core (integrator, comparator, one-shot, bias), tied to vddd at the storage capacitor |
+| vddd | power | packet path (ring, packetizer, modulator driver, event logic) |
+| vss | ground | common to both |
 
 ## 4 Operating conditions
 
@@ -115,16 +117,15 @@ The table below holds every row of the sign-off with its limit and its figure at
 
 A bias start-up time of 0 means that Iref settled within 5% before the rail reached 90% of its final value. The logic rows come from Icarus and the flow rows from OpenSTA on the routed packetizer, so no corner of the table applies to them, and they are printed under tt. packet_isolation_tight, a project row of at most 0.05%, is not met at ff and stands in signoff/pending (doc/failures.md, section 7). The locked packet_isolation row, at most 1%, is met at every corner.
 
-The supply current of each block at 3 nA, averaged over two conversions with a packet each, is given in the table below. It comes from the `power` bench (benches/power.sp) at tt in the same run, where each block has its own supply meter.
+The supply current of each supply pin at 3 nA, averaged over two conversions with a packet each, is given in the table below. It comes from the `power` bench (benches/power.sp) at tt, which meters vdda and vddd of the macro apart (`signoff sim signoff/piatik.toml power --corner tt`, working tree of commit 713a0b8 with the split supply, 2026-12-25).
 
-| Block | Mean current (uA) |
-|---|---|
-| core (bias, comparator, one-shot, integrator) | 0.400 |
-| ring, its clock driver included | 0.217 |
-| packetizer | 0.020 |
-| event logic | 0.002 |
-| modulator driver | 0.002 |
-| whole macro, from the source | 0.640 |
+| Pin | Blocks | Mean current (uA) |
+|---|---|---|
+| vdda | core (bias, comparator, one-shot, integrator) | 0.400 |
+| vddd | ring with its clock driver, packetizer, event logic, modulator driver | 0.241 |
+| both | whole macro, from the source | 0.640 |
+
+Of the vddd current, the ring drew 0.217 uA, the packetizer 0.020 uA, the event logic 0.002 uA and the modulator driver 0.002 uA in the same bench when each block had its own meter (CI run of commit 91809d6).
 
 The macro draws 1.151 uW from a 1.8 V source at 3 nA. Before the ring was gated its sink drew 0.457 uA at all times, and the macro 1.063 uA (1.914 uW) in the same bench at commit 6954c45.
 
