@@ -63,6 +63,6 @@ tran 10n 900u 0 0.5u uic
 set wr_singlescale
 set wr_vecnames
 wrdata convert.txt v(event) v(piezo) v(tx_en) v(src) i(vsrc) v(vint) v(carrier)
-rusage
+rusage all
 .endc
 .end

@@ -66,6 +66,6 @@ alter isens dc = 5e-9
 tran 10n 0.3m 0 0.5u
 wrdata linearity_5.txt v(event)
 
-rusage
+rusage all
 .endc
 .end

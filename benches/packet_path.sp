@@ -40,6 +40,6 @@ set wr_singlescale
 set wr_vecnames
 tran 10n 40u 0 50n
 wrdata packet_path.txt v(clk) v(data) v(ring_en) v(start)
-rusage
+rusage all
 .endc
 .end

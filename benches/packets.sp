@@ -74,6 +74,6 @@ set wr_vecnames
 stop when v(ends) > 0.5
 tran 10n 1.8m 0 0.5u
 wrdata packets.txt v(event) v(piezo) v(carrier)
-rusage
+rusage all
 .endc
 .end

@@ -92,6 +92,6 @@ if (e1 > 0) & (e3 > e1)
 else
   echo "error: fewer than three conversions in the record"
 end
-rusage
+rusage all
 .endc
 .end

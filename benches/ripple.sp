@@ -55,6 +55,6 @@ alter @vrip[sin] = [ 0 50m 1meg ]
 tran 10n 0.3m 0 0.2u
 wrdata ripple_on.txt v(event)
 
-rusage
+rusage all
 .endc
 .end

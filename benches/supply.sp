@@ -61,6 +61,6 @@ alter vrst pwl = [ 0 0 5u 0 5.005u 1.98 ]
 tran 10n 0.3m 0 0.5u
 wrdata supply_1v98.txt v(event)
 
-rusage
+rusage all
 .endc
 .end

@@ -2,7 +2,9 @@
 # post.py   Figures of the macro benches from their records
 # ----------------------------------------------------------------------------
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -27,6 +29,15 @@ SUPPLY_RUNS = ("1v62", "1v80", "1v98")
 PACKET_ADDRESSES = (1, 2, 3, 4, 5)
 PATH_BITS = (1, 1, 0, 1, 0, 1, 1, 0, 1, 0)
 PATH_SAMPLE = 0.3e-6
+RUN_LOG = "run.log"
+
+# figure, line of ngspice's `rusage all`, and the type of its value
+STATISTICS = (
+    ("points", "Accepted timepoints", int),
+    ("rejected", "Rejected timepoints", int),
+    ("newton", "Transient iterations", int),
+    ("cpu_s", "Total analysis time (seconds)", float),
+)
 
 
 class RecordError(RuntimeError):
@@ -260,6 +271,46 @@ def packet_path(folder):
     print(f"bits_ok = {right}")
 
 
+# ----------------------------------------------------------------------------
+# Simulator statistics
+# ----------------------------------------------------------------------------
+
+def statistics(text):
+    """Accepted and rejected points, Newton iterations and CPU seconds of a run.
+
+    ngspice sums its counts over every analysis of the circuit, so the last
+    `rusage all` of a deck holds the whole run. A deck with several
+    transient runs prints it once, at its end.
+    """
+    figures = {}
+    for name, label, kind in STATISTICS:
+        pattern = re.compile(rf"^\s*{re.escape(label)}\s*=\s*(\S+)\s*$", re.MULTILINE)
+        found = pattern.findall(text)
+        if not found:
+            raise RecordError(f"the run log has no line '{label} = ...'; the deck must end with `rusage all`")
+        try:
+            value = kind(found[-1])
+        except ValueError:
+            raise RecordError(f"cannot read '{label} = {found[-1]}'") from None
+        if not math.isfinite(value) or value < 0:
+            raise RecordError(f"'{label} = {found[-1]}' is not a count or a time")
+        figures[name] = value
+    if figures["points"] == 0 or figures["cpu_s"] == 0:
+        raise RecordError("the run log reports no transient points or no analysis time")
+    return figures
+
+
+def print_statistics(folder):
+    try:
+        text = (folder / RUN_LOG).read_text()
+    except OSError as error:
+        raise RecordError(f"cannot read {RUN_LOG} ({error.strerror})") from None
+    figures = statistics(text)
+    for name, _, kind in STATISTICS:
+        value = figures[name]
+        print(f"{name} = {value}" if kind is int else f"{name} = {value:.2f}")
+
+
 BENCHES = {
     "convert": convert,
     "linearity": linearity,
@@ -267,6 +318,8 @@ BENCHES = {
     "ripple": ripple,
     "packets": packets_bench,
     "packet_path": packet_path,
+    "power": None,
+    "cost": None,
 }
 
 
@@ -275,7 +328,10 @@ def main(arguments):
         print(f"usage: python3 -m piatik.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        BENCHES[arguments[0]](run_folder())
+        folder = run_folder()
+        if BENCHES[arguments[0]]:
+            BENCHES[arguments[0]](folder)
+        print_statistics(folder)
     except (RecordError, ValueError, OSError) as error:
         print(f"error: {arguments[0]}: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,8 @@
 # test_post.py   Bench figures from synthetic records
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy
 import pytest
 
@@ -11,6 +13,7 @@ from test_wave import table
 
 RAIL = 1.8
 PULSE = 0.3e-6
+RUSAGE = Path(__file__).parent / "cases" / "rusage_all.log"
 
 
 def event_train(times, events):
@@ -28,6 +31,9 @@ def write_events(path, period, first=20e-6, count=5):
 
 
 def figures(capsys, bench, folder, monkeypatch):
+    log = folder / post.RUN_LOG
+    if not log.exists():
+        log.write_text(RUSAGE.read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     assert post.main([bench]) == 0
     lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines()
@@ -241,3 +247,48 @@ def test_packets_carrier_off_in_a_packet_fails(tmp_path, monkeypatch):
     packets_record(tmp_path / "packets.txt", carrier_gap=(70e-6, 72e-6))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["packets"]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Simulator statistics from the run log
+# ----------------------------------------------------------------------------
+
+def test_statistics_known_answer():
+    result = post.statistics(RUSAGE.read_text())
+    assert result == {"points": 9462, "rejected": 4022, "newton": 43088, "cpu_s": 44.568}
+
+
+def test_statistics_take_the_last_report():
+    # ngspice sums over the analyses of a circuit, so the last report is the whole run
+    first = RUSAGE.read_text().replace("Accepted timepoints = 9462", "Accepted timepoints = 4000")
+    first = first.replace("Total analysis time (seconds) = 44.568", "Total analysis time (seconds) = 20.1")
+    result = post.statistics(first + RUSAGE.read_text())
+    assert result["points"] == 9462
+    assert result["cpu_s"] == pytest.approx(44.568)
+
+
+@pytest.mark.parametrize("line, garbled", [
+    ("Accepted timepoints = 9462", "Accepted timepoints = 94x2"),
+    ("Accepted timepoints = 9462", "Accepted timepoints = 9.462e3"),
+    ("Total analysis time (seconds) = 44.568", "Total analysis time (seconds) = nan"),
+    ("Total analysis time (seconds) = 44.568", "Total analysis time (seconds) = -1"),
+    ("Accepted timepoints = 9462", "Accepted timepoints = 0"),
+    ("Transient iterations = 43088", ""),
+])
+def test_statistics_garbled_or_missing_fail(line, garbled):
+    text = RUSAGE.read_text()
+    assert line in text
+    with pytest.raises(post.RecordError):
+        post.statistics(text.replace(line, garbled))
+
+
+def test_power_prints_statistics_only(tmp_path, capsys, monkeypatch):
+    result = figures(capsys, "power", tmp_path, monkeypatch)
+    assert result == {"points": 9462, "rejected": 4022, "newton": 43088, "cpu_s": 44.57}
+
+
+def test_bench_without_run_log_fails(tmp_path, capsys, monkeypatch):
+    write_path(tmp_path / "packet_path.txt", post.PATH_BITS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["packet_path"]) == 1
+    assert "run.log" in capsys.readouterr().err
