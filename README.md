@@ -197,6 +197,31 @@ The new settings were checked against the old ones (carrier on throughout, a 50 
 
 Gain and frequencies move by at most 0.007% and the shift and deviation figures by at most 0.0002 points, against the 0.05% and 0.05 points allowed.
 
+#### 6.1.1 Budget of a CI run
+
+Every macro deck now prints its accepted time points (points), rejected points, Newton iterations and CPU seconds (cpu_s) from ngspice's `rusage all`, so every CI run records them. The unit of the macro benches' cost is a packet of five clock periods. In `packet_path` at tt and 1.98 V it adds about 4,220 points and 22.6 s of CPU above its idle baseline (Piatik design failures, section 4.1), and in `convert` at tt about 7,460 points and 47 s, at 6.3 ms a point. A microsecond of carrier costs 110 points and 0.69 s in `convert`, and a conversion event about 730 points. The table below gives each macro deck at tt with its runs in a CI run, counted from the corners, `at` combinations and samples of its rows in signoff/piatik.toml, signoff/piatik.limits.toml and signoff/crossings.toml, and the benches of the two later stages estimated from the same unit costs. The decks were run one at a time with `signoff sim signoff/piatik.toml BENCH --corner tt --samples 0 -j 1` on the working tree of branch wt-burst on 2026-12-25, beside three to seven other ngspice runs on the machine, so the CPU times lie above those of an idle machine. `packet_path` was run at all six of its combinations, and at the crossings at ff_passives_high alone.
+
+| Bench | Points a run | CPU a run (s) | Runs in a CI run | CPU in all (s) |
+|---|---|---|---|---|
+| convert (3 corners, 8 mismatch samples at tt) | 58,234 | 366 | 11 | 4,026 |
+| linearity (five currents) | 55,609 | 379 | 3 | 1,138 |
+| supply (three sources) | 33,272 | 208 | 3 | 625 |
+| packets, 1 nA | 54,639 | 346 | 3 | 1,037 |
+| packets, 5 nA | 51,731 | 354 | 3 | 1,062 |
+| ripple (two runs) | 23,902 | 163 | 3 | 490 |
+| power | 14,608 | 122 | 1 | 122 |
+| packet_path (3 corners, 1.62 and 1.98 V) | 8,705 to 9,996 | 45 to 60 | 6 | 315 |
+| packet_path at the crossings (reltol 1e-5, chgtol 1e-17) | 29,996 | 138 | 8 | 1,107 |
+| Macro decks today | | | 41 | 9,922 |
+| Trim search, a core period run for each of 4 codes at 3 corners, 30 samples and 8 crossings (the crossings at twice the points) | 4,500 | 5.5 | 164 | 1,088 |
+| FM0 packet bench, an 11-period packet (2.2 packet units) and 20 us of idle window, at 4 passive crossings (twice the points), 2 added combinations and 8 samples at tt | 9,800 | 52 | 14 | 930 |
+| FM0 convert, 4 packets of 11 periods at 5 nA with carrier windows 6 us longer | 96,700 | 608 | 3 | 1,823 |
+| Whole extracted macro, as convert with 1.5 times the CPU a point | 58,234 | 549 | 3 | 1,647 |
+| Later stages | | | 184 | 5,488 |
+| In all | | | 225 | 15,410 |
+
+The macro decks alone take 165 CPU-minutes of the 150 planned for the whole of .ci/run, and the later stages add 91, 257 in all against 180, before the ring bench's 57 runs, the crossings' block benches, the model, the flow and the layout checks. In the CI run of section 6.2 the same decks took about 1.4 times their CPU alone, because eight runs shared the machine. Ending `convert` after one transmit-off period in place of four saves 9,333 points and 15% of the Newton iterations a run, about 55 s at tt and 10 CPU-minutes in a CI run, with the gain unchanged and the period shift 0.00014 points higher (Piatik design failures, section 4, attempt 9).
+
 ### 6.2 CI run
 
 The run of .ci/run on a clean clone of commit 91809d6, with an empty HOME, took 2363 s of wall time on 8 cores on 2026-12-25, under `/usr/bin/time`, which gave 15,968 s of user time and 90 s of system time, 267.6 CPU-minutes in all, against 143 at commit 62e2a9f and the 180 planned. signoff/core.toml, signoff/crossings.toml, signoff/modulator.toml and signoff/ring.toml each ended in SIGNOFF PASS. signoff/piatik.toml ended in SIGNOFF OPEN, with packet_isolation_tight as its only failing row, which stands in signoff/pending. `make test` gave 129 passed, and .ci/run exited 0. The table below gives each deck's CPU time in that run as `rusage` reports it, with eight runs sharing the machine, which makes each run slower than alone (section 6.1). The `model` runs are the sum of their seven decks.

@@ -81,6 +81,8 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 16 | `ring` bench | A run at tt and 1.62 V read clk fall 10 before rise 10. | The operating point left the ring in its unstable equilibrium with clk high, which fell at 1.24 us. | Edges are counted from each enable. |
 | 17 | signoff/ring.toml | signoff reported that no binding row is measured by a bench, and with the bias listed with `layout = ""` the period row was met on the schematic only. | The locked ring_clock_drawn is a stretch row, and the ring bench instantiates the bias. | A project row ring_period_drawn, and the bias drawn alone (build/layout/bias.gds) and listed with its layout, where it passes DRC and LVS. |
 | 18 | ring layout | The fault's `make layout` failed in its copy with "tracks cannot be ordered". | The offset search tested pins before snapping them and broke ties in hash order, so another process could pick an offset that the frame refused. | Pins are snapped as the frame places them and nets are summed in sorted order, and the same GDS came out under ten hash seeds. |
+| 19 | cost benches | The first modulator and packetizer cost benches, which chose their load with `.if` on a parameter, ended with "Undefined parameter [rrdl]" and a fatal error in ngspice. | ngspice's `.if` handling in a deck that includes the kit's model files lost the kit's own parameters. | The cost decks use no `.if`. Each variant is a bench of its own, and a signal is held by a parameter that scales its source. |
+| 20 | cost runs | A copy of a run deck rerun with plain `ngspice -b` took two threads (1 min 45 s of user time in 58 s). | signoff sets num_threads=1 in the run folder's .spiceinit, which the copy lacked. | Every copy gets that .spiceinit, and no CPU time of a run without it is quoted. |
 
 ## 4 Run time
 
@@ -93,7 +95,60 @@ Each attempt at the macro run time is listed with its result. The first three we
 | 3 | device bypass (bypass=1) | 5,049 points, and the second packet was lost at tt. Rejected. |
 | 4 | The carrier only around each event, through smooth gates, in `convert` and `packets` | `convert` at tt from 89,000 to 62,000 points; 19,000 steps of 1 to 10 ns remain inside the carrier's spans. |
 | 5 | Records that end at the event the figures need, and one period a point in `linearity`, `supply` and `ripple` | Every figure within 0.007% or 0.0002 points of the old settings at tt and ss (README, section 6.1). Each macro run at tt alone: 126 to 300 s of CPU. |
+| 6 | A clock driver three times wider in the ring (W 3 and 1.5 um), for sharper clk edges, on `packet_path` at tt and 1.98 V | 9,443 points against 9,462. The clock's slew does not set the bursts (section 4.1). Rejected. |
+| 7 | Two clkinv_1 between the ring and the packetizer, on the same run | 9,999 points. Rejected. |
+| 8 | A 0.5 us maximum step in `packet_path` in place of 50 ns | 53,488 points over tt, ss and ff at 1.62 and 1.98 V against 56,595 (5.5% fewer), every bit right in every run, and 307 s of CPU against 315 s. The points saved lie between the packets, where a step costs little. Not applied. |
+| 9 | `convert` ending after one transmit-off period in place of four, on a copy of its run deck at tt | 48,901 points against 58,234 (16% fewer) and 199,840 Newton iterations against 234,280. The gain stays 7.00427 kHz/nA, the period shift moves from 0.04511 to 0.04525%, packets_ok stays 4 and event_excess 0, and the one transmit-off event is checked for a carrier drop. The four transmit-off periods of the full record agree within 0.07 ns. Not applied. |
 
+
+### 4.1 Where a packet's points go
+
+ngspice does not name the node that limits a step, so each block of the packet path was simulated alone over the window of `packet_path` (0 to 40 us, two address-5 packets, a 50 ns maximum step) with the tolerances of signoff/piatik.toml, by the design benches in benches/cost/. Each bench was also run with its signals held (active = 0) as its idle baseline, and a part's points are those it adds above that baseline. The packetizer and the modulator are fed the clk and data of the `packet_path` record at tt and 1.98 V, kept as PWL sources within 20 mV by piatik/pwl.py and played through a kit inverter, whose own points are taken out with the `cost_drivers` bench. Every run was `signoff sim signoff/piatik.toml BENCH --corner tt --at vdd=1.98 --at active=0,1 --samples 0 -j 1` on the working tree of branch wt-burst on 2026-12-25, beside three to seven other ngspice runs on the machine. The table gives the counts of `rusage all` for two packets.
+
+| Part | Bench | Accepted, active | Accepted, idle | Added | Rejected, active | Newton iterations, active | CPU, active (s) |
+|---|---|---|---|---|---|---|---|
+| Whole packet path (bias, ring, packetizer, modulator) | cost_path | 9,462 | 1,021 | 8,441 | 4,022 | 43,088 | 49.2 |
+| Ring and its bias into a lumped 17 fF load | cost_ring_load | 6,038 | 1,039 | 4,999 | 2,431 | 25,993 | 5.9 |
+| Packetizer, clk through inv_1 | cost_packetizer | 6,630 | 2,072 | 4,558 | 1,979 | 28,168 | 20.9 |
+| the clk inverter alone, into 20.5 fF | cost_drivers (clock = 1) | 3,379 | 2,445 | 934 | 373 | 10,041 | 0.1 |
+| Modulator and piezo, data through inv_1 | cost_modulator | 2,039 | 1,284 | 755 | 257 | 5,848 | 0.2 |
+| the data inverter alone, into 11 fF | cost_drivers (data = 1) | 2,756 | 2,445 | 311 | 124 | 6,582 | 0.1 |
+
+Less their inverters, the ring adds 4,999 points, the packetizer 3,624 and the modulator 444, 9,067 in all, which is 7.4% above the 8,441 of the whole. The excess is the points at each clock edge that the ring and the flip-flops share in `packet_path` and that both parts count. A packet of five clock periods costs about 4,220 points above its idle baseline, of which the ring takes about 55%, the packetizer 40% and the modulator 5%. No run stopped on a time step too small.
+
+The runs below were made in the same way, the last on a copy of the packetizer bench whose clk is the record itself, with the ring's own edges of about 1.2 ns.
+
+| Run | Accepted, active | Accepted, idle | Added |
+|---|---|---|---|
+| Ring into five flip-flop clock pins and 8 fF (cost_ring) | 6,788 | 1,041 | 5,747 |
+| Ring on its schematic, lumped load (cost_ring_load, `--schematic`) | 5,428 | 1,004 | 4,424 |
+| Modulator on its schematic, without wire resistance (cost_modulator, `--schematic`) | 2,045 | 1,284 | 761 |
+| Packetizer clocked by the recorded clk itself | 6,291 | 2,072 | 4,219 |
+
+In the `packet_path` record, the points within 15 ns of each edge are 370 to 387 at an enable, 284 to 413 at a clk rise that changes data, 275 at one that does not, 189 to 202 at a fall and 270 at the fall that stops the ring. In the ring alone each clk edge is led by about 90 points in the 20 ns where sense, the Schmitt trigger's inner nodes, trigger and clk switch in turn, and each stage node's transition between the edges takes 10 to 40 more. The packetizer adds about 180 points in the nanosecond after each clk rise, at steps of 0.5 to 2 ps while its seven flip-flops switch, and about 80 at each fall.
+
+The ring and packetizer benches were rerun at tt with their options replaced, on copies of their decks, to see what cuts the steps. The accepted points are given below.
+
+| Options | Ring, lumped load | Packetizer |
+|---|---|---|
+| reltol 1e-4, abstol 1e-15, chgtol 1e-16 (signoff/piatik.toml) | 6,038 | 6,630 |
+| the same with itl4 100 | 6,038 | 6,630 |
+| reltol 1e-3 | 2,797 | 3,474 |
+| reltol 1e-5 | 11,918 | 13,705 |
+| chgtol 1e-15 | 3,943 | 4,202 |
+| chgtol 1e-17 | 7,749 | 10,022 |
+| abstol 1e-12 | 5,993 | 6,609 |
+
+The bursts are set by truncation error, not by Newton. With the Newton limit raised from 10 to 100 iterations a time point, both runs were the same to the point, so no time point failed to converge and every rejected step (about 30% of the tries) was cut by truncation error. The points follow reltol roughly as its cube root (a factor of 1.9 to 2.2 a decade, where second-order Gear gives 2.15) and chgtol by 1.3 to 1.6 a decade, while abstol hardly matters. Under truncation control a node's full-swing transition costs about the same number of steps whatever its speed, because the step scales with the transition's own time. The bursts are therefore set by the number of nodes that switch at separate instants around each edge: first the ring's sense stage, Schmitt trigger and clock driver, then the packetizer's flip-flops and the gates behind them. The clock's slew does not set them, as attempts 6 and 7 show, and the packetizer's points with the ring's 1.2 ns edges and with an inverter's edges differ by less than the inverter's own.
+
+In `convert` at tt a packet adds about 7,460 points over the carrier's 110 a microsecond, against 4,220 in `packet_path`, and 1,252 of its steps are under 1 ps against about 90. Neither the carrier nor the extracted core accounts for the difference, because `packet_path` gave 10,581 points with the same 10 uA, 2 MHz carrier into the piezo and 9,621 with the extracted core on the ring's bias lines in place of its own bias, and its cause is not yet known.
+
+The cuts that keep every figure, with their measured effect, are these:
+
+1. `convert` with one transmit-off period in place of four (attempt 9).
+2. A 0.5 us maximum step in `packet_path` (attempt 8), which saves points but hardly any CPU.
+3. Looser tolerances, whose effect on the points is given above. They are the subject of a separate convergence study, and attempts 1 and 2 lost flip-flop states.
+4. KLU as the linear solver in the macro decks, which run no .noise. On a copy of `packet_path` at tt and 1.98 V it gave 9,460 points against 9,462, every bit right, and its matrix factor and solve took 8.5 s against 17.0 s with Sparse 1.3, the solver that the runs use now. That is 12 to 17% of the run's CPU. The device loads, which take most of the rest, are not cut.
 
 ## 5 Reset injection and the wiring on vint
 
