@@ -199,7 +199,7 @@ Gain and frequencies move by at most 0.007% and the shift and deviation figures 
 
 #### 6.1.1 Budget of a CI run
 
-Every macro deck now prints its accepted time points (points), rejected points, Newton iterations and CPU seconds (cpu_s) from ngspice's `rusage all`, so every CI run records them. The unit of the macro benches' cost is a packet of five clock periods. In `packet_path` at tt and 1.98 V it adds about 4,220 points and 22.6 s of CPU above its idle baseline (Piatik design failures, section 4.1), and in `convert` at tt about 7,460 points and 47 s, at 6.3 ms a point. A microsecond of carrier costs 110 points and 0.69 s in `convert`, and a conversion event about 730 points. The table below gives each macro deck at tt with its runs in a CI run, counted from the corners, `at` combinations and samples of its rows in signoff/piatik.toml, signoff/piatik.limits.toml and signoff/crossings.toml, and the benches of the two later stages estimated from the same unit costs. The decks were run one at a time with `signoff sim signoff/piatik.toml BENCH --corner tt --samples 0 -j 1` on the working tree of branch wt-burst on 2026-12-25, beside three to seven other ngspice runs on the machine, so the CPU times lie above those of an idle machine. `packet_path` was run at all six of its combinations, and at the crossings at ff_passives_high alone.
+Every macro deck now prints its accepted time points (points), rejected points, Newton iterations and CPU seconds (cpu_s) from ngspice's `rusage all`, so every CI run records them. The unit of the macro benches' cost is a packet of five clock periods. In `packet_path` at tt and 1.98 V it adds about 4,220 points and 22.6 s of CPU above its idle baseline (Piatik design failures, section 4.1), and in `convert` at tt about 7,460 points and 47 s, at 6.3 ms a point, because the XSPICE event counter of `convert` doubles the points of every packet. A microsecond of carrier costs 110 points and 0.69 s in `convert`, and a conversion event about 730 points. The table below gives each macro deck at tt with its runs in a CI run, counted from the corners, `at` combinations and samples of its rows in signoff/piatik.toml, signoff/piatik.limits.toml and signoff/crossings.toml, and the benches of the two later stages estimated from the same unit costs. The decks were run one at a time with `signoff sim signoff/piatik.toml BENCH --corner tt --samples 0 -j 1` on the working tree of branch wt-burst on 2026-12-25, beside three to seven other ngspice runs on the machine, so the CPU times lie above those of an idle machine. `packet_path` was run at all six of its combinations, and at the crossings at ff_passives_high alone.
 
 | Bench | Points a run | CPU a run (s) | Runs in a CI run | CPU in all (s) |
 |---|---|---|---|---|
@@ -220,7 +220,7 @@ Every macro deck now prints its accepted time points (points), rejected points, 
 | Later stages | | | 184 | 5,488 |
 | In all | | | 225 | 15,410 |
 
-The macro decks alone take 165 CPU-minutes of the 150 planned for the whole of .ci/run, and the later stages add 91, 257 in all against 180, before the ring bench's 57 runs, the crossings' block benches, the model, the flow and the layout checks. In the CI run of section 6.2 the same decks took about 1.4 times their CPU alone, because eight runs shared the machine. Ending `convert` after one transmit-off period in place of four saves 9,333 points and 15% of the Newton iterations a run, about 55 s at tt and 10 CPU-minutes in a CI run, with the gain unchanged and the period shift 0.00014 points higher (Piatik design failures, section 4, attempt 9).
+The macro decks alone take 165 CPU-minutes of the 150 planned for the whole of .ci/run, and the later stages add 91, 257 in all against 180, before the ring bench's 57 runs, the crossings' block benches, the model, the flow and the layout checks. In the CI run of section 6.2 the same decks took about 1.4 times their CPU alone, because eight runs shared the machine. Without XSPICE instances `convert` took 30,223 points in place of 58,234 and `ripple` 12,381 in place of 23,902, each with 42% fewer Newton iterations, and every figure moved by at most 0.03% or 0.003 points (Piatik design failures, section 4, attempt 10). `linearity`, `supply`, `packets` and the ring bench carry XSPICE instances too and were not measured without them. If they gain as `convert` and `ripple` do, a counter without XSPICE would take about a third from the macro decks, more than any other cut found. Ending `convert` after one transmit-off period in place of four saves 9,333 points and 15% of the Newton iterations a run, about 55 s at tt and 10 CPU-minutes in a CI run, with the gain unchanged and the period shift 0.00014 points higher (Piatik design failures, section 4, attempt 9).
 
 ### 6.2 CI run
 

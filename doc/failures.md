@@ -99,6 +99,7 @@ Each attempt at the macro run time is listed with its result. The first three we
 | 7 | Two clkinv_1 between the ring and the packetizer, on the same run | 9,999 points. Rejected. |
 | 8 | A 0.5 us maximum step in `packet_path` in place of 50 ns | 53,488 points over tt, ss and ff at 1.62 and 1.98 V against 56,595 (5.5% fewer), every bit right in every run, and 307 s of CPU against 315 s. The points saved lie between the packets, where a step costs little. Not applied. |
 | 9 | `convert` ending after one transmit-off period in place of four, on a copy of its run deck at tt | 48,901 points against 58,234 (16% fewer) and 199,840 Newton iterations against 234,280. The gain stays 7.00427 kHz/nA, the period shift moves from 0.04511 to 0.04525%, packets_ok stays 4 and event_excess 0, and the one transmit-off event is checked for a carrier drop. The four transmit-off periods of the full record agree within 0.07 ns. Not applied. |
+| 10 | `convert` at tt without its XSPICE counter, on a copy of its run deck, with tx_en switched by a PWL at the time the counter switched it and the record ended at the same event | 30,223 points against 58,234 (48% fewer), 136,914 Newton iterations against 234,280, and 237 s of CPU against 366 s (the two not run side by side). Gain 7.00434 against 7.00427 kHz/nA, period shift 0.04488 against 0.04511%, power 1.15282 against 1.15256 uW, packets_ok 4 and event_excess 0. A tx-on period takes 5,450 points against 10,650, a tx-off period 1,660 against 3,110. `ripple` at tt in the same way, each of its two runs ended where the counter ended it: 12,381 points against 23,902 and 57,072 Newton iterations against 97,911, with the quiet frequency 21.01709 against 21.01591 kHz and the shift 0.00811 against 0.01035%. The stand-ins for the counter are fixed to these runs, so they are measures and not benches. |
 
 
 ### 4.1 Where a packet's points go
@@ -141,14 +142,15 @@ The ring and packetizer benches were rerun at tt with their options replaced, on
 
 The bursts are set by truncation error, not by Newton. With the Newton limit raised from 10 to 100 iterations a time point, both runs were the same to the point, so no time point failed to converge and every rejected step (about 30% of the tries) was cut by truncation error. The points follow reltol roughly as its cube root (a factor of 1.9 to 2.2 a decade, where second-order Gear gives 2.15) and chgtol by 1.3 to 1.6 a decade, while abstol hardly matters. Under truncation control a node's full-swing transition costs about the same number of steps whatever its speed, because the step scales with the transition's own time. The bursts are therefore set by the number of nodes that switch at separate instants around each edge: first the ring's sense stage, Schmitt trigger and clock driver, then the packetizer's flip-flops and the gates behind them. The clock's slew does not set them, as attempts 6 and 7 show, and the packetizer's points with the ring's 1.2 ns edges and with an inverter's edges differ by less than the inverter's own.
 
-In `convert` at tt a packet adds about 7,460 points over the carrier's 110 a microsecond, against 4,220 in `packet_path`, and 1,252 of its steps are under 1 ps against about 90. Neither the carrier nor the extracted core accounts for the difference, because `packet_path` gave 10,581 points with the same 10 uA, 2 MHz carrier into the piezo and 9,621 with the extracted core on the ring's bias lines in place of its own bias, and its cause is not yet known.
+In `convert` at tt a packet adds about 7,460 points over the carrier's 110 a microsecond, against 4,220 in `packet_path`, and 1,252 of its steps are under 1 ps against about 90. The cause is the XSPICE event counter of the bench (benches/include/counter.spi), not the circuit. Short copies of `convert` (10 nA, release at 2 us, 32 us, one packet) gave 8,710 points in the 7 us from the event with the counter and 4,401 without it, the same with and without the carrier current, and 8,710 again with any one XSPICE instance left in (a lone adc_bridge, or a d_pullup driving a dac_bridge). One adc_bridge on start in `packet_path` raised its points from 9,462 to 17,941. Every deck with an XSPICE instance, `convert`, `linearity`, `supply`, `packets`, `ripple` and the ring bench, pays this at every packet and at the carrier too, while `packet_path` and `power` have none.
 
 The cuts that keep every figure, with their measured effect, are these:
 
-1. `convert` with one transmit-off period in place of four (attempt 9).
-2. A 0.5 us maximum step in `packet_path` (attempt 8), which saves points but hardly any CPU.
-3. Looser tolerances, whose effect on the points is given above. They are the subject of a separate convergence study, and attempts 1 and 2 lost flip-flop states.
-4. KLU as the linear solver in the macro decks, which run no .noise. On a copy of `packet_path` at tt and 1.98 V it gave 9,460 points against 9,462, every bit right, and its matrix factor and solve took 8.5 s against 17.0 s with Sparse 1.3, the solver that the runs use now. That is 12 to 17% of the run's CPU. The device loads, which take most of the rest, are not cut.
+1. Benches without XSPICE instances (attempt 10), the largest cut found. The counter can be made of kit flip-flops, which cost device loads at every point, or the deck can stop at each event and switch tx_en between analyses in its control script, which costs nothing in the circuit.
+2. `convert` with one transmit-off period in place of four (attempt 9).
+3. A 0.5 us maximum step in `packet_path` (attempt 8), which saves points but hardly any CPU.
+4. Looser tolerances, whose effect on the points is given above. They are the subject of a separate convergence study, and attempts 1 and 2 lost flip-flop states.
+5. KLU as the linear solver in the macro decks, which run no .noise. On a copy of `packet_path` at tt and 1.98 V it gave 9,460 points against 9,462, every bit right, and its matrix factor and solve took 8.5 s against 17.0 s with Sparse 1.3, the solver that the runs use now. That is 12 to 17% of the run's CPU. The device loads, which take most of the rest, are not cut.
 
 ## 5 Reset injection and the wiring on vint
 
