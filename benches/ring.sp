@@ -1,4 +1,4 @@
-Gated ring clocking two packets into five flip-flop clock pins
+Gated ring clocking two packets into six flip-flop clock pins
 * ----------------------------------------------------------------------------
 * ring.sp   Ring period, start, stop and held bias over two packets
 * ----------------------------------------------------------------------------
@@ -13,7 +13,7 @@ Vload  vdd    vload  0
 Xbias  vbn    vbp    vdd    0      bias
 Xdut   en     rst_n  clk    vbn    vbp    vring  0      ring
 
-* packetizer load: five clock pins and wiring
+* packetizer load: six clock pins and wiring
 Vrst   rs     0      pwl(0 0 1u 0 1.005u {vdd})
 Rrst   rs     rst_n  1k
 Xff1   clk    0      rst_n  0      0      vload  vload  q1     sky130_fd_sc_hd__dfrtp_1
@@ -21,6 +21,7 @@ Xff2   clk    0      rst_n  0      0      vload  vload  q2     sky130_fd_sc_hd__
 Xff3   clk    0      rst_n  0      0      vload  vload  q3     sky130_fd_sc_hd__dfrtp_1
 Xff4   clk    0      rst_n  0      0      vload  vload  q4     sky130_fd_sc_hd__dfrtp_1
 Xff5   clk    0      rst_n  0      0      vload  vload  q5     sky130_fd_sc_hd__dfrtp_1
+Xff6   clk    0      rst_n  0      0      vload  vload  q6     sky130_fd_sc_hd__dfrtp_1
 Cwire  clk    0      8f
 
 * ----------------------------------------------------------------------------
@@ -53,7 +54,7 @@ Aout   [en_d]     [en]           ring_dac
 * Gear integration: trapezoidal ringing on the 0 V meters spoils the current averages
 .option method=gear
 
-.save v(clk) v(en) v(vbn) v(vbp) i(vring) i(vload)
+.save v(clk) v(en) v(vbn) v(vbp) v(vdd) v(xdut.run) v(xdut.stage1) i(vring) i(vload)
 
 * ----------------------------------------------------------------------------
 * Figures from the second packet
@@ -73,6 +74,12 @@ let t_stop2  = -1
 let i_ring   = -1
 let i_load   = -1
 let i_stop   = -1
+let t_fourth = -1
+let t_fall4  = -1
+let t_s1_run = -1
+let t_run    = -1
+let t_low1   = -1
+let t_low2   = -1
 
 * edges counted from each enable, because the operating point can leave the
 * ring in its unstable equilibrium with clk high until it settles
@@ -85,7 +92,18 @@ meas tran t_second when v(clk)=0.9 rise=2 td=t_en2
 meas tran t_fifth  when v(clk)=0.9 rise=5 td=t_en2
 meas tran t_stop2  when v(clk)=0.9 fall=1 td=t_fifth
 
-if (t_en1 > 0) & (t_fifth1 > t_en1) & (t_stop1 > t_fifth1) & (t_en2 > t_stop1 + 20u) & (t_first > t_en2) & (t_second > t_first) & (t_fifth > t_second) & (t_stop2 > t_fifth)
+* stop against stage 1, on levels as fractions of the rail
+let clk_rail    = v(clk)/v(vdd)
+let run_rail    = v(xdut.run)/v(vdd)
+let stage1_rail = v(xdut.stage1)/v(vdd)
+meas tran t_fourth when v(clk)=0.9 rise=4 td=t_en2
+meas tran t_fall4  when v(clk)=0.9 fall=1 td=t_fourth
+meas tran t_s1_run when stage1_rail=0.5 fall=1 td=t_fourth
+meas tran t_run    when run_rail=0.5 fall=1 td=t_fifth
+meas tran t_low1   when clk_rail=0.1 fall=1 td=t_stop1
+meas tran t_low2   when clk_rail=0.1 fall=1 td=t_stop2
+
+if (t_en1 > 0) & (t_fifth1 > t_en1) & (t_stop1 > t_fifth1) & (t_en2 > t_stop1 + 20u) & (t_first > t_en2) & (t_second > t_first) & (t_fifth > t_second) & (t_stop2 > t_fifth) & (t_fall4 > t_fourth) & (t_s1_run > t_fourth) & (t_run > t_fifth) & (t_low1 > t_stop1) & (t_en2 > t_low1) & (t_low2 > t_stop2)
   let stop_from = t_stop1 + 10u
   let stop_to   = t_en2 - 2u
   meas tran i_ring avg i(vring) from=t_second to=t_fifth
@@ -109,6 +127,26 @@ if (t_en1 > 0) & (t_fifth1 > t_en1) & (t_stop1 > t_fifth1) & (t_en2 > t_stop1 + 
   meas tran vbp_st0   find v(vbp) at=before_stop
   meas tran vbp_st_hi max  v(vbp) from=t_stop2 to=after_stop
   meas tran vbp_st_lo min  v(vbp) from=t_stop2 to=after_stop
+
+  * Stage 1 has begun its next discharge when clk falls. In a running
+  * period it passes half the rail t_s1_run - t_fall4 after that fall (before
+  * it, if negative). A positive margin means that run fell first at the stop.
+  * Stage 2 flips only once stage 1 nears an NMOS threshold, so a dip under
+  * half the rail is harmless while clk stays low; stage1_stop_frac gives it.
+  * clk's level after each stop, from 10 ns after it has fallen to a tenth of the rail
+  let stop_to_end = t_stop2 + 2u
+  let low1_from   = t_low1 + 10n
+  let low2_from   = t_low2 + 10n
+  meas tran stage1_stop_min min stage1_rail from=t_stop2 to=stop_to_end
+  meas tran clk_pause_max   max clk_rail from=low1_from to=t_en2
+  meas tran clk_end_max     max clk_rail from=low2_from to=stop_to_end
+  let stop_margin_ns      = ((t_s1_run - t_fall4) - (t_run - t_stop2))*1e9
+  let stage1_stop_frac    = stage1_stop_min
+  let clk_after_stop_frac = clk_pause_max
+  if clk_end_max > clk_pause_max
+    let clk_after_stop_frac = clk_end_max
+  end
+  let rail_v              = v(vdd)[length(v(vdd)) - 1]
 
   let period_us          = (t_fifth - t_second)/3*1e6
   let freq_mhz           = 1/period_us
@@ -134,6 +172,10 @@ if (t_en1 > 0) & (t_fifth1 > t_en1) & (t_stop1 > t_fifth1) & (t_en2 > t_stop1 + 
   echo "vbp_enable_mv = $&vbp_enable_mv"
   echo "vbn_stop_mv = $&vbn_stop_mv"
   echo "vbp_stop_mv = $&vbp_stop_mv"
+  echo "stop_margin_ns = $&stop_margin_ns"
+  echo "stage1_stop_frac = $&stage1_stop_frac"
+  echo "clk_after_stop_frac = $&clk_after_stop_frac"
+  echo "rail_v = $&rail_v"
 else
   echo "error: ring did not run two packets of five rises or was not measured"
 end

@@ -115,7 +115,7 @@ XMN52  trigger sense   lower   vss     sky130_fd_pr__nfet_01v8      w=0.42  l=1 
 XMN53  lower   trigger vdd     vss     sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
 * clock driver
-XMP61  clk     trigger vdd     vdd     sky130_fd_pr__pfet_01v8      w=1     l=0.35  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ five flip-flop clock pins and wiring, about 20 fF
+XMP61  clk     trigger vdd     vdd     sky130_fd_pr__pfet_01v8      w=1     l=0.35  ad=0.29    as=0.29    pd=2.58   ps=2.58   $ six flip-flop clock pins and wiring, about 20 fF
 XMN61  clk     trigger vss     vss     sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58   ps=1.58
 
 .ends ring
