@@ -7,7 +7,7 @@ VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all tables packetizer layout layout-plot logic flow model-linearity characteristics plots test typical signoff crossings crossings-decode clean
+.PHONY: all tables packetizer layout layout-plot logic flow model-linearity characteristics plots test typical signoff crossings crossings-decode convergence clean
 
 all: $(VENV)/ready packetizer layout
 
@@ -132,6 +132,11 @@ crossings: all
 crossings-decode: all
 	signoff sim signoff/piatik.toml packets --corner ff --at vdd=1.62 -j 2 --out $(BUILD)/signoff/decode_ff
 	signoff sim signoff/piatik.toml packets --corner ss --at vdd=1.98 -j 2 --out $(BUILD)/signoff/decode_ss
+
+# Tolerance sets against a tight reference in packet_path, too long for CI
+# (doc/failures.md, section 4). REUSE=1 keeps the decks of an earlier run.
+convergence: all
+	$(PYTHON) -m piatik.convergence --out $(BUILD)/signoff/convergence --csv doc/convergence.csv -j 2 $(if $(REUSE),--reuse)
 
 clean:
 	rm -rf $(BUILD)

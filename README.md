@@ -127,6 +127,7 @@ The project's own rows are given in the next table, from the same runs.
 | Enable to first clock edge, 8 samples at tt and nominal (ring_first_edge, ring_first_edge_nominal) | at least 0.301 | 0.411 to 0.490 | 0.478 to 0.484 | 0.379 to 0.383 | us |
 | Enable to the ring's stop (ring_stop) | at most 7 | 5.10 to 5.16 | 5.73 to 5.76 | 4.31 to 4.38 | us |
 | Ring current while stopped (ring_stopped_current) | at most 50 | 0.24 to 0.46 | 0.05 to 0.09 | 14.9 to 26.5 | nA |
+| Highest clk level after each stop, 8 mismatch samples (ring_clock_after_stop) | at most 0.25 | 0.0032, 0.0027 | 0.0035, 0.0029 | 0.0030; 0.0025 to 0.0026 | of the rail |
 | Bits right in two packets at 1.62 and 1.98 V (packet_path_supply) | at least 10 | 10, 10 | 10, 10 | 10, 10 | |
 | Frequency shift across the source, injection cancelled (supply_shift_tight) | at most 0.2 | 0.008 | 0.069 | 0.110 | % |
 | Period shift with the gated ring (packet_isolation_tight) | at most 0.05 | 0.045 | 0.020 | 0.087, not met | % |
@@ -141,7 +142,7 @@ The project's own rows are given in the next table, from the same runs.
 | Drawn ring period (ring_period_drawn, ring) | 0.75 to 1.35 | 1.026 | 1.149 | 0.860 | us |
 | Drawn Rm, heads and wiring included (rm_drawn, modulator) | 3481 to 3623 | 3573 | | | ohm |
 
-The ring_period_margin row was added after that run, on the sample runs that ring_period_mismatch already makes, and its figures are those of the same runs. A bias start-up time of 0 means that Iref settles within 5% before the rail reaches 90% of its final value. The logic rows come from Icarus and the flow rows from OpenSTA on the routed packetizer, not from a corner. The model's figures come from its own parameters at each corner, and its dense linearity sweep is in the datasheet, section 7. The block currents at 3 nA are in the datasheet, section 5: the gated ring averages 0.217 uA of the macro's 0.640 uA, against 0.619 uA of 1.063 uA before it was gated. The blocks at the crossings of the specification's ranges are in doc/crossings.md. The planted faults of the macro configuration were caught in the same run: the bias without its start-up failed bias_startup (100 us), the reversed address bits failed logic_bench (72 failed checks), and the capacitor of the wrong size failed model_gain (3.84 to 4.29 kHz/nA). The layout faults of the core, the ring and the modulator were each caught by LVS in their own configurations.
+The ring_period_margin row was added after that run, on the sample runs that ring_period_mismatch already makes, and its figures are those of the same runs. The ring bench now loads clk with six flip-flop clock pins, as the packetizer does, and the row ring_clock_after_stop was added on the same sample runs. Its figures are from `signoff sim signoff/piatik.toml ring --corner tt,ss,ff --at vdd=1.62,1.98 --samples 0` on branch wt-conv (nominal, at 1.62 and 1.98 V), and from `--corner ff --at vdd=1.98 --samples 8` for the samples at ff; the other corners' samples were not run. Every other ring row of this table holds with the six pins in the same runs (section 6.3). A bias start-up time of 0 means that Iref settles within 5% before the rail reaches 90% of its final value. The logic rows come from Icarus and the flow rows from OpenSTA on the routed packetizer, not from a corner. The model's figures come from its own parameters at each corner, and its dense linearity sweep is in the datasheet, section 7. The block currents at 3 nA are in the datasheet, section 5: the gated ring averages 0.217 uA of the macro's 0.640 uA, against 0.619 uA of 1.063 uA before it was gated. The blocks at the crossings of the specification's ranges are in doc/crossings.md. The planted faults of the macro configuration were caught in the same run: the bias without its start-up failed bias_startup (100 us), the reversed address bits failed logic_bench (72 failed checks), and the capacitor of the wrong size failed model_gain (3.84 to 4.29 kHz/nA). The layout faults of the core, the ring and the modulator were each caught by LVS in their own configurations.
 
 ## 5 Use
 
@@ -152,7 +153,7 @@ make typical
 make test
 ```
 
-`make signoff` runs the whole sign-off, `make layout` draws the core, the ring and the modulator, `make crossings` runs the blocks at the crossings of the specification's ranges (doc/crossings.md), `make crossings-decode` decodes packets at those crossings, and `make tables` writes the sizing tables. `make logic` runs the packetizer's testbench and `make flow` the OpenROAD flow. After a sign-off run, `make plots`, `make model-linearity` and `make characteristics` redraw the datasheet's curves, the model's dense linearity sweep and its characteristics table from that run's records (SPEC names the run's spec folder, build/signoff/piatik/spec by default). The Python code needs numpy, pytest, gdstk and matplotlib, which the Makefile installs into build/venv; `make layout-plot` also needs KLayout's Python module.
+`make signoff` runs the whole sign-off, `make layout` draws the core, the ring and the modulator, `make crossings` runs the blocks at the crossings of the specification's ranges (doc/crossings.md), `make crossings-decode` decodes packets at those crossings, `make tables` writes the sizing tables, and `make convergence` compares tolerance sets with a tight reference in `packet_path` (doc/failures.md, section 4.1). `make logic` runs the packetizer's testbench and `make flow` the OpenROAD flow. After a sign-off run, `make plots`, `make model-linearity` and `make characteristics` redraw the datasheet's curves, the model's dense linearity sweep and its characteristics table from that run's records (SPEC names the run's spec folder, build/signoff/piatik/spec by default). The Python code needs numpy, pytest, gdstk and matplotlib, which the Makefile installs into build/venv; `make layout-plot` also needs KLayout's Python module.
 
 ## 6 Sign-off and CI
 
@@ -219,6 +220,23 @@ The run of .ci/run on a clean clone of commit 91809d6, with an empty HOME, took 
 A second run of .ci/run on a clean clone of commit 1fda21d, which adds the row ring_period_margin and the documents, took 2184 s of wall time with nothing else on the machine, and 15,335 s of user and 84 s of system time, 257.0 CPU-minutes. piatik.toml ended in SIGNOFF OPEN with packet_isolation_tight and ring_period_margin failing, both in signoff/pending, every other configuration in SIGNOFF PASS, `make test` gave 129 passed, and .ci/run exited 0.
 
 Against the run of commit 3af62de the macro decks cost about half as much again, because every macro bench now simulates the extracted ring, with some 200 wiring capacitors, and the modulator with its wire resistance, and the ring bench runs two packets around a 150 us stop. At 268 CPU-minutes a 2-core machine would need more than its 120 minutes, so the run time is listed in signoff/pending. The run-time figures of section 6.1 are those of commit e19f56a's circuits. On the drawn blocks, `convert` at tt took 421 to 454 s of CPU in runs three at a time (`signoff sim signoff/piatik.toml convert --corner tt,ss,ff`, sources of commit 91809d6), over the plan's 5 minutes, and was not timed alone.
+
+### 6.3 Ring with six clock pins
+
+The ring bench loads clk with six flip-flop clock pins, as the packetizer does (five frame bits and the acknowledge flip-flop), and 8 fF of wiring. The figures below are from `signoff sim signoff/piatik.toml ring --corner tt,ss,ff --at vdd=1.62,1.98 --samples 0` on branch wt-conv, 2026-12-25, each run taking 28 to 35 s of CPU beside other runs. The stop margin is the time by which run falls before stage 1 would pass half the rail in a running period, measured from clk's last fall, so a negative margin means that stage 1 had passed half the rail before the ring stopped. Stage 2 flips only when stage 1 nears an NMOS threshold, so the lowest level of stage 1 after the stop and clk's level are the figures that show a clean stop.
+
+| Figure | tt 1.62 V | tt 1.98 V | ss 1.62 V | ss 1.98 V | ff 1.62 V | ff 1.98 V |
+|---|---|---|---|---|---|---|
+| Period (us) | 1.029 | 1.020 | 1.149 | 1.145 | 0.873 | 0.860 |
+| First period over periods 2 to 4 | 0.989 | 0.983 | 0.991 | 0.985 | 0.986 | 0.979 |
+| Enable to first edge (us) | 0.433 | 0.437 | 0.478 | 0.484 | 0.379 | 0.383 |
+| Enable to stop (us) | 5.16 | 5.10 | 5.76 | 5.73 | 4.38 | 4.31 |
+| Current while stopped (nA) | 0.24 | 0.46 | 0.05 | 0.09 | 14.9 | 26.5 |
+| Stop margin (ns) | 12.4 | 6.6 | 7.1 | 10.1 | 12.5 | 0.6 |
+| Lowest stage 1 after the stop (of the rail) | 0.614 | 0.544 | 0.565 | 0.579 | 0.615 | 0.502 |
+| Highest clk after a stop (of the rail) | 0.0032 | 0.0027 | 0.0035 | 0.0029 | 0.0030 | 0.0025 |
+
+Over 8 mismatch samples at ff and 1.98 V (`--corner ff --at vdd=1.98 --samples 8`) the period is 0.815 to 0.938 us, the first edge 0.366 to 0.425 us, the stop margin -8.3 to 7.1 ns with stage 1 at 0.44 to 0.54 of the rail, and clk at most 0.0026 of the rail after a stop. In four samples stage 1 passed half the rail before run fell, and clk still stayed low.
 
 ## 7 Open items
 

@@ -81,6 +81,8 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 16 | `ring` bench | A run at tt and 1.62 V read clk fall 10 before rise 10. | The operating point left the ring in its unstable equilibrium with clk high, which fell at 1.24 us. | Edges are counted from each enable. |
 | 17 | signoff/ring.toml | signoff reported that no binding row is measured by a bench, and with the bias listed with `layout = ""` the period row was met on the schematic only. | The locked ring_clock_drawn is a stretch row, and the ring bench instantiates the bias. | A project row ring_period_drawn, and the bias drawn alone (build/layout/bias.gds) and listed with its layout, where it passes DRC and LVS. |
 | 18 | ring layout | The fault's `make layout` failed in its copy with "tracks cannot be ordered". | The offset search tested pins before snapping them and broke ties in hash order, so another process could pick an offset that the frame refused. | Pins are snapped as the frame places them and nets are summed in sorted order, and the same GDS came out under ten hash seeds. |
+| 19 | `ring` bench | The stop margin read 861 to 937 ns in four of eight mismatch samples at ff and 1.98 V, against 0.1 to 7 ns in the others. | In those samples stage 1 passes half the rail just before clk's fourth fall, and the crossing was searched from that fall, so the next period's crossing was found. | The crossing is searched from clk's fourth rise, and the margin may be negative. |
+| 20 | convergence study | The reference runs' records were refused with "time does not increase". | At reltol 1e-6 steps of a few femtoseconds late in the record print as equal times in ngspice's ten digits. | The study's reader keeps the later of two rows with equal times and still refuses a decreasing time. |
 
 ## 4 Run time
 
@@ -93,6 +95,48 @@ Each attempt at the macro run time is listed with its result. The first three we
 | 3 | device bypass (bypass=1) | 5,049 points, and the second packet was lost at tt. Rejected. |
 | 4 | The carrier only around each event, through smooth gates, in `convert` and `packets` | `convert` at tt from 89,000 to 62,000 points; 19,000 steps of 1 to 10 ns remain inside the carrier's spans. |
 | 5 | Records that end at the event the figures need, and one period a point in `linearity`, `supply` and `ripple` | Every figure within 0.007% or 0.0002 points of the old settings at tt and ss (README, section 6.1). Each macro run at tt alone: 126 to 300 s of CPU. |
+| 6 | Tolerance sets against a reference at reltol 1e-6 and chgtol 1e-18 in `packet_path` (section 4.1) | No looser set keeps every edge within 50 ps of the reference, because the ring's phase drifts. The logic converges at reltol 1e-4 and 3e-4 with chgtol 1e-16. |
+
+### 4.1 Tolerances chosen by convergence
+
+`make convergence` (piatik/convergence.py) runs `packet_path` at each case with each option set and with a reference set (Gear, reltol 1e-6, abstol 1e-15, chgtol 1e-18). signoff writes each case's deck once (`signoff sim` of signoff/piatik.toml at tt, ss and ff, and of signoff/crossings.toml at ff_passives_high, ff devices at 70 C with resistors and capacitors high, at 1.62 and 1.98 V). ngspice then runs that deck with the option line replaced, every flip-flop output and data input saved, and `rusage all`. The raw figures of every run are in doc/convergence.csv. A set is sound where the edges of clk, data, ring_en and every flip-flop output (at half the rail) come in the same count and sense as in the reference and within 50 ps of it, and where its chgtol is under a tenth of the smallest latch node's charge.
+
+The latch nodes are those of sky130_fd_sc_hd__dfrtp_1, the only cell in the packetizer that holds state. Each node's capacitance is Im(Y)/omega of a 1 A AC current into it at 100 MHz (10 MHz gives the same figures), at the lowest of the four states of clock and data, with the kit's own netlist, which carries no junction areas. The table below gives the storage nodes at ff and 1.62 V, which has the lowest rail (1.607 V at the cell).
+
+| Node | Function | Capacitance (fF) | Charge at 1.607 V (fC) |
+|---|---|---|---|
+| a_543_47# | master latch | 2.606 | 4.19 |
+| a_761_289# | master latch, inverted | 1.973 | 3.17 |
+| a_1108_47# | slave latch | 2.017 | 3.24 |
+| a_1283_21# | slave latch, inverted | 3.187 | 5.12 |
+
+The smallest latch node charge is therefore 3.17 fC, and chgtol must stay under 0.317 fC. The inner nodes of the feedback stacks hold 0.20 to 0.31 fF and are not counted as latch nodes.
+
+The runs below were made with `python3 -m piatik.convergence --cases ff_passives_high_1.98,ff_passives_high_1.62,ff_1.98,ff_1.62,tt_1.62` on the working tree of branch wt-conv on 2026-12-25, one or two runs at a time beside other helpers' runs, so the CPU figures are longer than alone. The reference was not run at ss or at tt and 1.98 V within the time available, so those cases are missing. Each cell gives whether the edges matched, then the worst edge offset in ps, accepted points and CPU seconds.
+
+| Set (reltol, chgtol) | chgtol over 3.17 fC | ff_passives_high 1.98 V | ff_passives_high 1.62 V | ff 1.98 V | ff 1.62 V | tt 1.62 V |
+|---|---|---|---|---|---|---|
+| reference 1e-6, 1e-18 | 0.0003 | 126,491 pts, 546 s | 121,105 pts, 537 s | 126,167 pts, 562 s | 120,427 pts, 512 s | 127,830 pts, 564 s |
+| 1e-5, 1e-17 (crossings) | 0.003 | same, 389, 29,996, 144 | same, 34, 29,068, 175 | same, 310, 29,740, 156 | same, 111, 29,069, 154 | same, 17, 31,127, 168 |
+| 1e-4, 1e-16 (today) | 0.03 | same, 3607, 9,088, 61 | same, 2896, 8,748, 48 | same, 2817, 9,070, 48 | same, 2031, 8,705, 56 | same, 474, 9,478, 63 |
+| 3e-4, 1e-16 | 0.03 | same, 7109, 6,377, 43 | same, 7141, 6,125, 42 | same, 6081, 6,394, 49 | same, 4641, 6,123, 35 | same, 729, 6,599, 46 |
+| 1e-3, 1e-16 | 0.03 | lost (50 of 56 edges) | lost (56 edges, not those of the reference) | lost (60) | same, 16906, 3,685, 34 | lost (68) |
+| 1e-4, 1e-15 | 0.32 | lost (76) | same, 4157, 5,265, 36 | lost (68) | same, 3305, 5,257, 36 | same, 3397, 5,734, 36 |
+| 1e-4, 1e-14 | 3.2 | lost (136) | lost (30) | lost (42) | lost (48) | lost (42) |
+
+No set but the reference meets the 50 ps rule. The offsets are those of the ring's clock, which integrates a phase error at every period: at reltol 1e-4 each ring period is 0.05 to 0.08% short at ff (0.01% at tt), so the tenth clock edge lies 2 to 3.6 ns early, and at reltol 1e-5 the error is 0.009% and 0.39 ns. Every data and flip-flop edge follows its own clock edge. Measured from the clock rise that caused it, the worst logic edge moves by 0.09 ps at 1e-5 and 1e-17, 1.42 ps at 1e-4 and 1e-16, 4.6 ps at 3e-4 and 1e-16, and 1.3 ns at 1e-3 and 1e-16 at ff and 1.62 V, which still kept its edges. A clock-relative rule (the same edges, logic within 50 ps of its own clock edge, and chgtol under 0.317 fC) would accept 1e-5 with 1e-17, 1e-4 with 1e-16 and 3e-4 with 1e-16, and 3e-4 is the cheapest of them, with 30% fewer points than 1e-4 in this bench. chgtol 1e-15 loses edges at 1.98 V and chgtol 1e-14 everywhere, as logic item 1a expects of a chgtol near the latch charge. Method trap, trtol and maxord were not tried.
+
+The frame marker lost at reltol 1e-4 in `packet_path` at ff_passives_high and 1.98 V (logic item 1b) did not recur on the present netlists: 1e-4 with 1e-16 gives every edge of the reference there. The frame register's timing at the reference set is given in the next table, with each flip-flop's data input against clk's rise at half the rail and the largest entry of the kit's Liberty table for sky130_fd_sc_hd__dfrtp_1 in the Liberty file of the same process nearest in voltage and then in temperature. The tightest set-up is at frame_0 on the first rise of the first packet, and the tightest hold at frame_2, whose input changes through the other flip-flops one clock-to-output delay after the same rise.
+
+| Case | Liberty | Set-up (ns) | Needed | Hold (ns) | Needed | Narrowest high (ns) | Narrowest low (ns) | Minimum pulse width |
+|---|---|---|---|---|---|---|---|---|
+| ff_passives_high, 1.98 V | ff_100C_1v95 | 450.5 | 0.395 | 0.250 | 0.036 | 651.6 | 483.3 | 2.5 |
+| ff_passives_high, 1.62 V | ff_100C_1v65 | 460.2 | 0.444 | 0.426 | 0.107 | 684.1 | 485.9 | 2.5 |
+| ff, 1.98 V | ff_100C_1v95 | 335.2 | 0.395 | 0.252 | 0.036 | 483.2 | 358.7 | 2.5 |
+| ff, 1.62 V | ff_100C_1v65 | 340.7 | 0.444 | 0.426 | 0.107 | 503.5 | 357.7 | 2.5 |
+| tt, 1.62 V | tt_025C_1v80 | 399.7 | 0.628 | 0.590 | 0.151 | 607.1 | 409.9 | 2.5 |
+
+Set-up and pulse widths lie hundreds of nanoseconds from their limits. Hold is met by 0.21 ns at ff and 1.98 V, with no clock skew in the simulation, because every clock pin is one node. A step that jumps the clock edge by more than that hold window lets a flip-flop take the new data, which is how a loose step control loses a frame bit. The lost marker of item 1b was therefore an integration error, not a race of the circuit.
 
 
 ## 5 Reset injection and the wiring on vint
