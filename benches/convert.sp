@@ -4,7 +4,6 @@ Whole macro at 3 nA: gain, packet isolation, power and packets
 * ----------------------------------------------------------------------------
 
 .include circuits/piatik.spice
-.include benches/include/counter.spi
 .param isense=3n
 
 * supply step from zero
@@ -26,9 +25,9 @@ Ra0    src    addr0  1k
 Vrst   rsts   0      pwl(0 0 60u 0 60.005u {vdd})
 Rrst   rsts   rst_n  1k
 
-* tx_en high for the first four conversions, then low
-Varm   arm    0      pwl(0 0 55u 0 55.1u 1)
-Atx    [q4b]  [txs]  counter_dac
+* tx_en high for the first four conversions
+* The control block below drops it at the fourth fall of event.
+Vtx    txs    0      pwl(0 {vdd} 1 {vdd})
 Rtx    txs    tx_en  1k
 
 * piezo with its 2 MHz incident current
@@ -46,20 +45,54 @@ Rwin   window 0      16meg
 Bon    carrier 0     v = 0.5 + 0.5 * tanh((v(window) - 1) / 20m)
 Bcar   0      piezo  i = v(carrier) * 10u * sin(4e6 * pi * time)
 
-* event probe and end of record
+* event probe
 Cev    event  0      50f
-Alast  [q8 event_d] last counter_and
-Aend   [last] [ends] counter_dac
-Rend   ends   0      1meg
 
 Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd vdd 0  piatik
 
 .ic v(vint)=1.5
-.save v(event) v(piezo) v(tx_en) v(src) i(vsrc) v(ends) v(vint) v(carrier)
+.save v(event) v(piezo) v(tx_en) v(src) i(vsrc) v(vint) v(carrier)
+.csparam supply = {vdd}
 
 .control
-stop when v(ends) > 0.5
+
+* conversions counted by stops
+* An XSPICE counter would hold the whole run at a truncation tolerance of
+* one (trtol), which doubles the points of every packet, so the events are
+* counted by pausing the transient at each edge of event. Counting starts
+* at 55 us, ahead of the release, and the record ends 20 ns after the ninth
+* rise. A source is altered with a vector, because $& prints six digits,
+* which cannot place a 5 ns edge late in the record.
+stop when time > 55u
 tran 10n 900u 0 0.5u uic
+let falls = 0
+while falls < 8
+  delete all
+  stop when v(event) > 0.9
+  resume
+  delete all
+  stop when v(event) < 0.9
+  resume
+  let falls = falls + 1
+  if falls = 4
+    let tx_pwl    = vector(6)
+    let tx_pwl[0] = 0
+    let tx_pwl[1] = supply
+    let tx_pwl[2] = time[length(time) - 1]
+    let tx_pwl[3] = supply
+    let tx_pwl[4] = tx_pwl[2] + 5e-9
+    let tx_pwl[5] = 0
+    alter vtx pwl = tx_pwl
+  end
+end
+delete all
+stop when v(event) > 0.9
+resume
+let end_at = time[length(time) - 1] + 20e-9
+delete all
+stop when time > $&end_at
+resume
+
 set wr_singlescale
 set wr_vecnames
 wrdata convert.txt v(event) v(piezo) v(tx_en) v(src) i(vsrc) v(vint) v(carrier)

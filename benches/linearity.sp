@@ -4,7 +4,6 @@ Whole macro, 1 to 5 nA: linearity of f against I
 * ----------------------------------------------------------------------------
 
 .include circuits/piatik.spice
-.include benches/include/counter.spi
 
 * supply
 Vsrc   src    0      {vdd}
@@ -30,41 +29,47 @@ Rrst   rsts   rst_n  1k
 Cp     piezo  0      62.75p
 Rp     piezo  0      3552
 
-* event probe, end at the second conversion's rise
+* event probe
 Cev    event  0      50f
-Varm   arm    0      pwl(0 0 4u 0 4.1u 1)
-Alast  [q1 event_d] last counter_and
-Aend   [last] [ends] counter_dac
-Rend   ends   0      1meg
 
 Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd vdd 0  piatik
 
-.save v(event) v(ends)
+.save v(event)
 
 .control
 set wr_singlescale
 set wr_vecnames
-stop when v(ends) > 0.5
 
-alter isens dc = 1e-9
-tran 10n 1.3m 0 0.5u
-wrdata linearity_1.txt v(event)
-
-alter isens dc = 2e-9
-tran 10n 0.7m 0 0.5u
-wrdata linearity_2.txt v(event)
-
-alter isens dc = 3e-9
-tran 10n 0.5m 0 0.5u
-wrdata linearity_3.txt v(event)
-
-alter isens dc = 4e-9
-tran 10n 0.4m 0 0.5u
-wrdata linearity_4.txt v(event)
-
-alter isens dc = 5e-9
-tran 10n 0.3m 0 0.5u
-wrdata linearity_5.txt v(event)
+* run to the second conversion's rise
+* An XSPICE counter would hold every run at a truncation tolerance of one
+* (trtol), which doubles the points of every packet, so each run pauses at
+* the edges of event after 4 us and ends 20 ns after the second rise.
+compose currents values 1e-9 2e-9 3e-9 4e-9 5e-9
+compose lengths  values 1.3e-3 0.7e-3 0.5e-3 0.4e-3 0.3e-3
+let index = 0
+while index < length(currents)
+  let current = currents[index]
+  let record  = lengths[index]
+  alter isens dc = $&current
+  delete all
+  stop when time > 4u
+  tran 10n $&record 0 0.5u
+  delete all
+  stop when v(event) > 0.9
+  resume
+  delete all
+  stop when v(event) < 0.9
+  resume
+  delete all
+  stop when v(event) > 0.9
+  resume
+  let end_at = time[length(time) - 1] + 20e-9
+  delete all
+  stop when time > $&end_at
+  resume
+  let index = index + 1
+  wrdata linearity_{$&index}.txt v(event)
+end
 
 rusage all
 .endc

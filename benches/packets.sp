@@ -4,7 +4,6 @@ Whole macro: packets from addresses 1 to 5 at the piezo node
 * ----------------------------------------------------------------------------
 
 .include circuits/piatik.spice
-.include benches/include/counter.spi
 .param isense=3n
 
 * supply
@@ -23,31 +22,16 @@ Rref   vrs    vref   10k
 Rtx    src    tx_en  1k
 Vrst   rsts   0      pwl(0 0 5u 0 5.005u {vdd})
 Rrst   rsts   rst_n  1k
-Varm   arm    0      pwl(0 0 4u 0 4.1u 1)
 
 * address k for the k-th conversion
-* Each address steps 10 us after the previous event falls, once its
-* packet has been loaded and well before the next event.
-Ap2    [q1 q2b]      p2    address_and
-Ap3    [q2 q3b]      p3    address_and
-Ap4    [q3 q4b]      p4    address_and
-Ap5    [q4 q5b]      p5    address_and
-Ab0    [q1b p3 p5]   b0    address_or
-Ab1    [p2 p3]       b1    address_or
-Ab2    [p4 p5]       b2    address_or
-Ad0    b0            b0d   address_delay
-Ad1    b1            b1d   address_delay
-Ad2    b2            b2d   address_delay
-Ad5    q5            q5d   end_delay
-Aaddr  [b2d b1d b0d q5d] [a2s a1s a0s ends] counter_dac
+* The control block steps each address 10 us after the previous event
+* falls, once its packet has been loaded and well before the next event.
+Va2    a2s    0      pwl(0 0 1 0)
+Va1    a1s    0      pwl(0 0 1 0)
+Va0    a0s    0      pwl(0 {vdd} 1 {vdd})
 Ra2    a2s    addr2  1k
 Ra1    a1s    addr1  1k
 Ra0    a0s    addr0  1k
-Rend   ends   0      1meg
-.model address_and   d_and(rise_delay=1n fall_delay=1n)
-.model address_or    d_or(rise_delay=1n fall_delay=1n)
-.model address_delay d_buffer(rise_delay=10u fall_delay=10u)
-.model end_delay     d_buffer(rise_delay=9u fall_delay=9u)
 
 * piezo with its 2 MHz incident current
 * The carrier is on only from about 2.5 us of ramp ahead of the threshold
@@ -66,13 +50,57 @@ Cev    event  0      50f
 
 Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd vdd 0  piatik
 
-.save v(event) v(piezo) v(ends) v(carrier)
+.save v(event) v(piezo) v(carrier)
+.csparam supply = {vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
-stop when v(ends) > 0.5
+
+* conversions counted by stops
+* An XSPICE counter would hold the whole run at a truncation tolerance of
+* one (trtol), which doubles the points of every packet, so the transient
+* pauses at each edge of event after 4 us. The record ends 9 us after the
+* fifth event falls. A source is altered with a vector, because $& prints
+* six digits, which cannot place a 5 ns edge late in the record.
+compose bit2 values 0 0 0 1 1
+compose bit1 values 0 1 1 0 0
+compose bit0 values 1 0 1 0 1
+stop when time > 4u
 tran 10n 1.8m 0 0.5u
+let falls = 0
+while falls < 5
+  delete all
+  stop when v(event) > 0.9
+  resume
+  delete all
+  stop when v(event) < 0.9
+  resume
+  let now = time[length(time) - 1]
+  if falls < 4
+    let bit_pwl    = vector(6)
+    let bit_pwl[2] = now + 10e-6
+    let bit_pwl[4] = bit_pwl[2] + 5e-9
+    let bit_pwl[1] = supply * bit2[falls]
+    let bit_pwl[3] = bit_pwl[1]
+    let bit_pwl[5] = supply * bit2[falls + 1]
+    alter va2 pwl = bit_pwl
+    let bit_pwl[1] = supply * bit1[falls]
+    let bit_pwl[3] = bit_pwl[1]
+    let bit_pwl[5] = supply * bit1[falls + 1]
+    alter va1 pwl = bit_pwl
+    let bit_pwl[1] = supply * bit0[falls]
+    let bit_pwl[3] = bit_pwl[1]
+    let bit_pwl[5] = supply * bit0[falls + 1]
+    alter va0 pwl = bit_pwl
+  end
+  let falls = falls + 1
+end
+let end_at = now + 9e-6
+delete all
+stop when time > $&end_at
+resume
+
 wrdata packets.txt v(event) v(piezo) v(carrier)
 rusage all
 .endc

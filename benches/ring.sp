@@ -28,32 +28,19 @@ Cwire  clk    0      8f
 * Enable as the packetizer drives it
 * ----------------------------------------------------------------------------
 
-* A start at 5 us and another at 162 us sets en, and en falls 1 ns after
-* clk rise 5 of its packet, so the stop between the packets lasts at least
-* 150 us for any first packet shorter than 7 us.
-Vgo    go     0      pwl(0 0 5u 0 5.005u 1.8 5.1u 1.8 5.105u 0 162u 0 162.005u 1.8 162.1u 1.8 162.105u 0)
-Agate  [go clk]   [start tick]   ring_adc
-Aone   one                       ring_high
-Azero  zero                      ring_low
-
-* thermometer of clk rises, cleared by each start
-Ar1    one   tick  null  start  r1    r1b   ring_dff
-Ar2    r1    tick  null  start  r2    r2b   ring_dff
-Ar3    r2    tick  null  start  r3    r3b   ring_dff
-Ar4    r3    tick  null  start  r4    r4b   ring_dff
-Ar5    r4    tick  null  start  r5    r5b   ring_dff
-Aen    zero  zero  start r5     en_d  en_db ring_dff
-Aout   [en_d]     [en]           ring_dac
-
-.model ring_adc  adc_bridge(in_low=0.5 in_high=0.7)
-.model ring_dac  dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)
-.model ring_high d_pullup(load=1p)
-.model ring_low  d_pulldown(load=1p)
-.model ring_dff  d_dff(clk_delay=1n set_delay=1n reset_delay=1n ic=0)
+* en rises at 5 us and again at 162 us, and the control block drops it
+* 1 ns after clk rise 5 of each packet, so the stop between the packets
+* lasts at least 150 us for any first packet shorter than 7 us. An XSPICE
+* model of the packetizer's enable would hold the whole run at a truncation
+* tolerance of one (trtol), which doubles the points of every packet.
+* The source is altered with a vector, because $& prints six digits, which
+* cannot place a 0.2 ns edge late in the record.
+Ven    en     0      pwl(0 0 5u 0 5.0002u {vdd})
 
 * Gear integration: trapezoidal ringing on the 0 V meters spoils the current averages
 .option method=gear
 
+.csparam supply = {vdd}
 .save v(clk) v(en) v(vbn) v(vbp) v(vdd) v(xdut.run) v(xdut.stage1) i(vring) i(vload)
 
 * ----------------------------------------------------------------------------
@@ -61,7 +48,52 @@ Aout   [en_d]     [en]           ring_dac
 * ----------------------------------------------------------------------------
 
 .control
+
+* en as the packetizer drives it
+* Rises are counted from each enable, because the operating point can leave
+* the ring in its unstable equilibrium with clk high until it settles.
+stop when time > 5.1u
 tran 1n 172u 0 2u
+let rises = 0
+while rises < 5
+  delete all
+  stop when v(clk) < 0.9
+  resume
+  delete all
+  stop when v(clk) > 0.9
+  resume
+  let rises = rises + 1
+end
+compose en_pwl values 0 0 5e-6 0 5.0002e-6 1 1 1 1 0 162e-6 0 162.0002e-6 1 1 1 1 0
+let en_pwl[5]  = supply
+let en_pwl[6]  = time[length(time) - 1] + 1e-9
+let en_pwl[7]  = supply
+let en_pwl[8]  = en_pwl[6] + 0.2e-9
+let en_pwl[13] = supply
+let en_pwl[14] = 1
+let en_pwl[15] = supply
+let en_pwl[16] = 1.0001
+let en_pwl[17] = supply
+alter ven pwl = en_pwl
+delete all
+stop when time > 162.1u
+resume
+let rises = 0
+while rises < 5
+  delete all
+  stop when v(clk) < 0.9
+  resume
+  delete all
+  stop when v(clk) > 0.9
+  resume
+  let rises = rises + 1
+end
+let en_pwl[14] = time[length(time) - 1] + 1e-9
+let en_pwl[16] = en_pwl[14] + 0.2e-9
+let en_pwl[17] = 0
+alter ven pwl = en_pwl
+delete all
+resume
 
 let t_en1    = -1
 let t_fifth1 = -1
@@ -179,6 +211,6 @@ if (t_en1 > 0) & (t_fifth1 > t_en1) & (t_stop1 > t_fifth1) & (t_en2 > t_stop1 + 
 else
   echo "error: ring did not run two packets of five rises or was not measured"
 end
-rusage
+rusage all
 .endc
 .end

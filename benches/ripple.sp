@@ -4,7 +4,6 @@ Whole macro at 3 nA: frequency under 1 MHz source ripple
 * ----------------------------------------------------------------------------
 
 .include circuits/piatik.spice
-.include benches/include/counter.spi
 
 * supply
 Vsrc   srcdc  0      {vdd}
@@ -31,29 +30,45 @@ Rrst   rsts   rst_n  1k
 Cp     piezo  0      62.75p
 Rp     piezo  0      3552
 
-* event probe, end at the second conversion's rise
+* event probe
 Cev    event  0      50f
-Varm   arm    0      pwl(0 0 4u 0 4.1u 1)
-Alast  [q1 event_d] last counter_and
-Aend   [last] [ends] counter_dac
-Rend   ends   0      1meg
 
 Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd vdd 0  piatik
 
-.save v(event) v(ends)
+.save v(event)
 
 .control
 set wr_singlescale
 set wr_vecnames
-stop when v(ends) > 0.5
 
-alter @vrip[sin] = [ 0 0 1meg ]
-tran 10n 0.3m 0 0.2u
-wrdata ripple_off.txt v(event)
-
-alter @vrip[sin] = [ 0 50m 1meg ]
-tran 10n 0.3m 0 0.2u
-wrdata ripple_on.txt v(event)
+* run to the second conversion's rise
+* An XSPICE counter would hold every run at a truncation tolerance of one
+* (trtol), which doubles the points of every packet, so each run pauses at
+* the edges of event after 4 us and ends 20 ns after the second rise.
+compose amplitudes values 0 50e-3
+let index = 0
+foreach name off on
+  let amplitude = amplitudes[index]
+  alter @vrip[sin] = [ 0 $&amplitude 1meg ]
+  delete all
+  stop when time > 4u
+  tran 10n 0.3m 0 0.2u
+  delete all
+  stop when v(event) > 0.9
+  resume
+  delete all
+  stop when v(event) < 0.9
+  resume
+  delete all
+  stop when v(event) > 0.9
+  resume
+  let end_at = time[length(time) - 1] + 20e-9
+  delete all
+  stop when time > $&end_at
+  resume
+  wrdata ripple_{$name}.txt v(event)
+  let index = index + 1
+end
 
 rusage all
 .endc

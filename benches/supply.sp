@@ -4,7 +4,6 @@ Whole macro at 3 nA: frequency across the source range
 * ----------------------------------------------------------------------------
 
 .include circuits/piatik.spice
-.include benches/include/counter.spi
 
 * supply
 Vsrc   src    0      {vdd}
@@ -30,36 +29,46 @@ Rrst   rsts   rst_n  1k
 Cp     piezo  0      62.75p
 Rp     piezo  0      3552
 
-* event probe, end at the second conversion's rise
+* event probe
 Cev    event  0      50f
-Varm   arm    0      pwl(0 0 4u 0 4.1u 1)
-Alast  [q1 event_d] last counter_and
-Aend   [last] [ends] counter_dac
-Rend   ends   0      1meg
 
 Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd vdd 0  piatik
 
-.save v(event) v(ends)
+.save v(event)
 
 .control
 set wr_singlescale
 set wr_vecnames
-stop when v(ends) > 0.5
 
-alter vsrc dc = 1.62
-alter vrst pwl = [ 0 0 5u 0 5.005u 1.62 ]
-tran 10n 0.3m 0 0.5u
-wrdata supply_1v62.txt v(event)
-
-alter vsrc dc = 1.8
-alter vrst pwl = [ 0 0 5u 0 5.005u 1.8 ]
-tran 10n 0.3m 0 0.5u
-wrdata supply_1v80.txt v(event)
-
-alter vsrc dc = 1.98
-alter vrst pwl = [ 0 0 5u 0 5.005u 1.98 ]
-tran 10n 0.3m 0 0.5u
-wrdata supply_1v98.txt v(event)
+* run to the second conversion's rise
+* An XSPICE counter would hold every run at a truncation tolerance of one
+* (trtol), which doubles the points of every packet, so each run pauses at
+* the edges of event after 4 us and ends 20 ns after the second rise.
+compose sources values 1.62 1.8 1.98
+let index = 0
+foreach name 1v62 1v80 1v98
+  let source = sources[index]
+  alter vsrc dc = $&source
+  alter vrst pwl = [ 0 0 5u 0 5.005u $&source ]
+  delete all
+  stop when time > 4u
+  tran 10n 0.3m 0 0.5u
+  delete all
+  stop when v(event) > 0.9
+  resume
+  delete all
+  stop when v(event) < 0.9
+  resume
+  delete all
+  stop when v(event) > 0.9
+  resume
+  let end_at = time[length(time) - 1] + 20e-9
+  delete all
+  stop when time > $&end_at
+  resume
+  wrdata supply_{$name}.txt v(event)
+  let index = index + 1
+end
 
 rusage all
 .endc
