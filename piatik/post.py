@@ -54,6 +54,37 @@ def events_after(record, start):
     return edges[edges > start]
 
 
+def period_split(record, edges):
+    """Reset width, ramp and comparator delay of each period between edges.
+
+    The reset runs from an event's rise to its fall, the ramp from that fall
+    to vint's rise through VREF, and the comparator delay from there to the
+    next event's rise, so the three add up to the period.
+    """
+    time = column(record, "time")
+    event = column(record, "event")
+    level = 0.5 * float(np.max(event))
+
+    # falls as rises of the inverted trace
+    falls = frequency.rising_edges(time, -event, -level)
+    trips = frequency.rising_edges(time, column(record, "vint"), VREF)
+
+    reset, ramp, delay = [], [], []
+    for rise, next_rise in zip(edges[:-1], edges[1:]):
+        fall = falls[(falls > rise) & (falls < next_rise)]
+        if fall.size != 1:
+            raise RecordError(f"{fall.size} event falls between the rises at "
+                              f"{rise * 1e6:.4f} and {next_rise * 1e6:.4f} us, 1 expected")
+        trip = trips[(trips > fall[0]) & (trips < next_rise)]
+        if trip.size != 1:
+            raise RecordError(f"vint crossed {VREF:g} V {trip.size} times between "
+                              f"{fall[0] * 1e6:.4f} and {next_rise * 1e6:.4f} us, 1 expected")
+        reset.append(fall[0] - rise)
+        ramp.append(trip[0] - fall[0])
+        delay.append(next_rise - trip[0])
+    return np.array(reset), np.array(ramp), np.array(delay)
+
+
 def mean_period(record, start, count):
     edges = events_after(record, start)
     if len(edges) < count + 1:
@@ -140,6 +171,11 @@ def convert(folder):
     period_on = float(np.mean(on_periods))
     period_off = float(np.mean(off_periods))
 
+    # The first tx-on period runs short of the next three, so the steady
+    # figure takes periods 2 to 4 only.
+    period_on_steady = float(np.mean(on_periods[1:]))
+    reset, ramp, delay = period_split(record, edges)
+
     source = column(record, "src")
     current = -column(record, "i(vsrc)")
     power = time_mean(time, source * current, edges[0], edges[TX_ON_EVENTS])
@@ -165,6 +201,12 @@ def convert(folder):
     print(f"period_off_us = {period_off * 1e6:.5f}")
     print(f"gain_khz_per_na = {1.0 / period_on / CONVERT_CURRENT * 1e-12:.5f}")
     print(f"period_shift_pct = {abs(period_on - period_off) / period_off * 100:.5f}")
+    print(f"period_on_steady_us = {period_on_steady * 1e6:.5f}")
+    print(f"period_shift_steady_pct = "
+          f"{abs(period_on_steady - period_off) / period_off * 100:.5f}")
+    for name, part in (("reset", reset), ("ramp", ramp), ("delay", delay)):
+        print(f"{name}_on_ns = {np.mean(part[:TX_ON_EVENTS]) * 1e9:.3f}")
+        print(f"{name}_off_ns = {np.mean(part[TX_ON_EVENTS:]) * 1e9:.3f}")
     print(f"power_uw = {power * 1e6:.5f}")
     print(f"packets_ok = {ok}")
     print(f"event_pulses = {len(pulses)}")

@@ -105,16 +105,19 @@ def gated_piezo(times, events, closed, carrier_gap=None):
 
 
 def convert_record(path, on_period, off_period, stray_packet=False, stray_event=None,
-                   carrier_gap=None):
+                   carrier_gap=None, first_period=None, vint_top=0.61):
     """Nine events after release, packets of address 5 after the first four.
 
     The carrier runs from 8 us before each event to 14 us after it, as in
-    the bench, and vint ramps from each event to the next.
+    the bench, and vint ramps from each event to the next, up to vint_top.
     """
     release, bit = 60e-6, 1.0e-6
     events = [release + 40e-6]
     for index in range(8):
-        events.append(events[-1] + (on_period if index < 4 else off_period))
+        period = on_period if index < 4 else off_period
+        if index == 0 and first_period is not None:
+            period = first_period
+        events.append(events[-1] + period)
     events = numpy.array(events)
     times = sample_times(events[-1] + 10e-6)
 
@@ -129,7 +132,7 @@ def convert_record(path, on_period, off_period, stray_packet=False, stray_event=
     vint = numpy.zeros(times.size)
     for begin, end in zip(starts, events):
         inside = (times >= begin) & (times < end)
-        vint[inside] = 0.61 * (times[inside] - begin) / (end - begin)
+        vint[inside] = vint_top * (times[inside] - begin) / (end - begin)
 
     pulses = numpy.sort(numpy.append(events, stray_event)) if stray_event else events
     tx_en = numpy.where(times < (events[3] + events[4]) / 2, RAIL, 0.0)
@@ -169,6 +172,38 @@ def test_convert_event_in_power_on_hold_is_excess(tmp_path, capsys, monkeypatch)
     result = figures(capsys, "convert", tmp_path, monkeypatch)
     assert result["event_excess"] == 1
     assert result["gain_khz_per_na"] == pytest.approx(7.0, rel=2e-3)
+
+
+def test_convert_steady_shift_leaves_out_the_first_period(tmp_path, capsys, monkeypatch):
+    # tx-off periods 1% shorter than tx-on periods 2 to 4, the first one 2% short
+    steady = 47.619e-6
+    off = steady / 1.01
+    convert_record(tmp_path / "convert.txt", steady, off, first_period=0.98 * steady)
+    result = figures(capsys, "convert", tmp_path, monkeypatch)
+    assert result["period_shift_steady_pct"] == pytest.approx(1.0, abs=0.02)
+    assert result["period_shift_pct"] == pytest.approx(0.495, abs=0.02)
+    assert result["period_on_steady_us"] == pytest.approx(steady * 1e6, abs=0.01)
+
+
+def test_convert_splits_each_period(tmp_path, capsys, monkeypatch):
+    # vint rises from 0 to 0.61 V over each period, so it passes 0.6 V at
+    # 60/61 of the period, and each event is 0.3 us wide
+    on, off = 47.619e-6, 47.0e-6
+    convert_record(tmp_path / "convert.txt", on, off)
+    result = figures(capsys, "convert", tmp_path, monkeypatch)
+    for side, period in (("on", on), ("off", off)):
+        assert result[f"reset_{side}_ns"] == pytest.approx(PULSE * 1e9, abs=30)
+        assert result[f"ramp_{side}_ns"] == pytest.approx((period * 60 / 61 - PULSE) * 1e9, abs=30)
+        assert result[f"delay_{side}_ns"] == pytest.approx(period / 61 * 1e9, abs=30)
+        total = result[f"reset_{side}_ns"] + result[f"ramp_{side}_ns"] + result[f"delay_{side}_ns"]
+        assert total == pytest.approx(result[f"period_{side}_us"] * 1e3, abs=0.01)
+
+
+def test_convert_vint_short_of_vref_fails(tmp_path, capsys, monkeypatch):
+    convert_record(tmp_path / "convert.txt", 47.619e-6, 47.619e-6, vint_top=0.59)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["convert"]) == 1
+    assert "crossed" in capsys.readouterr().err
 
 
 def test_convert_carrier_off_in_a_packet_window_fails(tmp_path, monkeypatch):
