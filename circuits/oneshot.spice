@@ -34,4 +34,12 @@ XM13  rst    xb     vdd    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58 
 XM14  rst    hold   rn     vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58 ps=3.58
 XM15  rn     xb     vss    vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58 ps=3.58
 
+* vbn decoupling
+* The ring's held sink gate joins vbn at each enable and kicks it by a few
+* millivolts. Undamped, the kick shortened this extension by 12 ns and, through
+* vbp, raised the comparator's tail as vint was released, and the tail's
+* settling then drew about 0.15 fC from vint (packet_isolation_tight, 0.096%
+* at ff). An lvt gate stays inverted at vbn at every corner.
+XMD   vss    vbn    vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=32  l=5  ad=4.64  as=6.96  pd=33.16 ps=49.74    $ about 1 pF, drawn as four fingers of W 8
+
 .ends oneshot
