@@ -36,10 +36,10 @@ XM15  rn     xb     vss    vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15  ad=0.435
 
 * vbn decoupling
 * The ring's held sink gate joins vbn at each enable and kicks it by a few
-* millivolts. Undamped, the kick shortened this extension by 12 ns and, through
+* millivolts. Undamped, the kick shortened this extension by 11 ns and, through
 * vbp, raised the comparator's tail as vint was released, and the tail's
-* settling then drew about 0.15 fC from vint (packet_isolation_tight, 0.096%
-* at ff). An lvt gate stays inverted at vbn at every corner.
-XMD   vss    vbn    vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=32  l=5  ad=4.64  as=6.96  pd=33.16 ps=49.74    $ about 1 pF, drawn as four fingers of W 8
+* settling then drew about 0.16 fC from vint. A larger gate slows the bias's
+* start-up past 20 us at ss (1.1 pF gave 25.6 us).
+XMD   vss    vbn    vss    vss  sky130_fd_pr__nfet_01v8_lvt  w=16  l=5  ad=2.32  as=4.64  pd=16.58 ps=33.16    $ about 0.55 pF at vbn, drawn as two fingers of W 8
 
 .ends oneshot

@@ -79,7 +79,7 @@ def draw_oneshot():
     pmos = [name for name, device in circuit.devices.items() if "pfet" in device.model]
     nmos = [name for name, device in circuit.devices.items() if "nfet" in device.model]
     vdd, vss = circuit["XM1"].nodes[3], circuit["XM2"].nodes[3]
-    fingers = {"XMD": 4}
+    fingers = {"XMD": 2}
     bottom = row("oneshot_n", [mos(circuit[name], fingers.get(name, 1)) for name in nmos] + [mim(circuit["XC1"])],
                  "p", vss)
     top = row("oneshot_p", [mos(circuit[name]) for name in pmos], "n", vdd)
