@@ -43,6 +43,7 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 35 | ring | The drawn ring ran 5 to 7% slower than its schematic (`signoff run signoff/ring.toml`: 0.913 against 0.963 MHz at tt), and its slowest mismatch sample at ss reached 1.287 us, inside the window but not 5% inside it. | 16 to 23 fF of wiring on each stage node, 2 to 4 fF of it between neighbouring stage tracks. A weighted track order and free tracks gained about 1% for 10 to 19% more area. | The stage capacitors are W 5.14 in place of 5.5 um, which centres the drawn ring's combinations in the window. |
 | 36 | modulator | switch_ron_drawn was 168.6 ohm at ss with four fingers of 1.75 um and one contact column each, against 120.8 ohm on the schematic. | Magic's rc extraction charges about 185 ohm for each n-diffusion licon, and the narrow strips held five licons each. | Two fingers of 3.5 um with three contact columns a strip: 151.2 ohm. |
 | 37 | modulator | KLayout's DRC found 27 mcon spacing errors (ct.2) in the switch. | Two contact columns at the licon pitch of 0.34 um put the mcons 0.17 um apart, under the 0.19 um rule. | The licon columns stay at 0.34 um under one li strip, and the mcons are spread over the strip at their own pitch. |
+| 38 | oneshot, comparator | With packets enabled the conversion ran 23 ns long at tt and 47 ns at ff (`convert`, steady period shift 0.049% and 0.096%), while the reset ran 11 to 12 ns short. | At each enable the ring's held sink gate joins vbn, and vbn was still 1.1 to 1.6 mV high, and vdd less vbp 1.6 mV high, when the reset released vint 0.43 to 0.53 us later. The one-shot's extension ran short, and the comparator's tail stood 1.0 to 1.2 mV higher over vint. As the bias settled over the ramp, the tail fell back and drew about 0.15 fC from vint through the input pair's gate capacitance. | An lvt NMOS gate of W 16, L 5 um (0.55 pF, two fingers) from vbn to vss in the one-shot: steady shift 0.0221% at tt, 0.0105% at ss and 0.0438% at ff (section 7, attempt 6). Twice that gate gave 0.027% at ff but slowed the bias start-up inside the core to 25.6 us at ss, against 20 us. |
 
 ## 2 Logic and mapping
 
@@ -158,6 +159,33 @@ The project row packet_isolation_tight asks for a period shift of at most 0.05% 
 | 2 | the same ring drawn, its vbn track beside clk and the enable nets in the channel (1.8 fF from clk, 1.6 fF from the enable nets) | 0.102 | 0.158 | 0.011 |
 | 3 | vbn and vbp tracks next to vss with a free track above them (0.06 fF from clk, 1.3 fF from the enable nets) | 0.045 | 0.020 | 0.087 |
 
-The remaining shift at ff is not understood. The enable nets still couple about 1.3 fF into vbn, most of it at the hold switch itself, and the held sink gate droops fastest at 70 C between packets, so either can move the one-shot's extension after each packet. The row stays in signoff/pending with these figures.
+The figures above count every tx-on period, and the first one after the release runs 1 to 18 ns short of the next three. The post of `convert` now also gives the steady shift, tx-on periods 2 to 4 against the tx-off periods, which packet_isolation_tight reads over the eight mismatch samples at tt and packet_isolation_tight_nominal at every corner. It also splits each period into the reset (event rise to fall), the ramp (event fall to vint's rise through 0.6 V) and the comparator delay (that crossing to the next event rise). The table below gives each part for attempt 3 as the mean of the four tx-on and of the four tx-off periods, from `convert` runs of the working tree of branch wt-iso on 2026-12-25 (ss on copies of attempt 3's extracted core and one-shot, kept outside signoff/ for that run).
+
+| Corner | Reset on, off (ns) | Ramp on, off (ns) | Delay on, off (ns) | Shift (%) | Steady shift (%) |
+|---|---|---|---|---|---|
+| tt | 528.33, 540.06 | 46025, 45992 | 1036.4, 1036.4 | 0.04511 | 0.04902 |
+| ss | 685.32, 697.27 | 47779, 47757 | 1196.3, 1196.3 | 0.01978 | 0.02035 |
+| ff | 425.46, 436.43 | 47185, 47132 | 866.46, 866.47 | 0.08707 | 0.09615 |
+
+The ramp's excess at ff, 53 ns, is 0.16 fC at 3 nA. The same deck at ff was run again with tighter tolerances, each set in a copy of the configuration outside signoff/, as given in the next table (Gear and abstol 1e-15 in every run). The 1e-5 record holds 775 time points that repeat at the eleven digits that wrdata prints, which the post refuses, so its figures come from the post on a copy with the repeats dropped. The 1e-6 run was stopped by signoff's 30-minute limit, and once more after 39 minutes of CPU under a longer limit, to free its core.
+
+| reltol, chgtol | Shift (%) | Steady shift (%) | Reset on, off (ns) | Ramp excess (ns) | Lost charge (fC) | Analysis time (s) |
+|---|---|---|---|---|---|---|
+| 1e-4, 1e-16 | 0.08707 | 0.09615 | 425.46, 436.43 | 53.3 | 0.160 | 345 |
+| 1e-5, 1e-17 | 0.08758 | 0.09663 | 425.46, 436.43 | 53.4 | 0.160 | 1012 |
+| 1e-6, 1e-18 | not finished | | | | | over 2340 |
+
+The lost charge does not shrink with the tolerance, so it is not an integration error. The runs at 1e-4 saved vbn, vbp, vdd, rst, the ring's enable, clock and held nodes, and the comparator's tail, a and b, all labelled in the extracted netlists. With packets enabled, vbn dips 3 to 5 mV and then stands 2 to 3 mV high within 100 ns of the enable, as the ring's held sink gate joins it, and is still 1.1 to 1.6 mV high when the reset releases vint, with vdd less vbp 1.0 to 1.6 mV high. The one-shot's extension therefore ends 11 to 12 ns early, and the comparator's tail stands 1.0 to 1.2 mV higher over vint at the release (tt and ff). Over the ramp the bias settles and the tail falls back, by the trip, to the level it has without packets. The tail is both source and body of the input device on vint, so its fall takes charge from vint through that device's gate capacitance. The 0.16 fC needs about 130 fF at 1.2 mV, some 60% of the device's gate oxide. That share was inferred from the charge balance and not measured through device currents. The other nodes coupled to vint (vdd, vbp, rst and the dummy's gate rstb) move by at most 4 mV against vint between release and trip, through at most 2 fF in all, which is a few aF. vint's swings of about 0.3 mV at each clock edge reverse within the packet.
+
+The cure damps vbn with a gate capacitor from vbn to vss, placed in the one-shot's NMOS row, as given in the next table. A capacitor on vbn also slows the bias's own start-up, which core_bias_startup bounds at 20 us after the rail reaches 90% (3.56 us at ss without it). The lvt gates give 1.07 to 1.11 pF for W 32, L 5 um at vbn (ac run of the device alone at tt, ss and ff), and half that for W 16.
+
+| # | Attempt | tt (%) | ss (%) | ff (%) | Start-up at ss (us) |
+|---|---|---|---|---|---|
+| 4 | ideal 1 pF from vbn to vss in the deck, attempt 3's core (steady shift) | | | 0.0304 | |
+| 5 | lvt gate, W 32, L 5 um, 1.1 pF, drawn (shift, steady shift) | 0.0129, 0.0137 | 0.0061, 0.0065 | 0.0246, 0.0272 | 25.6, rejected |
+| 5a | regular-Vt gate of the same size | | | | 21.8, rejected |
+| 6 | lvt gate, W 16, L 5 um, 0.55 pF, drawn (shift, steady shift) | 0.0209, 0.0221 | 0.0101, 0.0105 | 0.0400, 0.0438 | 14.3 |
+
+With attempt 5, vbn stands 0.5 to 0.65 mV high at the release at ff, the reset ends 3.6 ns early at ff and 3.7 ns at tt, and the ramp's excess is 16 ns at ff (0.05 fC). With attempt 6 the reset ends 4.9 ns early and the ramp's excess is 25 ns at ff. The start-up inside the core is 2.4 us at tt and 0 at ff (`signoff sim signoff/piatik.toml core_startup`), and the drawn core grows from 180.8 by 33.7 um to 193.0 by 35.4 um. Over the eight mismatch samples at tt the steady shift is 0.0181 to 0.0327% and every sample decodes four packets (`signoff sim` of a copy of the configuration that holds only packet_isolation_tight, `convert --corner tt --samples 8`). With the gate, the power at 3 nA from the block current bench is 1.154 uW at tt, the worst first event after power-up is 1.725 periods at ss against 2 (1.259 in the CI run of commit 91809d6), and the drawn core passes the DRC and LVS checks of `signoff run signoff/core.toml --only drc,lvs`.
 
 The same eight samples were to lie 5% inside the window, 0.7875 to 1.2825 us, at tt, ss and ff and both source limits (row ring_period_margin). On the schematic ring at commit 693f532 they spanned 0.825 to 1.244 us. Drawn with W 5.5 um stage capacitors, the slowest sample at ss reached 1.287 us. With W 5.2 um and the first channel order the samples spanned 0.836 to 1.245 us. With W 5.14 um and the bias tracks moved beside vss, the CI run of commit 91809d6 gave 0.815 to 1.283 us, the slowest at ss and 1.62 V, 4.98% inside the upper edge. A new layout renumbers the extracted devices, so each layout draws the samples afresh, and a sigma of about 6% leaves the eight samples little room on both sides while the combinations fill the window. The row stands in signoff/pending with that figure.
