@@ -43,7 +43,7 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 35 | ring | The drawn ring ran 5 to 7% slower than its schematic (`signoff run signoff/ring.toml`: 0.913 against 0.963 MHz at tt), and its slowest mismatch sample at ss reached 1.287 us, inside the window but not 5% inside it. | 16 to 23 fF of wiring on each stage node, 2 to 4 fF of it between neighbouring stage tracks. A weighted track order and free tracks gained about 1% for 10 to 19% more area. | The stage capacitors are W 5.14 in place of 5.5 um, which centres the drawn ring's combinations in the window. |
 | 36 | modulator | switch_ron_drawn was 168.6 ohm at ss with four fingers of 1.75 um and one contact column each, against 120.8 ohm on the schematic. | Magic's rc extraction charges about 185 ohm for each n-diffusion licon, and the narrow strips held five licons each. | Two fingers of 3.5 um with three contact columns a strip: 151.2 ohm. |
 | 37 | modulator | KLayout's DRC found 27 mcon spacing errors (ct.2) in the switch. | Two contact columns at the licon pitch of 0.34 um put the mcons 0.17 um apart, under the 0.19 um rule. | The licon columns stay at 0.34 um under one li strip, and the mcons are spread over the strip at their own pitch. |
-| 38 | oneshot, comparator | With packets enabled the conversion ran 23 ns long at tt and 47 ns at ff (`convert`, steady period shift 0.049% and 0.096%), while the reset ran 11 to 12 ns short. | At each enable the ring's held sink gate joins vbn, and vbn was still 1.1 to 1.6 mV high, and vdd less vbp 1.6 mV high, when the reset released vint 0.43 to 0.53 us later. The one-shot's extension ran short, and the comparator's tail stood 1.0 to 1.2 mV higher over vint. As the bias settled over the ramp, the tail fell back and drew about 0.15 fC from vint through the input pair's gate capacitance. | An lvt NMOS gate of W 16, L 5 um (0.55 pF, two fingers) from vbn to vss in the one-shot: steady shift 0.0221% at tt, 0.0105% at ss and 0.0438% at ff (section 7, attempt 6). Twice that gate gave 0.027% at ff but slowed the bias start-up inside the core to 25.6 us at ss, against 20 us. |
+| 38 | oneshot, comparator | With packets enabled the conversion ran 23 ns long at tt and 47 ns at ff (`convert`, steady period shift 0.049% and 0.096%), while the reset ran 11 to 12 ns short. | At each enable the ring's held sink gate joins vbn, and vbn was still 1.1 to 1.6 mV high, and vdd less vbp 1.0 to 1.6 mV high, when the reset released vint 0.43 to 0.53 us later. The one-shot's extension ran short, and the comparator's tail stood 1.0 to 1.2 mV higher over vint. As the bias settled over the ramp, the tail fell back and drew about 0.16 fC from vint through the input pair's gate capacitance. | An lvt NMOS gate of W 16, L 5 um (0.55 pF, two fingers) from vbn to vss in the one-shot: steady shift 0.0221% at tt, 0.0105% at ss and 0.0438% at ff (section 7, attempt 6). Twice that gate gave 0.027% at ff but slowed the bias start-up inside the core to 25.6 us at ss, against 20 us. |
 
 ## 2 Logic and mapping
 
