@@ -86,6 +86,9 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 20 | cost runs | A copy of a run deck rerun with plain `ngspice -b` took two threads (1 min 45 s of user time in 58 s). | signoff sets num_threads=1 in the run folder's .spiceinit, which the copy lacked. | Every copy gets that .spiceinit, and no CPU time of a run without it is quoted. |
 | 21 | `ring` bench | The stop margin read 861 to 937 ns in four of eight mismatch samples at ff and 1.98 V, against 0.1 to 7 ns in the others. | In those samples stage 1 passes half the rail just before clk's fourth fall, and the crossing was searched from that fall, so the next period's crossing was found. | The crossing is searched from clk's fourth rise, and the margin may be negative. |
 | 22 | convergence study | The reference runs' records were refused with "time does not increase". | At reltol 1e-6 steps of a few femtoseconds late in the record print as equal times in ngspice's ten digits. | The study's reader keeps the later of two rows with equal times and still refuses a decreasing time. |
+| 23 | `supply` and `ripple` without XSPICE | The first runs stopped with "name.txt: no such variable". | `$name.txt` in a control block reads as a variable called name.txt. | The file name is written `supply_{$name}.txt`. |
+| 24 | `supply` without XSPICE | At 1.98 V the post found one event where two were needed. | The run stopped as event passed 0.9 V, below the half-rail level of 0.99 V at which the post finds edges. | Each record runs on for 20 ns after the stop. |
+| 25 | ring bench without XSPICE | 18 of 48 sample runs and three nominal runs stopped with "Timestep too small" at the second packet's stop, after ngspice warned that en's PWL had times that do not increase. | `$&` prints six significant digits, so the 0.2 ns edge placed after clk rise 5 near 167 us printed as one time. | The control block builds each PWL as a vector and alters the source with it, which keeps every digit; every run then passed. |
 
 ## 4 Run time
 
@@ -104,6 +107,7 @@ Each attempt at the macro run time is listed with its result. The first three we
 | 9 | `convert` ending after one transmit-off period in place of four, on a copy of its run deck at tt | 48,901 points against 58,234 (16% fewer) and 199,840 Newton iterations against 234,280. The gain stays 7.00427 kHz/nA, the period shift moves from 0.04511 to 0.04525%, packets_ok stays 4 and event_excess 0, and the one transmit-off event is checked for a carrier drop. The four transmit-off periods of the full record agree within 0.07 ns. Not applied. |
 | 10 | `convert` at tt without its XSPICE counter, on a copy of its run deck, with tx_en switched by a PWL at the time the counter switched it and the record ended at the same event | 30,223 points against 58,234 (48% fewer), 136,914 Newton iterations against 234,280, and 237 s of CPU against 366 s (the two not run side by side). Gain 7.00434 against 7.00427 kHz/nA, period shift 0.04488 against 0.04511%, power 1.15282 against 1.15256 uW, packets_ok 4 and event_excess 0. A tx-on period takes 5,450 points against 10,650, a tx-off period 1,660 against 3,110. `ripple` at tt in the same way, each of its two runs ended where the counter ended it: 12,381 points against 23,902 and 57,072 Newton iterations against 97,911, with the quiet frequency 21.01709 against 21.01591 kHz and the shift 0.00811 against 0.01035%. The stand-ins for the counter are fixed to these runs, so they are measures and not benches. |
 | 11 | Tolerance sets against a reference at reltol 1e-6 and chgtol 1e-18 in `packet_path` (section 4.2) | No looser set keeps every edge within 50 ps of the reference, because the ring's phase drifts. The logic converges at reltol 1e-4 and 3e-4 with chgtol 1e-16. |
+| 12 | The macro decks and the ring bench without XSPICE: each deck pauses the transient at the edges of event (or of clk in the ring bench) with `stop when` and `resume`, and alters tx_en, the address or en between analyses (applied) | `convert` at tt 30,221 points against 58,234, `linearity` 28,901 against 55,609, `supply` 17,218 against 33,272 and a ring run about 6,400 points. Every figure of `convert`, `linearity`, `supply`, `ripple` and `packets` at tt, ss and ff, and of the 8 `convert` samples at tt, was compared on the same netlists (README, section 6.1). Gain and frequencies moved by at most 0.007%, but one, the 2 nA point of `linearity` at ss, by 0.061%; the shifts by at most 0.0025 points and the deviation by at most 0.0073 points, every packet decoded, and the modulation depth fell by 0.11 to 0.13 points. |
 
 
 ### 4.1 Where a packet's points go
@@ -147,6 +151,8 @@ The ring and packetizer benches were rerun at tt with their options replaced, on
 The bursts are set by truncation error, not by Newton. With the Newton limit raised from 10 to 100 iterations a time point, both runs were the same to the point, so no time point failed to converge and every rejected step (about 30% of the tries) was cut by truncation error. The points follow reltol roughly as its cube root (a factor of 1.9 to 2.2 a decade, where second-order Gear gives 2.15) and chgtol by 1.3 to 1.6 a decade, while abstol hardly matters. Under truncation control a node's full-swing transition costs about the same number of steps whatever its speed, because the step scales with the transition's own time. The bursts are therefore set by the number of nodes that switch at separate instants around each edge: first the ring's sense stage, Schmitt trigger and clock driver, then the packetizer's flip-flops and the gates behind them. The clock's slew does not set them, as attempts 6 and 7 show, and the packetizer's points with the ring's 1.2 ns edges and with an inverter's edges differ by less than the inverter's own.
 
 In `convert` at tt a packet adds about 7,460 points over the carrier's 110 a microsecond, against 4,220 in `packet_path`, and 1,252 of its steps are under 1 ps against about 90. The cause is the XSPICE event counter of the bench (benches/include/counter.spi), not the circuit. Short copies of `convert` (10 nA, release at 2 us, 32 us, one packet) gave 8,710 points in the 7 us from the event with the counter and 4,401 without it, the same with and without the carrier current, and 8,710 again with any one XSPICE instance left in (a lone adc_bridge, or a d_pullup driving a dac_bridge). One adc_bridge on start in `packet_path` raised its points from 9,462 to 17,941. Every deck with an XSPICE instance (`convert`, `linearity`, `supply`, `packets`, `ripple` and the ring bench) can be expected to pay this at every packet and in the carrier's spans, as `convert` and `ripple` do (attempt 10), while `packet_path` and `power` have none.
+
+The counter costs nothing itself. An XSPICE instance anywhere in a deck makes ngspice control every step at a truncation tolerance (trtol) of one rather than its default of seven, and an explicit `trtol=7` in the options does not undo it. A copy of `packet_path` at tt and 1.98 V gave 9,451 points, 17,934 with one adc_bridge added, 17,934 again with that bridge and `trtol=7` set, and 17,940 without the bridge and with `trtol=1` (each run alone on its copy, `rusage all`). The decks with a counter therefore ran at an accuracy that their configuration does not name, seven times tighter than `packet_path`, which the convergence study of section 4.2 covers.
 
 The cuts that keep every figure, with their measured effect, are these:
 
