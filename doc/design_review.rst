@@ -406,3 +406,106 @@ core, the ring and the modulator extracted from their layouts.
      - The netlist that signoff simulates is corrected, so that the rows,
        the model and the datasheet give one gain.
      - As V3.
+
+5 Review of the gated ring's landing: run time, tolerances and isolation
+------------------------------------------------------------------------
+
+The CI run of commit 713a0b8 was reviewed for the cost of a packet, the
+tolerances and the period shift that the gated ring brought (U1 to U4), and
+the plan drawn from it was read once more (Z1 to Z5). The results below come
+from the runs named in each row, on the working tree that carries this table,
+with the core, the ring and the modulator extracted from their layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, result
+   * - U1
+     - serious
+     - CI took 224 to 268 CPU-minutes, and a packet in ``convert`` about
+       9,200 of its 58,234 points.
+     - A packet's points were split by block, and the decks were found to run
+       at a truncation tolerance of one because of their XSPICE counters.
+       Every deck now counts events by pausing the transient, so it runs at
+       the tolerances that its configuration names.
+     - Burst table (doc/failures.md, section 4.1); ``convert`` at tt
+       30,126 points against 58,234 (README, section 6.1); CI_RESULT.
+   * - U2
+     - serious
+     - The period shift with packets rose to 0.087% at ff, cause unknown.
+     - The period was split into reset, ramp and comparator delay. The
+       ring's held sink gate steps vbn at each enable, which shortens the
+       one-shot's extension and lifts the comparator's tail at the release.
+       An lvt gate of 0.55 pF damps vbn (doc/failures.md, circuits item 38).
+     - ``convert`` prints the three times on and off at every corner and
+       sample; steady shift ISO_RESULT.
+   * - U3
+     - moderate
+     - Whether the tolerances hide a race or an integration error was
+       never shown.
+     - ``make convergence`` compares seven option sets with a reference at
+       reltol 1e-6 and chgtol 1e-18 in ``packet_path`` (doc/failures.md,
+       section 4.2).
+     - Every set from reltol 1e-3 to 1e-5 with chgtol 1e-16 or less keeps
+       every edge and state at the five cases run, the logic within 1.42 ps
+       of its own clock edge at 1e-4. The ring's phase drifts by 0.0785% a
+       period at ff and 1e-4, so no set but the reference meets the 50 ps
+       rule (signoff/pending). chgtol 1e-16 is 0.03 of the smallest latch
+       node's 3.17 fC.
+   * - U4
+     - moderate
+     - The power bench repeated the macro's instances and wire loads.
+     - The macro's supply is split into vdda (core) and vddd (packet path),
+       and benches/power.sp includes circuits/piatik.spice and meters both.
+     - ``power`` at tt: vdda 0.400 uA, vddd 0.241 uA, 0.640 uA and
+       1.151 uW in all before the vbn gate, the same figures as the block
+       meters gave; power_gated POWER_RESULT.
+   * - Z1
+     - serious
+     - Set-up, hold and pulse-width margins cannot decide a tolerance, and
+       the ring bench loaded clk with five clock pins, not six.
+     - Tolerances by convergence (U3); the margins printed once at the
+       reference; six clock pins on the ring bench, with clk's level after
+       each stop.
+     - Set-up 335 to 460 ns against 0.4 to 0.6 ns, hold 0.25 to 0.59 ns
+       against 0.04 to 0.15 ns, pulses over 358 ns against 2.5 ns
+       (doc/failures.md, section 4.2). Project row ring_clock_after_stop,
+       at most 0.25 of the rail: RING_RESULT.
+   * - Z2
+     - serious
+     - vint fell 0.5 to 0.9 mV behind during a packet, about the size of
+       chgtol.
+     - ``convert`` at ff was rerun at reltol 1e-5 and chgtol 1e-17 before
+       any cure, and the charge was traced through the bias.
+     - The lost charge stayed 0.160 fC at both tolerances, so it is not an
+       integration error (doc/failures.md, section 7); cured as U2.
+   * - Z3
+     - serious
+     - 150 CPU-minutes needs a packet at about half its cost.
+     - A budget from the cost of a packet and of a carrier microsecond for
+       every bench of this stage and the next two (README, section 6.1.2).
+     - BUDGET_RESULT
+   * - Z4
+     - moderate
+     - ngspice names no node as limiting a step.
+     - The packet was split by substitution: the ring alone, the
+       packetizer on a recorded clock, the modulator on a recorded data, each
+       with ``rusage all``.
+     - Ring 4,999, packetizer 3,624 and modulator 444 points above their
+       idle baselines, 7.4% above the whole packet's 8,441, all cut by
+       truncation error (doc/failures.md, section 4.1).
+   * - Z5
+     - moderate
+     - The first tx-on period after release is shorter and dilutes the
+       period shift.
+     - A steady shift over tx-on periods 2 to 4, read by
+       packet_isolation_tight over the 8 samples and by
+       packet_isolation_tight_nominal at every corner; the locked row keeps
+       its figure.
+     - tests/test_post.py, a synthetic record with a short first tx-on
+       period; the rows as U2.
