@@ -33,6 +33,9 @@ Cw3    ring_en 0     6f
 Cp     piezo  0      62.75p
 Rp     piezo  0      3552
 
+* KLU halves the time of the matrix factor and solve, and this deck
+* runs no .noise, which KLU breaks.
+.option klu
 .save v(clk) v(data) v(ring_en) v(start)
 
 .control

@@ -50,6 +50,9 @@ Cev    event  0      50f
 
 Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd vdd 0  piatik
 
+* KLU halves the time of the matrix factor and solve, and this deck
+* runs no .noise, which KLU breaks.
+.option klu
 .save v(event) v(piezo) v(carrier)
 .csparam supply = {vdd}
 

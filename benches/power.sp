@@ -37,6 +37,9 @@ Cev    event  0      50f
 * Gear integration: trapezoidal ringing on the 0 V meters spoils the current averages
 .option method=gear
 
+* KLU halves the time of the matrix factor and solve, and this deck
+* runs no .noise, which KLU breaks.
+.option klu
 .save v(event) v(src) i(vsrc) i(vana) i(vdig)
 
 .control

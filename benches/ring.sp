@@ -41,6 +41,9 @@ Ven    en     0      pwl(0 0 5u 0 5.0002u {vdd})
 .option method=gear
 
 .csparam supply = {vdd}
+* KLU halves the time of the matrix factor and solve, and this deck
+* runs no .noise, which KLU breaks.
+.option klu
 .save v(clk) v(en) v(vbn) v(vbp) v(vdd) v(xdut.run) v(xdut.stage1) i(vring) i(vload)
 
 * ----------------------------------------------------------------------------
