@@ -33,17 +33,18 @@ Cwire  clk    0      8f
 * lasts at least 150 us for any first packet shorter than 7 us. An XSPICE
 * model of the packetizer's enable would hold the whole run at a truncation
 * tolerance of one (trtol), which doubles the points of every packet.
-* The source is altered with a vector, because $& prints six digits, which
-* cannot place a 0.2 ns edge late in the record.
-Ven    en     0      pwl(0 0 5u 0 5.0002u {vdd})
+* en is the rises of Vrise less the falls of Vfall. The rises are written
+* here, so that ngspice steps onto them after the long stop. Only Vfall is
+* altered, at clk rise 5 for an edge 1 ns later, and with a vector, because
+* $& prints six digits, which cannot place a 0.2 ns edge late in the record.
+Vrise  rises  0      pwl(0 0 5u 0 5.0002u {vdd} 162u {vdd} 162.0002u {2 * vdd})
+Vfall  rises  ens    pwl(0 0 1 0)
+Ren    ens    en     1k
 
 * Gear integration: trapezoidal ringing on the 0 V meters spoils the current averages
 .option method=gear
 
 .csparam supply = {vdd}
-* KLU halves the time of the matrix factor and solve, and this deck
-* runs no .noise, which KLU breaks.
-.option klu
 .save v(clk) v(en) v(vbn) v(vbp) v(vdd) v(xdut.run) v(xdut.stage1) i(vring) i(vload)
 
 * ----------------------------------------------------------------------------
@@ -67,17 +68,13 @@ while rises < 5
   resume
   let rises = rises + 1
 end
-compose en_pwl values 0 0 5e-6 0 5.0002e-6 1 1 1 1 0 162e-6 0 162.0002e-6 1 1 1 1 0
-let en_pwl[5]  = supply
-let en_pwl[6]  = time[length(time) - 1] + 1e-9
-let en_pwl[7]  = supply
-let en_pwl[8]  = en_pwl[6] + 0.2e-9
-let en_pwl[13] = supply
-let en_pwl[14] = 1
-let en_pwl[15] = supply
-let en_pwl[16] = 1.0001
-let en_pwl[17] = supply
-alter ven pwl = en_pwl
+compose fall_pwl values 0 0 1 0 1 1 2 1 3 1
+let fall_pwl[2] = time[length(time) - 1] + 1e-9
+let fall_pwl[4] = fall_pwl[2] + 0.2e-9
+let fall_pwl[5] = supply
+let fall_pwl[7] = supply
+let fall_pwl[9] = supply
+alter vfall pwl = fall_pwl
 delete all
 stop when time > 162.1u
 resume
@@ -91,10 +88,10 @@ while rises < 5
   resume
   let rises = rises + 1
 end
-let en_pwl[14] = time[length(time) - 1] + 1e-9
-let en_pwl[16] = en_pwl[14] + 0.2e-9
-let en_pwl[17] = 0
-alter ven pwl = en_pwl
+let fall_pwl[6] = time[length(time) - 1] + 1e-9
+let fall_pwl[8] = fall_pwl[6] + 0.2e-9
+let fall_pwl[9] = 2 * supply
+alter vfall pwl = fall_pwl
 delete all
 resume
 
