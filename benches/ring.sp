@@ -45,6 +45,12 @@ Ren    ens    en     1k
 .option method=gear
 
 .csparam supply = {vdd}
+
+* stopped ring at the operating point
+* The ring's other operating point has clk high and no stage switching,
+* and with en driven through its resistor one sample at ff settled there
+* and never ran.
+.nodeset v(clk)=0
 .save v(clk) v(en) v(vbn) v(vbp) v(vdd) v(xdut.run) v(xdut.stage1) i(vring) i(vload)
 
 * ----------------------------------------------------------------------------
@@ -56,7 +62,7 @@ Ren    ens    en     1k
 * en as the packetizer drives it
 * Rises are counted from each enable, because the operating point can leave
 * the ring in its unstable equilibrium with clk high until it settles.
-stop when time > 5.1u
+stop when time > 4.9u
 tran 1n 172u 0 2u
 let rises = 0
 while rises < 5
@@ -76,7 +82,7 @@ let fall_pwl[7] = supply
 let fall_pwl[9] = supply
 alter vfall pwl = fall_pwl
 delete all
-stop when time > 162.1u
+stop when time > 161.9u
 resume
 let rises = 0
 while rises < 5

@@ -91,6 +91,7 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 25 | ring bench without XSPICE | 18 of 48 sample runs and three nominal runs stopped with "Timestep too small" at the second packet's stop, after ngspice warned that en's PWL had times that do not increase. | `$&` prints six significant digits, so the 0.2 ns edge placed after clk rise 5 near 167 us printed as one time. | The control block builds each PWL as a vector and alters the source with it, which keeps every digit; every run then passed. |
 | 26 | ring bench at the crossings | At reltol 1e-5 two runs stopped with "Timestep too small" at 162 us, on the branch of the en source, and ngspice then started the whole transient again at each later `resume`, so two more runs took over 20 CPU-minutes. | The second rise of en lay in the PWL that the control block had altered at the first stop, and ngspice does not step onto the corners of an altered PWL, so a 2 us step met a 0.2 ns edge. | en is a PWL of rises written in the deck less a PWL of falls that the control block alters at clk rise 5, when the steps are picoseconds, through 1 kohm: seven of eight crossing runs then passed in 35 to 161 s. |
 | 27 | ring bench at the crossings with KLU | At ss devices with passives low and reltol 1e-5 the run made no headway after the first stop, and with Sparse 1.3 it finished in 43 s. | Not found. The stopped ring holds its bias nodes on their own capacitance through off switches, and KLU may pivot badly on that matrix. | The ring bench solves with Sparse 1.3. KLU stays in the macro decks, where every run at every corner and sample finished. |
+| 28 | ring bench, mismatch sample 6 at ff and 1.98 V | The run never counted a clock rise, ran to its end, and each later `resume` started the transient again. The pause at 5.1 us, amid the ring's start, also broke off on "Too many iterations without convergence" in another sample. | With en driven through its resistor the operating point of that sample settled with clk high and no stage switching, which the bench's wait for clk to fall never passed. | A nodeset puts clk low at the operating point, and the first pauses come at 4.9 and 161.9 us, ahead of each enable: all 57 runs of the ring bench and the 8 at the crossings then gave every figure. |
 
 ## 4 Run time
 
