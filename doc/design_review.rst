@@ -443,7 +443,10 @@ with the core, the ring and the modulator extracted from their layouts.
        one-shot's extension and lifts the comparator's tail at the release.
        An lvt gate of 0.55 pF damps vbn (doc/failures.md, circuits item 38).
      - ``convert`` prints the three times on and off at every corner and
-       sample; steady shift ISO_RESULT.
+       sample. Steady shift, at most 0.05%: 0.0218, 0.0106 and 0.0425% at
+       tt, ss and ff (packet_isolation_tight_nominal), 0.0178 to 0.0325% over
+       the 8 samples at tt (packet_isolation_tight); 0.0451, 0.0198 and
+       0.0871% before, counting every tx-on period.
    * - U3
      - moderate
      - Whether the tolerances hide a race or an integration error was
@@ -464,7 +467,8 @@ with the core, the ring and the modulator extracted from their layouts.
        and benches/power.sp includes circuits/piatik.spice and meters both.
      - ``power`` at tt: vdda 0.400 uA, vddd 0.241 uA, 0.640 uA and
        1.151 uW in all before the vbn gate, the same figures as the block
-       meters gave; power_gated POWER_RESULT.
+       meters gave; power_gated, at most 1.3 uW, 1.154 uW with the vbn
+       gate.
    * - Z1
      - serious
      - Set-up, hold and pulse-width margins cannot decide a tolerance, and
@@ -475,7 +479,7 @@ with the core, the ring and the modulator extracted from their layouts.
      - Set-up 335 to 460 ns against 0.4 to 0.6 ns, hold 0.25 to 0.59 ns
        against 0.04 to 0.15 ns, pulses over 358 ns against 2.5 ns
        (doc/failures.md, section 4.2). Project row ring_clock_after_stop,
-       at most 0.25 of the rail: RING_RESULT.
+       at most 0.25 of the rail: at most 0.0034 over the 48 samples.
    * - Z2
      - serious
      - vint fell 0.5 to 0.9 mV behind during a packet, about the size of

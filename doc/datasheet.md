@@ -12,7 +12,7 @@ Piatik is the uplink of a battery-less ingestible biosensing tag, built in SKY13
 | Supply power at 3 nA | 1.15 uW at tt |
 | Packet | header 1 and three address bits at about 1 us a bit |
 | Modulation depth at the piezo | 76% or more |
-| Drawn area | core 6,088 um2, ring 2,686 um2, modulator 290 um2 |
+| Drawn area | core 6,837 um2, ring 2,686 um2, modulator 290 um2 |
 
 ## 2 Block diagram
 
@@ -117,17 +117,17 @@ The table below holds every row of the sign-off with its limit and its figure at
 
 A bias start-up time of 0 means that Iref settled within 5% before the rail reached 90% of its final value. The logic rows come from Icarus and the flow rows from OpenSTA on the routed packetizer, so no corner of the table applies to them, and they are printed under tt. packet_isolation_tight, a project row of at most 0.05%, is not met at ff and stands in signoff/pending (doc/failures.md, section 7). The locked packet_isolation row, at most 1%, is met at every corner.
 
-The supply current of each supply pin at 3 nA, averaged over two conversions with a packet each, is given in the table below. It comes from the `power` bench (benches/power.sp) at tt, which meters vdda and vddd of the macro apart (`signoff sim signoff/piatik.toml power --corner tt`, working tree of commit 713a0b8 with the split supply, 2026-12-25).
+The supply current of each supply pin at 3 nA, averaged over two conversions with a packet each, is given in the table below. It comes from the `power` bench (benches/power.sp) at tt in the run of .ci/run on a clean clone of commit 5ceb04f, which meters vdda and vddd of the macro apart.
 
 | Pin | Blocks | Mean current (uA) |
 |---|---|---|
-| vdda | core (bias, comparator, one-shot, integrator) | 0.400 |
+| vdda | core (bias, comparator, one-shot, integrator) | 0.401 |
 | vddd | ring with its clock driver, packetizer, event logic, modulator driver | 0.241 |
-| both | whole macro, from the source | 0.640 |
+| both | whole macro, from the source | 0.641 |
 
 Of the vddd current, the ring drew 0.217 uA, the packetizer 0.020 uA, the event logic 0.002 uA and the modulator driver 0.002 uA in the same bench when each block had its own meter (CI run of commit 91809d6).
 
-The macro draws 1.151 uW from a 1.8 V source at 3 nA. Before the ring was gated its sink drew 0.457 uA at all times, and the macro 1.063 uA (1.914 uW) in the same bench at commit 6954c45.
+The macro draws 1.154 uW from a 1.8 V source at 3 nA. Before the ring was gated its sink drew 0.457 uA at all times, and the macro 1.063 uA (1.914 uW) in the same bench at commit 6954c45.
 
 ## 6 Typical characteristics
 
@@ -189,7 +189,7 @@ The converter core, the ring and the modulator are drawn by layout/core.py, layo
 
 | Block | Size (um) | Area (um2) | Extracted figure |
 |---|---|---|---|
-| core | 180.8 x 33.7 | 6,088 | gain at 3 nA 7.008, 6.714 and 6.882 kHz/nA at tt, ss and ff; rst to vint 0.34 fF at tt |
+| core | 193.0 x 35.4 | 6,837 | gain at 3 nA 7.004, 6.711 and 6.876 kHz/nA at tt, ss and ff; rst to vint 0.34 fF at tt |
 | ring | 101.7 x 26.4 | 2,686 | clock 0.975, 0.870 and 1.163 MHz at tt, ss and ff |
 | modulator | 31.7 x 9.2 | 290 | switch on-resistance 151.2 ohm at ss, wiring included; Rm 3573 ohm at tt |
 
