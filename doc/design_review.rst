@@ -434,7 +434,9 @@ with the core, the ring and the modulator extracted from their layouts.
        Every deck now counts events by pausing the transient, so it runs at
        the tolerances that its configuration names.
      - Burst table (doc/failures.md, section 4.1); ``convert`` at tt
-       30,126 points against 58,234 (README, section 6.1); CI_RESULT.
+       30,139 points and 134.5 s against 58,234 and 366 s (README, section
+       6.1); .ci/run on a clean clone of commit 5ceb04f: 115.1 CPU-minutes
+       and 1063 s of wall time on 8 cores.
    * - U2
      - serious
      - The period shift with packets rose to 0.087% at ff, cause unknown.
@@ -493,7 +495,9 @@ with the core, the ring and the modulator extracted from their layouts.
      - 150 CPU-minutes needs a packet at about half its cost.
      - A budget from the cost of a packet and of a carrier microsecond for
        every bench of this stage and the next two (README, section 6.1.2).
-     - BUDGET_RESULT
+     - Macro decks 72 CPU-minutes alone, the following stages about 52
+       more; about 178 CPU-minutes for CI with them, against 180 (README,
+       section 6.1.2).
    * - Z4
      - moderate
      - ngspice names no node as limiting a step.

@@ -91,60 +91,62 @@ The packetizer's testbench (tb/packetizer_tb.sv, `make logic`) drives the RTL an
 
 ## 4 Results
 
-The table below gives each row with its figure at the three corners (tt: 1.8 V, 27 C; ss: 1.62 V, 0 C, resistors and capacitors high; ff: 1.98 V, 70 C, low). Every figure of the macro comes from the run `signoff run signoff/piatik.toml` that .ci/run made on a clean clone of commit 91809d6 on 2026-12-25 (section 6.2). In that run the converter core, the ring and the modulator are the netlists extracted from their layouts, the modulator with wire resistance, and the packetizer cells and event logic are schematic. The rows marked core, ring or modulator come from those blocks' own configurations in the same CI run.
+The table below gives each row with its figure at the three corners (tt: 1.8 V, 27 C; ss: 1.62 V, 0 C, resistors and capacitors high; ff: 1.98 V, 70 C, low). Every figure of the macro comes from the run `signoff run signoff/piatik.toml` that .ci/run made on a clean clone of commit 5ceb04f on 2026-12-25 (section 6.2). In that run the converter core, the ring and the modulator are the netlists extracted from their layouts, the modulator with wire resistance, and the packetizer cells and event logic are schematic. The rows marked core, ring or modulator come from those blocks' own configurations in the same CI run.
 
 | Row | Limit | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
-| Gain f/I at 3 nA (gain_3na) | 5.25 to 8.75 | 7.004 | 6.712 | 6.876 | kHz/nA |
-| Gain over 8 mismatch samples at tt (gain_3na_mismatch) | 5.25 to 8.75 | 6.928 to 7.122 | | | kHz/nA |
-| Deviation from the best-fit line, 1 to 5 nA (linearity) | at most 2 | 0.441 | 0.504 | 0.364 | % of span |
-| Frequency shift across a 1.62 to 1.98 V source (supply_shift) | at most 1 | 0.008 | 0.069 | 0.110 | % |
-| Period, packets enabled against disabled (packet_isolation) | at most 1 | 0.045 | 0.020 | 0.087 | % |
-| Packets of addresses 1 to 5 decoded, at 1 and 5 nA (packets_decoded) | at least 5 | 5, 5 | 5, 5 | 5, 5 | |
-| Modulation depth at 1 and 5 nA (modulation_depth) | at least 10 | 78.1, 78.1 | 76.5, 76.5 | 78.6, 78.6 | % |
-| Switch on-resistance (switch_ron) | at most 180 | | 151.2 | | ohm |
-| Average supply power at 3 nA (power) | at most 5 | 1.153 | | | uW |
-| Events with a correctly decoded packet (function_tt, function) | at least 4 | 4 | 4 | 4 | |
+| Gain f/I at 3 nA (gain_3na) | 5.25 to 8.75 | 7.002 | 6.710 | 6.873 | kHz/nA |
+| Gain over 8 mismatch samples at tt (gain_3na_mismatch) | 5.25 to 8.75 | 6.915 to 7.151 |  |  | kHz/nA |
+| Deviation from the best-fit line, 1 to 5 nA (linearity) | at most 2 | 0.443 | 0.514 | 0.367 | % of span |
+| Frequency shift across a 1.62 to 1.98 V source (supply_shift) | at most 1 | 0.00871 | 0.0646 | 0.140 | % |
+| Period, packets enabled against disabled (packet_isolation) | at most 1 | 0.0206 | 0.0102 | 0.0387 | % |
+| Packets of addresses 1 to 5 decoded, at 1 and 5 nA (packets_decoded) | at least 5 | 5 | 5 | 5 |  |
+| Modulation depth at 1 and 5 nA (modulation_depth) | at least 10 | 78.0, 78.0 | 76.4, 76.4 | 78.5, 78.5 | % |
+| Switch on-resistance (switch_ron) | at most 180 |  | 151.2 |  | ohm |
+| Average supply power at 3 nA (power) | at most 5 | 1.155 |  |  | uW |
+| Events with a correctly decoded packet (function_tt, function) | at least 4 | 4 | 4 | 4 |  |
 | Bias start-up after a supply step, schematic bias (bias_startup) | at most 20 | 0 | 0 | 0 | us |
+| Model gain at 3 nA against the transistors (model_agreement) | at most 3 | 0.77 | 0.89 | 0.56 | % |
 | Packetizer bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0, 0 | | | |
-| Model gain at 3 nA against the transistors (model_agreement) | at most 3 | 0.68 | 0.81 | 0.43 | % |
 | Packetizer routing violations (flow_violations) | 0 | 0 | | | |
 | Packetizer setup slack, slow and fast Liberty (flow_setup_slow, flow_setup_fast) | at least 0 | 147.77, 149.31 | | | ns |
 | Packetizer hold slack, slow and fast Liberty (flow_hold_slow, flow_hold_fast) | at least 0 | 0.135, 0.118 | | | ns |
 | Ring clock (ring_clock, stretch) | 0.8 to 1.2 | 0.975 | 0.870 | 1.163 | MHz |
-| Shift under 50 mV, 1 MHz ripple (ripple_shift, stretch) | at most 0.5 | 0.0104 | 0.0051 | 0.0009 | % |
-| Core alone, gain at 3 nA (core_gain_3na, core) | 5.25 to 8.75 | 7.008 | 6.714 | 6.882 | kHz/nA |
+| Shift under 50 mV, 1 MHz ripple (ripple_shift, stretch) | at most 0.5 | 0.0054 | 0.0084 | 0.0049 | % |
+| Core alone, gain at 3 nA (core_gain_3na, core) | 5.25 to 8.75 | 7.004 | 6.711 | 6.876 | kHz/nA |
 | Drawn ring alone, clock (ring_clock_drawn, stretch, ring) | 0.8 to 1.2 | 0.975 | 0.870 | 1.163 | MHz |
-| Drawn switch on-resistance, wiring included (switch_ron_drawn, modulator) | at most 180 | | 151.2 | | ohm |
+| Drawn switch on-resistance, wiring included (switch_ron_drawn, modulator) | at most 180 |  | 151.2 |  | ohm |
 
 The project's own rows are given in the next table, from the same runs.
 
 | Row | Limit | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
-| Packets over the 8 mismatch samples at tt (function_mismatch) | at least 4 | 4 in every sample | | | |
-| Ring period, second packet, at 1.62 and 1.98 V (ring_period_supply) | 0.75 to 1.35 | 1.029, 1.020 | 1.149, 1.145 | 0.873, 0.860 | us |
-| Ring period over 8 mismatch samples at 1.62 and 1.98 V (ring_period_mismatch) | 0.75 to 1.35 | 0.958 to 1.139 | 1.069 to 1.283 | 0.815 to 0.956 | us |
-| Ring period over the same samples, 5% inside the window (ring_period_margin) | 0.7875 to 1.2825 | 0.958 to 1.139 | 1.069 to 1.283 | 0.815 to 0.956 | us |
-| First period after a 150 us stop over periods 2 to 4 (ring_first_period) | 0.95 to 1.05 | 0.983 to 0.989 | 0.985 to 0.991 | 0.979 to 0.986 | |
-| Enable to first clock edge, 8 samples at tt and nominal (ring_first_edge, ring_first_edge_nominal) | at least 0.301 | 0.411 to 0.490 | 0.478 to 0.484 | 0.379 to 0.383 | us |
-| Enable to the ring's stop (ring_stop) | at most 7 | 5.10 to 5.16 | 5.73 to 5.76 | 4.31 to 4.38 | us |
-| Ring current while stopped (ring_stopped_current) | at most 50 | 0.24 to 0.46 | 0.05 to 0.09 | 14.9 to 26.5 | nA |
-| Highest clk level after each stop, 8 mismatch samples (ring_clock_after_stop) | at most 0.25 | 0.0032, 0.0027 | 0.0035, 0.0029 | 0.0030; 0.0025 to 0.0026 | of the rail |
-| Bits right in two packets at 1.62 and 1.98 V (packet_path_supply) | at least 10 | 10, 10 | 10, 10 | 10, 10 | |
-| Frequency shift across the source, injection cancelled (supply_shift_tight) | at most 0.2 | 0.008 | 0.069 | 0.110 | % |
-| Period shift with the gated ring (packet_isolation_tight) | at most 0.05 | 0.045 | 0.020 | 0.087, not met | % |
-| Supply power at 3 nA from the block current bench (power_gated) | at most 1.3 | 1.151 | | | uW |
-| Event pulses from t = 0 less the comparator's trips after release (event_conversions_only) | 0 | 0 | 0 | 0 | |
-| Bias start-up inside the extracted core (core_bias_startup) | at most 20 | 0 | 3.56 | 0 | us |
-| First event after release, in periods; worst of 1 and 5 nA, release at 2 and 60 us (powerup_first_event) | at most 2 | 1.035 | 1.259 | 0.999 | periods |
-| First period over the next, same cases (powerup_period) | 0.99 to 1.01 | 0.9988 to 1 | 0.9997 to 1 | 0.9981 to 1 | |
+| Packets over the 8 mismatch samples at tt (function_mismatch) | at least 4 | 4 in every sample |  |  |
+| Ring period, second packet, at 1.62 and 1.98 V (ring_period_supply) | 0.75 to 1.35 | 1.029, 1.020 | 1.149, 1.145 | 0.8729, 0.8595 | us |
+| Ring period over 8 mismatch samples at 1.62 and 1.98 V (ring_period_mismatch) | 0.75 to 1.35 | 0.9579 to 1.139 | 1.069 to 1.283 | 0.8147 to 0.9559 | us |
+| Ring period over the same samples, 5% inside the window (ring_period_margin) | 0.7875 to 1.2825 | 0.9579 to 1.139 | 1.069 to 1.283 | 0.8147 to 0.9559 | us |
+| Highest clk level after each stop over the same samples (ring_clock_after_stop) | at most 0.25 | 0.0025 to 0.0032 | 0.0028 to 0.0034 | 0.0023 to 0.0030 | of the rail |
+| First period after a 150 us stop over periods 2 to 4 (ring_first_period) | 0.95 to 1.05 | 0.982 to 0.988 | 0.985 to 0.991 | 0.979 to 0.986 |  |
+| Enable to first clock edge, 8 samples at tt (ring_first_edge) | at least 0.301 | 0.411 to 0.489 |  |  | us |
+| Enable to first clock edge, nominal (ring_first_edge_nominal) | at least 0.301 | 0.433 to 0.436 | 0.478 to 0.482 | 0.379 to 0.382 | us |
+| Enable to the ring's stop (ring_stop) | at most 7 | 5.10 to 5.16 | 5.73 to 5.76 | 4.30 to 4.38 | us |
+| Ring current while stopped (ring_stopped_current) | at most 50 | 0.243 to 0.463 | 0.0487 to 0.0860 | 14.9 to 26.5 | nA |
+| Bits right in two packets at 1.62 and 1.98 V (packet_path_supply) | at least 10 | 10 | 10 | 10 |  |
+| Frequency shift across the source, injection cancelled (supply_shift_tight) | at most 0.2 | 0.00871 | 0.0646 | 0.140 | % |
+| Steady period shift over the 8 samples at tt (packet_isolation_tight) | at most 0.05 | 0.0178 to 0.0325 |  |  | % |
+| Steady period shift, nominal (packet_isolation_tight_nominal) | at most 0.05 | 0.0218 | 0.0106 | 0.0425 | % |
+| Supply power at 3 nA from the supply pin bench (power_gated) | at most 1.3 | 1.154 |  |  | uW |
+| Event pulses from t = 0 less the comparator's trips after release (event_conversions_only) | 0 | 0 | 0 | 0 |  |
+| Bias start-up inside the extracted core (core_bias_startup) | at most 20 | 2.40 | 14.3 | 0 | us |
+| First event after release, in periods; worst of 1 and 5 nA, release at 2 and 60 us (powerup_first_event) | at most 2 | 0.9885 to 1.430 | 0.9975 to 1.725 | 0.9147 to 1.203 | periods |
+| First period over the next, same cases (powerup_period) | 0.99 to 1.01 | 0.99963 to 1.0000 | 0.99992 to 1.00000 | 0.99928 to 1.0000 |  |
 | Current drawn from vint at 0.55 V, reset off (reset_leakage) | at most 30 | 1.74 | 1.66 | 3.69 | pA |
-| Model gain at 3 nA (model_gain) | 5.25 to 8.75 | 7.055 | 6.768 | 6.912 | kHz/nA |
-| Capacitance from rst to vint, extracted (rst_vint_coupling, core) | at most 1 | 0.338 | 0.326 | 0.361 | fF |
-| Drawn ring period (ring_period_drawn, ring) | 0.75 to 1.35 | 1.026 | 1.149 | 0.860 | us |
-| Drawn Rm, heads and wiring included (rm_drawn, modulator) | 3481 to 3623 | 3573 | | | ohm |
+| Model gain at 3 nA (model_gain) | 5.25 to 8.75 | 7.058 | 6.771 | 6.915 | kHz/nA |
+| Capacitance from rst to vint, extracted (rst_vint_coupling, core) | at most 1 | 0.335 | 0.322 | 0.360 | fF |
+| Drawn ring period (ring_period_drawn, ring) | 0.75 to 1.35 | 1.026 | 1.149 | 0.8596 | us |
+| Drawn Rm, heads and wiring included (rm_drawn, modulator) | 3481 to 3623 | 3573 |  |  | ohm |
 
-The ring_period_margin row was added after that run, on the sample runs that ring_period_mismatch already makes, and its figures are those of the same runs. The ring bench now loads clk with six flip-flop clock pins, as the packetizer does, and the row ring_clock_after_stop was added on the same sample runs. Its figures are from `signoff sim signoff/piatik.toml ring --corner tt,ss,ff --at vdd=1.62,1.98 --samples 0` on branch wt-conv (nominal, at 1.62 and 1.98 V), and from `--corner ff --at vdd=1.98 --samples 8` for the samples at ff; the other corners' samples were not run. Every other ring row of this table holds with the six pins in the same runs (section 6.3). A bias start-up time of 0 means that Iref settles within 5% before the rail reaches 90% of its final value. The logic rows come from Icarus and the flow rows from OpenSTA on the routed packetizer, not from a corner. The model's figures come from its own parameters at each corner, and its dense linearity sweep is in the datasheet, section 7. The block currents at 3 nA are in the datasheet, section 5: the gated ring averages 0.217 uA of the macro's 0.640 uA, against 0.619 uA of 1.063 uA before it was gated. The blocks at the crossings of the specification's ranges are in doc/crossings.md. The planted faults of the macro configuration were caught in the same run: the bias without its start-up failed bias_startup (100 us), the reversed address bits failed logic_bench (72 failed checks), and the capacitor of the wrong size failed model_gain (3.84 to 4.29 kHz/nA). The layout faults of the core, the ring and the modulator were each caught by LVS in their own configurations.
+ring_period_margin misses its 1.2825 us by one sample at ss and 1.62 V (1.2827 us) and stands in signoff/pending. A bias start-up time of 0 means that Iref settles within 5% before the rail reaches 90% of its final value. The logic rows come from Icarus and the flow rows from OpenSTA on the routed packetizer, not from a corner. The model's figures come from its own parameters at each corner, and its dense linearity sweep is in the datasheet, section 7. The supply pin currents at 3 nA are in the datasheet, section 5: vdda 0.401 uA and vddd 0.241 uA of the macro's 0.641 uA. The blocks at the crossings of the specification's ranges are in doc/crossings.md. The planted faults of the macro configuration were caught in the same run: the bias without its start-up failed bias_startup, the reversed address bits failed logic_bench, and the capacitor of the wrong size failed model_gain. The layout faults of the core, the ring and the modulator were each caught by LVS in their own configurations.
 
 ## 5 Use
 
@@ -225,11 +227,27 @@ A packet of five clock periods is the unit of cost. A tx-on period of `convert` 
 | Later stages | | 184 | 3,133 |
 | In all | | 225 | 7,465 |
 
-BUDGET_PROSE
+The macro decks now take 72 CPU-minutes alone, and the two following stages add about 52, 124 in all. At the 1.2 times that eight runs side by side cost, and with the 115 CPU-minutes of the whole of .ci/run measured in section 6.2, the following stages would bring CI to about 178 CPU-minutes against the 180 planned, with no margin left. The cuts not taken are ending `convert` after one transmit-off period, which saves about 16% of its points (Piatik design failures, section 4, attempt 9), and a 0.5 us maximum step in `packet_path` (attempt 8).
 
 ### 6.2 CI run
 
-CI_PROSE
+The run of .ci/run on a clean clone of commit 5ceb04f, with an empty HOME, took 1063 s of wall time on 8 cores on 2026-12-25, under `/usr/bin/time`, which gave 6,836 s of user time and 70 s of system time, 115.1 CPU-minutes in all, against 224 to 268 at commit 713a0b8 and the 150 aimed for. signoff/core.toml, signoff/crossings.toml, signoff/modulator.toml and signoff/ring.toml each ended in SIGNOFF PASS, and signoff/piatik.toml in SIGNOFF OPEN with ring_period_margin as its only failing row, which stands in signoff/pending. `make test` gave 154 passed, and .ci/run exited 0. The table below gives each deck's CPU in that run as its post or `rusage` reports it, with eight runs sharing the machine, which makes a macro run about 1.2 times slower than alone.
+
+| Deck | Runs | Seconds a run | Seconds in all |
+|---|---|---|---|
+| convert (3 corners, 8 mismatch samples) | 11 | 135 to 169 | 1,735 |
+| ring (corners, sources and 48 mismatch runs) | 57 | 15 to 20 | 976 |
+| packets (1 and 5 nA) | 6 | 141 to 168 | 947 |
+| linearity | 3 | 166 to 167 | 498 |
+| supply | 3 | 89 to 104 | 296 |
+| packet_path (two sources) | 6 | 32 to 38 | 212 |
+| ripple | 3 | 62 to 72 | 202 |
+| power | 1 | 68 | 68 |
+| powerup, leakage, core_startup, startup, switch | 22 | under 7 | 76 |
+| crossings.toml, every bench | 56 | up to 112 | 1,340 |
+| ring.toml and core.toml | 9 | | 68 |
+
+An earlier run of the same sources less the ring bench's fixes (commit 9e848f4) took 117.6 CPU-minutes and 1099 s. One ring sample at ff failed there and two crossing runs stalled, which Piatik design failures, measurement items 26 to 28, describe.
 
 ### 6.3 Tolerances
 
