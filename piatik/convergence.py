@@ -118,7 +118,7 @@ def rewrite(deck_text, options, probes):
     text = swap(r"^\.option seed=\d+ .*$", f".option seed={seed.group(1)} {options}", text)
     text = swap(r"^\.save .*$", ".save " + " ".join(probes), text)
     text = swap(r"^wrdata packet_path\.txt .*$", "wrdata packet_path.txt " + " ".join(probes), text)
-    text = swap(r"^rusage\s*$", "rusage all", text)
+    text = swap(r"^rusage(\s+all)?\s*$", "rusage all", text)
     if replaced != [1, 1, 1, 1]:
         raise StudyError(f"deck lines to replace found {replaced} times, once each expected")
     return text

@@ -95,6 +95,11 @@ def test_rewrite_swaps_options_and_probes():
     assert "rusage all\n" in text
 
 
+def test_rewrite_takes_a_deck_that_prints_full_rusage():
+    text = convergence.rewrite(DECK.replace("rusage\n", "rusage all\n"), "reltol=1e-3", ["v(clk)"])
+    assert text.count("rusage all\n") == 1
+
+
 def test_rewrite_refuses_a_deck_without_its_lines():
     with pytest.raises(convergence.StudyError):
         convergence.rewrite(DECK.replace("rusage\n", ""), "reltol=1e-3", ["v(clk)"])
