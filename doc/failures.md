@@ -153,7 +153,7 @@ The ring and packetizer benches were rerun at tt with their options replaced, on
 
 The bursts are set by truncation error, not by Newton. With the Newton limit raised from 10 to 100 iterations a time point, both runs were the same to the point, so no time point failed to converge and every rejected step (about 30% of the tries) was cut by truncation error. The points follow reltol roughly as its cube root (a factor of 1.9 to 2.2 a decade, where second-order Gear gives 2.15) and chgtol by 1.3 to 1.6 a decade, while abstol hardly matters. Under truncation control a node's full-swing transition costs about the same number of steps whatever its speed, because the step scales with the transition's own time. The bursts are therefore set by the number of nodes that switch at separate instants around each edge: first the ring's sense stage, Schmitt trigger and clock driver, then the packetizer's flip-flops and the gates behind them. The clock's slew does not set them, as attempts 6 and 7 show, and the packetizer's points with the ring's 1.2 ns edges and with an inverter's edges differ by less than the inverter's own.
 
-In `convert` at tt a packet adds about 7,460 points over the carrier's 110 a microsecond, against 4,220 in `packet_path`, and 1,252 of its steps are under 1 ps against about 90. The cause is the XSPICE event counter of the bench (benches/include/counter.spi), not the circuit. Short copies of `convert` (10 nA, release at 2 us, 32 us, one packet) gave 8,710 points in the 7 us from the event with the counter and 4,401 without it, the same with and without the carrier current, and 8,710 again with any one XSPICE instance left in (a lone adc_bridge, or a d_pullup driving a dac_bridge). One adc_bridge on start in `packet_path` raised its points from 9,462 to 17,941. Every deck with an XSPICE instance (`convert`, `linearity`, `supply`, `packets`, `ripple` and the ring bench) can be expected to pay this at every packet and in the carrier's spans, as `convert` and `ripple` do (attempt 10), while `packet_path` and `power` have none.
+In `convert` at tt a packet adds about 7,460 points over the carrier's 110 a microsecond, against 4,220 in `packet_path`, and 1,252 of its steps are under 1 ps against about 90. The cause was the XSPICE event counter that the decks then included, not the circuit. Short copies of `convert` (10 nA, release at 2 us, 32 us, one packet) gave 8,710 points in the 7 us from the event with the counter and 4,401 without it, the same with and without the carrier current, and 8,710 again with any one XSPICE instance left in (a lone adc_bridge, or a d_pullup driving a dac_bridge). One adc_bridge on start in `packet_path` raised its points from 9,462 to 17,941. Every deck with an XSPICE instance (`convert`, `linearity`, `supply`, `packets`, `ripple` and the ring bench) can be expected to pay this at every packet and in the carrier's spans, as `convert` and `ripple` do (attempt 10), while `packet_path` and `power` have none.
 
 The counter costs nothing itself. An XSPICE instance anywhere in a deck makes ngspice control every step at a truncation tolerance (trtol) of one rather than its default of seven, and an explicit `trtol=7` in the options does not undo it. A copy of `packet_path` at tt and 1.98 V gave 9,451 points, 17,934 with one adc_bridge added, 17,934 again with that bridge and `trtol=7` set, and 17,940 without the bridge and with `trtol=1` (each run alone on its copy, `rusage all`). The decks with a counter therefore ran at an accuracy that their configuration does not name, seven times tighter than `packet_path`, which the convergence study of section 4.2 covers.
 
