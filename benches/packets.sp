@@ -33,6 +33,13 @@ Ra2    a2s    addr2  1k
 Ra1    a1s    addr1  1k
 Ra0    a0s    addr0  1k
 
+* specification frame, trim at its reset code 1000
+Rfrm   0      frame  1k
+Rt3    src    trim3  1k
+Rt2    0      trim2  1k
+Rt1    0      trim1  1k
+Rt0    0      trim0  1k
+
 * piezo with its 2 MHz incident current
 * The carrier is on only from about 2.5 us of ramp ahead of the threshold
 * until about 7.5 us after the event falls, which holds each packet with a
@@ -48,7 +55,7 @@ Bcar   0      piezo  i = v(carrier) * 10u * sin(4e6 * pi * time)
 * event probe
 Cev    event  0      50f
 
-Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd vdd 0  piatik
+Xdut   vint vref addr2 addr1 addr0 tx_en frame trim3 trim2 trim1 trim0 rst_n piezo event vdd vdd 0  piatik
 
 * KLU halves the time of the matrix factor and solve, and this deck
 * runs no .noise, which KLU breaks.

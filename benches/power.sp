@@ -27,7 +27,14 @@ Rtx    src    tx_en  1k
 Vrst   rsts   0      pwl(0 0 5u 0 5.005u {vdd})
 Rrst   rsts   rst_n  1k
 
-Xdut   vint   vref   addr2  addr1  addr0  tx_en  rst_n  piezo  event  vdda  vddd  0  piatik
+* specification frame, trim at its reset code 1000
+Rfrm   0      frame  1k
+Rt3    src    trim3  1k
+Rt2    0      trim2  1k
+Rt1    0      trim1  1k
+Rt0    0      trim0  1k
+
+Xdut   vint   vref   addr2  addr1  addr0  tx_en  frame  trim3  trim2  trim1  trim0  rst_n  piezo  event  vdda  vddd  0  piatik
 
 * piezo load, no carrier
 Cp     piezo  0      62.75p

@@ -22,6 +22,13 @@ Rref   vrs    vref   10k
 Ra2    src    addr2  1k
 Ra1    0      addr1  1k
 Ra0    src    addr0  1k
+
+* specification frame, trim at its reset code 1000
+Rfrm   0      frame  1k
+Rt3    src    trim3  1k
+Rt2    0      trim2  1k
+Rt1    0      trim1  1k
+Rt0    0      trim0  1k
 Rtx    src    tx_en  1k
 Vrst   rsts   0      pwl(0 0 5u 0 5.005u {vdd})
 Rrst   rsts   rst_n  1k
@@ -33,7 +40,7 @@ Rp     piezo  0      3552
 * event probe
 Cev    event  0      50f
 
-Xdut   vint vref addr2 addr1 addr0 tx_en rst_n piezo event vdd vdd 0  piatik
+Xdut   vint vref addr2 addr1 addr0 tx_en frame trim3 trim2 trim1 trim0 rst_n piezo event vdd vdd 0  piatik
 
 * KLU halves the time of the matrix factor and solve, and this deck
 * runs no .noise, which KLU breaks.

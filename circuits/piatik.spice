@@ -8,7 +8,7 @@
 * The converter core has its own supply pin, so that the packet path's
 * current can be metered apart from it. Both pins are tied at the tag's
 * storage capacitor.
-.subckt piatik isense vref addr2 addr1 addr0 tx_en rst_n piezo event vdda vddd vss
+.subckt piatik isense vref addr2 addr1 addr0 tx_en frame trim3 trim2 trim1 trim0 rst_n piezo event vdda vddd vss
 
 Xcore  isense vref  rst_n  rst   vbn   vbp   vdda vss                        core
 Xpkt   clk    rst   tx_en  addr2 addr1 addr0 rst_n data ring_en vddd vss      packetizer
