@@ -70,13 +70,14 @@ Xdut   vint vref addr2 addr1 addr0 tx_en frame trim3 trim2 trim1 trim0 rst_n pie
 * An XSPICE counter would hold the whole run at a truncation tolerance of
 * one (trtol), which doubles the points of every packet, so the events are
 * counted by pausing the transient at each edge of event. Counting starts
-* at 55 us, ahead of the release, and the record ends 20 ns after the ninth
-* rise. A source is altered with a vector, because $& prints six digits,
-* which cannot place a 5 ns edge late in the record.
+* at 55 us, ahead of the release, and the record ends 20 ns after the sixth
+* rise, one transmit-off period after the packets. A source is altered with
+* a vector, because $& prints six digits, which cannot place a 5 ns edge late
+* in the record.
 stop when time > 55u
 tran 10n 900u 0 0.5u uic
 let falls = 0
-while falls < 8
+while falls < 5
   delete all
   stop when v(event) > 0.9
   resume

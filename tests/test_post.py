@@ -112,14 +112,14 @@ def gated_piezo(times, events, closed, carrier_gap=None):
 
 def convert_record(path, on_period, off_period, stray_packet=False, stray_event=None,
                    carrier_gap=None, first_period=None, vint_top=0.61):
-    """Nine events after release, packets of address 5 after the first four.
+    """Six events after release, packets of address 5 after the first four.
 
     The carrier runs from 8 us before each event to 14 us after it, as in
     the bench, and vint ramps from each event to the next, up to vint_top.
     """
     release, bit = 60e-6, 1.0e-6
     events = [release + 40e-6]
-    for index in range(8):
+    for index in range(5):
         period = on_period if index < 4 else off_period
         if index == 0 and first_period is not None:
             period = first_period
@@ -129,7 +129,7 @@ def convert_record(path, on_period, off_period, stray_packet=False, stray_event=
 
     sent = list(events[:4])
     if stray_packet:
-        sent.append(events[5])
+        sent.append(events[4])
     packets = [(start + 0.5e-6, word(5)) for start in sent]
     closed = keyed(times, packets, bit)
     gate, piezo = gated_piezo(times, events, closed, carrier_gap)
@@ -169,7 +169,7 @@ def test_convert_packet_in_tx_off_gives_zero(tmp_path, capsys, monkeypatch):
 def test_convert_counts_every_event_pulse(tmp_path, capsys, monkeypatch):
     convert_record(tmp_path / "convert.txt", 47.619e-6, 47.619e-6)
     result = figures(capsys, "convert", tmp_path, monkeypatch)
-    assert result["event_pulses"] == 9
+    assert result["event_pulses"] == 6
     assert result["event_excess"] == 0
 
 

@@ -107,7 +107,7 @@ Each attempt at the macro run time is listed with its result. The first three we
 | 6 | A clock driver three times wider in the ring (W 3 and 1.5 um), for sharper clk edges, on `packet_path` at tt and 1.98 V | 9,443 points against 9,462. The clock's slew does not set the bursts (section 4.1). Rejected. |
 | 7 | Two clkinv_1 between the ring and the packetizer, on the same run | 9,999 points. Rejected. |
 | 8 | A 0.5 us maximum step in `packet_path` in place of 50 ns | 53,488 points over tt, ss and ff at 1.62 and 1.98 V against 56,595 (5.5% fewer), every bit right in every run, and 307 s of CPU against 315 s. The points saved lie between the packets, where a step costs little. Not applied. |
-| 9 | `convert` ending after one transmit-off period in place of four, on a copy of its run deck at tt | 48,901 points against 58,234 (16% fewer) and 199,840 Newton iterations against 234,280. The gain stays 7.00427 kHz/nA, the period shift moves from 0.04511 to 0.04525%, packets_ok stays 4 and event_excess 0, and the one transmit-off event is checked for a carrier drop. The four transmit-off periods of the full record agree within 0.07 ns. Not applied. |
+| 9 | `convert` ending after one transmit-off period in place of four, on a copy of its run deck at tt | 48,901 points against 58,234 (16% fewer) and 199,840 Newton iterations against 234,280. The gain stays 7.00427 kHz/nA, the period shift moves from 0.04511 to 0.04525%, packets_ok stays 4 and event_excess 0, and the one transmit-off event is checked for a carrier drop. The four transmit-off periods of the full record agree within 0.07 ns. Not applied then; applied later to make room for the modes. In the records of the CI run of commit 5ceb04f, at tt, ss, ff and the 8 samples, the first transmit-off period lies within 0.00026% of the mean of the four, and both period shifts move by at most 0.00026 points with it alone. |
 | 10 | `convert` at tt without its XSPICE counter, on a copy of its run deck, with tx_en switched by a PWL at the time the counter switched it and the record ended at the same event | 30,223 points against 58,234 (48% fewer), 136,914 Newton iterations against 234,280, and 237 s of CPU against 366 s (the two not run side by side). Gain 7.00434 against 7.00427 kHz/nA, period shift 0.04488 against 0.04511%, power 1.15282 against 1.15256 uW, packets_ok 4 and event_excess 0. A tx-on period takes 5,450 points against 10,650, a tx-off period 1,660 against 3,110. `ripple` at tt in the same way, each of its two runs ended where the counter ended it: 12,381 points against 23,902 and 57,072 Newton iterations against 97,911, with the quiet frequency 21.01709 against 21.01591 kHz and the shift 0.00811 against 0.01035%. The stand-ins for the counter are fixed to these runs, so they are measures and not benches. |
 | 11 | Tolerance sets against a reference at reltol 1e-6 and chgtol 1e-18 in `packet_path` (section 4.2) | No looser set keeps every edge within 50 ps of the reference, because the ring's phase drifts. The logic converges at reltol 1e-4 and 3e-4 with chgtol 1e-16. |
 | 12 | The macro decks and the ring bench without XSPICE: each deck pauses the transient at the edges of event (or of clk in the ring bench) with `stop when` and `resume`, and alters tx_en, the address or en between analyses (applied) | `convert` at tt 30,221 points against 58,234, `linearity` 28,901 against 55,609, `supply` 17,218 against 33,272 and a ring run about 6,400 points. Every figure of `convert`, `linearity`, `supply`, `ripple` and `packets` at tt, ss and ff, and of the 8 `convert` samples at tt, was compared on the same netlists (README, section 6.1). Gain and frequencies moved by at most 0.007%, but one, the 2 nA point of `linearity` at ss, by 0.061%; the shifts by at most 0.0025 points and the deviation by at most 0.0073 points, every packet decoded, and the modulation depth fell by 0.11 to 0.13 points. |
