@@ -267,6 +267,20 @@ def supply(folder):
     print(f"shift_pct = {spread_pct(frequencies):.5f}")
 
 
+def trim_ends(folder):
+    """Core alone at one trim code: linearity at the corner's source, then 3 nA
+    at the source limits beside the corner's own 3 nA run."""
+    frequencies = np.array([record_frequency(folder / f"ends_{index}.txt")
+                            for index in range(1, len(LINEARITY_CURRENTS) + 3)])
+    currents = np.array(LINEARITY_CURRENTS)
+    slope, _, deviation = line_fit(currents, frequencies[:len(currents)])
+    sources = frequencies[[len(currents), LINEARITY_CURRENTS.index(3e-9), len(currents) + 1]]
+    print(f"gain_khz_per_na = {frequencies[LINEARITY_CURRENTS.index(3e-9)] / 3e-9 * 1e-12:.5f}")
+    print(f"slope_khz_per_na = {slope * 1e-12:.5f}")
+    print(f"deviation_pct_fs = {float(np.max(np.abs(deviation))):.5f}")
+    print(f"shift_pct = {spread_pct(sources):.5f}")
+
+
 def ripple(folder):
     quiet = record_frequency(folder / "ripple_off.txt")
     noisy = record_frequency(folder / "ripple_on.txt")
@@ -358,6 +372,7 @@ BENCHES = {
     "linearity": linearity,
     "supply": supply,
     "ripple": ripple,
+    "trim_ends": trim_ends,
     "packets": packets_bench,
     "packet_path": packet_path,
     "power": None,

@@ -71,6 +71,26 @@ def test_supply_shift_does_not_depend_on_order(tmp_path, capsys, monkeypatch):
     assert result["shift_pct"] == pytest.approx(1.0, abs=0.005)
 
 
+def test_trim_ends_known_answer(tmp_path, capsys, monkeypatch):
+    # the linearity case above, then 3 nA at 1.62 V 1% above the corner's run
+    # and at 1.98 V equal to it
+    frequencies = [7e3, 14e3, 21.21e3, 28e3, 35e3, 21.4221e3, 21.21e3]
+    for index, frequency in enumerate(frequencies, start=1):
+        write_events(tmp_path / f"ends_{index}.txt", 1.0 / frequency)
+    result = figures(capsys, "trim_ends", tmp_path, monkeypatch)
+    assert result["deviation_pct_fs"] == pytest.approx(0.6, abs=0.01)
+    assert result["gain_khz_per_na"] == pytest.approx(7.07, rel=1e-4)
+    assert result["shift_pct"] == pytest.approx(0.997, abs=0.005)
+
+
+def test_trim_ends_missing_run_fails(tmp_path, capsys, monkeypatch):
+    for index, frequency in enumerate([7e3, 14e3, 21e3, 28e3, 35e3, 21e3], start=1):
+        write_events(tmp_path / f"ends_{index}.txt", 1.0 / frequency)
+    (tmp_path / post.RUN_LOG).write_text(RUSAGE.read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["trim_ends"]) == 1
+
+
 def test_ripple_shift_known_answer(tmp_path, capsys, monkeypatch):
     write_events(tmp_path / "ripple_off.txt", 1.0 / 21.0e3)
     write_events(tmp_path / "ripple_on.txt", 1.0 / 21.021e3)
