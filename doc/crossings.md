@@ -15,7 +15,7 @@ The corners of signoff/piatik.toml move process, temperature, source and passive
 | ff_0c_passives_high | ff   | 0 C         | 1.98 V | high                     |
 | ss_70c_passives_low | ss   | 70 C        | 1.62 V | low                      |
 
-The benches and their rows are in signoff/crossings.toml, which holds these eight corners only, and `make crossings` runs it. The converter core and the ring are simulated as extracted from their layouts, and every other block from its schematic. The configuration runs at the macro's tolerances, reltol 1e-4 and chgtol 1e-16. It ran at reltol 1e-5 and chgtol 1e-17 while an earlier version lost the frame marker in packet_path at ff_passives_high at the macro's settings; the present packet path sends every bit at every crossing at both sets (Piatik design failures, section 4, run time item 13).
+The benches and their rows are in signoff/crossings.toml, which holds these eight corners only, and `make crossings` runs it. The converter core and the ring are simulated as extracted from their layouts, and every other block from its schematic. The configuration runs at the macro's tolerances, reltol 1e-4 and chgtol 1e-16. It ran at reltol 1e-5 and chgtol 1e-17 while an earlier version lost the frame marker in packet_path at ff_passives_high at the macro's settings. The present packet path sends every bit at every crossing at both sets (Piatik design failures, section 4, run time item 13).
 
 ## 2 Results
 
