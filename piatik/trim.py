@@ -85,12 +85,6 @@ def header_at(header, folder, temp, vdd):
     return path
 
 
-def record_length(gain):
-    """Release, first event and three periods at the expected gain, with margin."""
-    period = 1 / (gain * 1e3 * 3)
-    return 8e-6 + 3.3 * period
-
-
 class Core:
     """The run's core, one simulation a code and condition."""
 
@@ -100,13 +94,12 @@ class Core:
         self.netlist = netlist
         self.runs = 0
 
-    def gain(self, code, temp, vdd, expected):
+    def gain(self, code, temp, vdd):
         run = self.folder / f"code{code}_{temp:g}c_{vdd:g}v"
         run.mkdir(exist_ok=True)
         (run / ".spiceinit").write_text("set num_threads=1\n")
         header = header_at(self.header, run, temp, vdd)
-        figures, _ = simulate(DECK, run, header, self.netlist,
-                              {"code": code, "length": record_length(expected)})
+        figures, _ = simulate(DECK, run, header, self.netlist, {"code": code})
         self.runs += 1
         return need(figures, "gain_khz_per_na", f"{run.name}/period.sp")
 
@@ -137,17 +130,17 @@ def bench():
     own_temp, own_vdd = corner_conditions(header)
 
     # calibration at 27 C and 1.8 V
-    untrimmed = core.gain(RESET_CODE, CALIBRATION_TEMP, CALIBRATION_VDD, TARGET)
+    untrimmed = core.gain(RESET_CODE, CALIBRATION_TEMP, CALIBRATION_VDD)
     code, gains = search(
-        lambda tried: core.gain(tried, CALIBRATION_TEMP, CALIBRATION_VDD, TARGET), untrimmed)
+        lambda tried: core.gain(tried, CALIBRATION_TEMP, CALIBRATION_VDD), untrimmed)
     trimmed = gains[code]
 
     # the same code under the corner's own conditions and over temperature
     if (own_temp, own_vdd) == (CALIBRATION_TEMP, CALIBRATION_VDD):
         own = trimmed
     else:
-        own = core.gain(code, own_temp, own_vdd, trimmed)
-    cold, hot = (core.gain(code, temp, CALIBRATION_VDD, trimmed) for temp in DRIFT_TEMPS)
+        own = core.gain(code, own_temp, own_vdd)
+    cold, hot = (core.gain(code, temp, CALIBRATION_VDD) for temp in DRIFT_TEMPS)
 
     for tried in sorted(gains):
         print(f"gain_code{tried}_khz_per_na = {gains[tried]:.5f}")

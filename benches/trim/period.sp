@@ -5,7 +5,6 @@ Drawn core at 3 nA: one period at a trim code, for the trim search
 
 .include circuits/core.spice
 .param isense=3n
-.csparam stop = {length}
 
 * trim code bits
 .param bit3 = {floor(code / 8)}
@@ -52,8 +51,28 @@ Xdut   vint vref rst_n rst vbn vbp trim3 trim2 trim1 trim0 vdd 0  core
 set num_threads=1
 
 * two periods after the first full one, as in the core bench
-* The record's length, stop, follows the period expected at this code.
-tran 10n $&stop 0 0.2u
+* The run pauses at the edges of rst after the power-on hold and ends 20 ns
+* after the fourth rise, so that its length follows the code's period.
+stop when time > 6u
+tran 10n 1m 0 0.2u
+let rises = 0
+while rises < 3
+  delete all
+  stop when v(rst) > 0.9
+  resume
+  delete all
+  stop when v(rst) < 0.9
+  resume
+  let rises = rises + 1
+end
+delete all
+stop when v(rst) > 0.9
+resume
+let end_at = time[length(time) - 1] + 20e-9
+delete all
+stop when time > $&end_at
+resume
+
 meas tran rail avg v(vdd) from=2u to=4u
 let half = 0.5 * rail
 meas tran e2 when v(rst)=$&half rise=2
@@ -62,6 +81,6 @@ let period_us = (e4 - e2) / 2 * 1e6
 let gain_khz_per_na = 1 / ((e4 - e2) / 2) / 3e-9 * 1e-12
 echo "period_us = $&period_us"
 echo "gain_khz_per_na = $&gain_khz_per_na"
-rusage
+rusage all
 .endc
 .end
