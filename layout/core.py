@@ -32,7 +32,7 @@ def draw_integrator():
 
 
 # ----------------------------------------------------------------------------
-# Comparator: lvt input pair in its own well, interdigitated mirror
+# Comparator: input pair in its own well, interdigitated mirror
 # ----------------------------------------------------------------------------
 
 
@@ -62,7 +62,10 @@ def draw_comparator():
                                            mos(circuit["XM5"], 2), mos(circuit["XM8"])], "p", vss)
     supply_row = row("comparator_p", [mos(circuit["XMT1"]), mos(circuit["XMT2"]), mos(circuit["XM6"]),
                                       mos(circuit["XM7"])], "n", circuit["XM7"].nodes[3])
-    tops = [(pair_row, 0.0), (supply_row, pair_row.length + 2.0)]
+    # input capacitor at the right end, beside the supply row
+    capacitor = mim(circuit["XC1"])
+    tops = [(pair_row, 0.0), (supply_row, pair_row.length + 2.0),
+            (capacitor, bottom.length - capacitor.bounds()[2] - 0.8)]
 
     # the input's track has free tracks beside it, as it carries the integrating node
     preference = ["vss", "free_1", inp, "free_2", inn]
