@@ -52,7 +52,7 @@ Each block is one subcircuit in circuits/, with the reasons for its sizes beside
 | Block | File | Contents |
 |---|---|---|
 | integrator | integrator.spice | 9.2 x 9.2 um MIM (175 fF at tt), one reset NMOS of 0.29 um2, and a half-length dummy on the complement of rst that cancels its charge injection |
-| comparator | comparator.spice | low-Vt PMOS pair 10/2.5 um in weak inversion, hysteresis in stage 1, common-source stage 2, output inverter |
+| comparator | comparator.spice | regular-Vt PMOS pair 40/0.6 um in weak inversion, saturated over the whole ramp, a 14 fF MIM on its input, hysteresis in stage 1, common-source stage 2, output inverter |
 | oneshot | oneshot.spice | level-sensitive reset, extension timed by Iref into a 27 fF MIM, and an lvt gate on vbn that damps the step at each packet's enable |
 | bias | bias.spice | beta multiplier, about 100 nA a branch, with a start-up that turns off; 830 kohm of high poly in eight segments; the vbn diode is nine unit devices and the vbp diode four, for matching |
 | ring | ring.spice, layout/ring.py | three starved stages with lvt PMOS gate capacitors, NAND gating held through the clock's high phase, Schmitt trigger and clock driver; the starving sink is cut while stopped and its bias nodes are held, so a stopped ring draws leakage only; drawn (section 3.1) |

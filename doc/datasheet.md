@@ -152,6 +152,16 @@ The rail and the bias reference current after a source step from zero are shown 
 
 ![Bias start-up](bias_startup.png)
 
+The core's gain at 3 nA against temperature, at fixed process, passives and source, is given in the table below. It comes from `signoff sim signoff/core.toml core --corner C --at temp=0,27,70`, with `--at vdd=1.8` for the 1.8 V rows, on the extracted core of the working tree of branch wt-drift on 2026-12-25. The changes are from 27 C.
+
+| Corner | Source (V) | 0 C (kHz/nA) | 27 C (kHz/nA) | 70 C (kHz/nA) | Change at 0 C (%) | Change at 70 C (%) |
+|---|---|---|---|---|---|---|
+| tt | 1.8 | 7.035 | 7.045 | 7.050 | -0.15 | +0.07 |
+| ss | 1.62 | 6.282 | 6.295 | 6.303 | -0.20 | +0.13 |
+| ss | 1.8 | 6.287 | 6.298 | 6.304 | -0.17 | +0.10 |
+| ff | 1.98 | 7.912 | 7.922 | 7.923 | -0.12 | +0.02 |
+| ff | 1.8 | 7.906 | 7.917 | 7.919 | -0.13 | +0.03 |
+
 ## 7 Linearity
 
 The linearity row is judged on the transistors at five currents, 1 to 5 nA. The real-number model, with its parameters from the block runs of the same corner, is swept from 1 to 5 nA in 0.05 nA steps by `make model-linearity`. The table below gives the largest deviation from the best-fit line in both.

@@ -44,6 +44,7 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 36 | modulator | switch_ron_drawn was 168.6 ohm at ss with four fingers of 1.75 um and one contact column each, against 120.8 ohm on the schematic. | Magic's rc extraction charges about 185 ohm for each n-diffusion licon, and the narrow strips held five licons each. | Two fingers of 3.5 um with three contact columns a strip: 151.2 ohm. |
 | 37 | modulator | KLayout's DRC found 27 mcon spacing errors (ct.2) in the switch. | Two contact columns at the licon pitch of 0.34 um put the mcons 0.17 um apart, under the 0.19 um rule. | The licon columns stay at 0.34 um under one li strip, and the mcons are spread over the strip at their own pitch. |
 | 38 | oneshot, comparator | With packets enabled the conversion ran 23 ns long at tt and 47 ns at ff (`convert`, steady period shift 0.049% and 0.096%), while the reset ran 11 to 12 ns short. | At each enable the ring's held sink gate joins vbn, and vbn was still 1.1 to 1.6 mV high, and vdd less vbp 1.0 to 1.6 mV high, when the reset released vint 0.43 to 0.53 us later. The one-shot's extension ran short, and the comparator's tail stood 1.0 to 1.2 mV higher over vint. As the bias settled over the ramp, the tail fell back and drew about 0.16 fC from vint through the input pair's gate capacitance. | An lvt NMOS gate of W 16, L 5 um (0.55 pF, two fingers) from vbn to vss in the one-shot: steady shift 0.0221% at tt, 0.0105% at ss and 0.0438% at ff (section 7, attempt 6). Twice that gate gave 0.027% at ff but slowed the bias start-up inside the core to 25.6 us at ss, against 20 us. |
+| 39 | comparator | At fixed process, passives and source the core's gain fell by 4.5% at tt, 3.2% at ss and 5.4% at ff from 27 to 70 C, and rose by 1.6 to 3.6% at 0 C, which no trim at 27 C removes. | The lvt input device on vint (VSG 0.28 to 0.58 V) sat below node a at low vint, so it ran in triode over the first 0.13 to 0.33 V of the ramp. Its channel was then tied to fixed nodes, and the tail no longer followed vint, which added 7 to 45 fF over the ramp. VSG falls faster with temperature than the a diode's VGS, which stretched that range (section 8). | A regular-Vt pair of W 40, L 0.6 um, saturated from 0 V at every corner, with the rising-trip copy at 0.93 and the latch at 1.4 times the b diode to hold the trip, delay and hysteresis, and a 2.5 um MIM on the comparator's input to hold 7.0 kHz/nA at tt. The gain now moves by 0.20% at most from 27 C to 0 or 70 C. |
 
 ## 2 Logic and mapping
 
@@ -299,3 +300,68 @@ The cure damps vbn with a gate capacitor from vbn to vss, placed in the one-shot
 With attempt 5, vbn stands 0.5 to 0.65 mV high at the release at ff, the reset ends 3.6 ns early at ff and 3.7 ns at tt, and the ramp's excess is 16 ns at ff (0.05 fC). With attempt 6 the reset ends 4.9 ns early and the ramp's excess is 25 ns at ff. The start-up inside the core is 2.4 us at tt and 0 at ff (`signoff sim signoff/piatik.toml core_startup`), and the drawn core grows from 180.8 by 33.7 um to 193.0 by 35.4 um. Over the eight mismatch samples at tt the steady shift is 0.0181 to 0.0327% and every sample decodes four packets (`signoff sim` of a copy of the configuration that holds only packet_isolation_tight, `convert --corner tt --samples 8`). With the gate, the power at 3 nA from the block current bench is 1.154 uW at tt, the worst first event after power-up is 1.725 periods at ss against 2 (1.259 in the CI run of commit 91809d6), and the drawn core passes the DRC and LVS checks of `signoff run signoff/core.toml --only drc,lvs`.
 
 The same eight samples were to lie 5% inside the window, 0.7875 to 1.2825 us, at tt, ss and ff and both source limits (row ring_period_margin). On the schematic ring at commit 693f532 they spanned 0.825 to 1.244 us. Drawn with W 5.5 um stage capacitors, the slowest sample at ss reached 1.287 us. With W 5.2 um and the first channel order the samples spanned 0.836 to 1.245 us. With W 5.14 um and the bias tracks moved beside vss, the CI run of commit 91809d6 gave 0.815 to 1.283 us, the slowest at ss and 1.62 V, 4.98% inside the upper edge. A new layout renumbers the extracted devices, so each layout draws the samples afresh, and a sigma of about 6% leaves the eight samples little room on both sides while the combinations fill the window. The row stands in signoff/pending with that figure.
+
+## 8 Gain drift with temperature
+
+A part is trimmed once at 27 C and 1.8 V, so its gain must hold about 1% from 27 C to 0 and to 70 C at fixed process, passives and source. The table below gives the core's gain at 3 nA from `signoff sim signoff/core.toml core --corner C --at temp=0,27,70`, at each corner's own source and, with `--at vdd=1.8`, at 1.8 V, on the extracted core of commit a41342c (before) and of the working tree of branch wt-drift on 2026-12-25 (after). The changes are from 27 C.
+
+| Corner | Source (V) | Before, 0, 27, 70 C (kHz/nA) | Before, change at 0 and 70 C (%) | After, 0, 27, 70 C (kHz/nA) | After, change at 0 and 70 C (%) |
+|---|---|---|---|---|---|
+| tt | 1.8 | 7.191, 7.004, 6.691 | +2.67, -4.47 | 7.035, 7.045, 7.050 | -0.15, +0.07 |
+| ss | 1.62 | 6.711, 6.603, 6.390 | +1.64, -3.22 | 6.282, 6.295, 6.303 | -0.20, +0.13 |
+| ss | 1.8 | 6.714, 6.604, 6.389 | +1.68, -3.25 | 6.287, 6.298, 6.304 | -0.17, +0.10 |
+| ff | 1.98 | 7.526, 7.267, 6.876 | +3.56, -5.39 | 7.912, 7.922, 7.923 | -0.12, +0.02 |
+| ff | 1.8 | 7.525, 7.267, 6.879 | +3.54, -5.35 | 7.906, 7.917, 7.919 | -0.13, +0.03 |
+
+### 8.1 Cause
+
+The design bench `vint_split` (benches/vint_split.sp) holds vint at 24 levels from 0 to 0.575 V and takes the admittance at 1 kHz of each element on it through its own ammeter: the comparator's input, the integrator as a whole, and a lone MIM, reset switch and dummy of the integrator's sizes at the same gate levels. The comparator's part is split into the gate-drain term of the input device XM1, from its operating point's gate-drain capacitance and the swing of node a, and the rest, which goes to the tail (source and body). Each figure below is the charge over the ramp divided by its swing, from `signoff sim signoff/piatik.toml vint_split --corner C --at temp=0,27,70` on the schematic blocks of commit a41342c's circuits.
+
+| Corner | Comparator input, 0, 27, 70 C (fF) | Of it, XM1 gate to drain (fF) | MIM (fF) | Reset switch (fF) | Dummy (fF) |
+|---|---|---|---|---|---|
+| tt | 14.1, 19.5, 29.6 | 2.3, 4.5, 9.7 | 174.84 | 0.37 | 2.01 to 2.03 |
+| ss | 7.2, 10.5, 17.7 | 0.4, 1.2, 3.9 | 198.93 | 0.40 to 0.41 | 2.07 to 2.08 |
+| ff | 25.4, 32.7, 45.4 | 7.2, 10.9, 17.8 | 152.47 | 0.33 to 0.34 | 1.94 to 1.96 |
+
+The integrator's elements move by 0.02 fF at most over temperature, and the comparator's input by 10 to 20 fF, which matches the gain's drift. At vint = 0 V the source-drain voltage of XM1 is 8 to 28 mV at every corner and temperature, so the device is in triode, and it reaches 0.1 V only from vint = 0.125 V (ss, 0 C) to 0.325 V (ff, 70 C). Its tail is vint plus a VSG of 0.28 to 0.58 V, while node a is the NMOS diode's 0.50 to 0.59 V. In triode the channel is tied to node a, and the tail no longer follows vint, so both terms grow. At ff the comparator's input is 106, 119 and 134 fF at 0 V, 15, 31 and 58 fF at 0.2 V, and 2.2, 2.8 and 4.4 fF at 0.4 V, at 0, 27 and 70 C. The lvt device's VSG falls by 0.14 V from 0 to 70 C at ff, against 0.05 V for the diode (both at 200 nA), so the triode range reaches further up the ramp when hot. The rise towards the trip, 9 to 25 fF at 0.5 to 0.575 V, is the pair sharing its current and is nearly the same at every temperature.
+
+### 8.2 Attempts
+
+The input device must stay saturated from 0 V, so its VSG must exceed the a diode's VGS by about 0.15 V at every corner, while the tail keeps about 0.15 V under a 1.62 V source at the trip. At 100 nA that window is about 0.74 to 0.87 V at ss and 0 C. Attempts 2 to 4 swapped the comparator in copies of the `vint_split` decks of the runs above, run with ngspice outside signoff, and the delays are from `signoff sim signoff/piatik.toml comparator` (schematic blocks, 1 nA slope, tt, ss and ff).
+
+| # | Input pair and trip devices | Comparator input at ff, 0, 27, 70 C (fF) | Delay, tt, ss, ff (us) | Result |
+|---|---|---|---|---|
+| 1 | lvt W 10, L 2.5 um, copy 0.97, latch 1.33 (as was) | 25.4, 32.8, 45.4 | 0.736, 0.928, 0.505 | triode at low vint |
+| 2 | lvt W 1.25, L 20 um, in strong inversion | 28.1, 32.4, 39.4 | | saturated from 0 V, but the pair's linear range spans most of the ramp, so the tail follows vint only in part |
+| 3 | regular Vt W 40, L 0.6 um, copy 0.97, latch 1.33 | 6.2, 6.3, 6.4 | 1.258, 1.559, 0.944 | too slow |
+| 3a | as 3, drain area of a four-finger array | | 1.123, 1.396, 0.837 | too slow, static trip 1.2 mV later |
+| 4 | regular Vt, 24 fingers of W 0.42, L 2.5 um a side | 5.5, 5.8, 6.2 | 1.098, 1.333, 0.830 | too slow |
+| 5 | as 3a, copy 0.94 and 0.91 | | 0.777, 1.039, 0.492 and 0.420, 0.671, 0.138 | static trip -2.7 and -4.2 mV at tt |
+| 6 | as 3a, copy 0.93, latch 1.4 | 6.2, 6.3, 6.4 | 0.644, 0.907, 0.353 | cure |
+
+The regular-Vt devices have a larger subthreshold slope than the lvt pair, so at the old 0.97 copy their static trip came 1.2 mV later and b charged more slowly. A copy at 0.93 releases b about 3 mV ahead of balance, which gives back the slope trip (2.70, 3.81 and 1.49 mV at tt, ss and ff against 3.09, 3.90 and 2.12), and the latch at 1.4 times the b diode gives back the hysteresis (12.5, 15.0 and 10.1 mV against 12.3, 14.1 and 10.4). The static trip offset over 16 mismatch samples at tt is 2.25 mV sigma (`signoff sim signoff/piatik.toml comparator --corner tt --samples 16`), against 3.4 mV for the lvt pair.
+
+With the excess gone, the extracted core gave 7.662, 6.845 and 8.604 kHz/nA at tt, ss and ff (`signoff run signoff/core.toml`), 8.604 being 1.7% under the row's 8.75. A 3 by 3 um MIM from the comparator's input to vss (19.8 fF at tt) gave 6.840 kHz/nA at tt, with 6.3 fF more of its wiring, and placed in the comparator's NMOS row it added 810 um2 to the core. A 2.5 um MIM (14.0 fF at tt) among the comparator's upper rows gives 7.045, 6.295 and 7.922 kHz/nA at tt, ss and ff and leaves the core's area at 6,987 um2, which the W 40 um pair had set (6,837 before).
+
+### 8.3 Cure
+
+The comparator's input pair is a regular-Vt PMOS pair of W 40, L 0.6 um (four fingers a side in the ABBA ABBA array), with VSG 0.65 to 0.86 V at 100 nA. XM1's source-drain voltage at vint = 0 V is 0.18 to 0.28 V at every corner and temperature, and the comparator's input over the ramp is 5.9 to 6.4 fF at every corner from 0 to 70 C, within 0.25 fF at each corner, before the input MIM. With the MIM it is 20.05 to 20.28 fF at tt, 22.66 to 22.88 fF at ss and 17.84 to 18.06 fF at ff (`vint_split`). The rows rerun on the cure, from the working tree of branch wt-drift on 2026-12-25, are given below. Those on the macro are from `signoff sim signoff/piatik.toml BENCH --corner C --samples 0` on the extracted core.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| comparator_delay, every crossing | at most 1 us | 0.350 to 0.883 us | `signoff sim signoff/crossings.toml comparator` |
+| comparator delay at tt, ss, ff | | 0.644, 0.907, 0.353 us | `comparator` bench |
+| core_gain_3na, tt, ss, ff | 5.25 to 8.75 kHz/nA | 7.045, 6.282, 7.923 | `signoff run signoff/core.toml`, SIGNOFF PASS |
+| rst_vint_coupling, tt, ss, ff | at most 1 fF | 0.337, 0.325, 0.358 | same run |
+| supply_shift_tight, ff | at most 0.2% | 0.100 (0.140 before) | `supply` |
+| linearity, ss | at most 2% | 0.508 (0.514 before) | `linearity` |
+| power_gated, tt | at most 1.3 uW | 1.150 (1.154 before) | `power` |
+| packet_isolation_tight_nominal, tt, ff | at most 0.05% | 0.0097, 0.0161 (0.0221, 0.0438 before) | `convert` |
+| gain_3na, tt, ff | 5.25 to 8.75 kHz/nA | 7.044, 7.922 | `convert` |
+| model_agreement, tt | at most 3% | 0.958 | `model` |
+| reset_leakage, tt, ss, ff | at most 30 pA | 1.74, 1.66, 3.69 | `leakage` |
+| core_bias_startup, tt, ss, ff | at most 20 us | 2.4, 14.2, 0 | `core_startup` |
+| powerup_first_event | at most 2 periods | 0.735 to 1.475 | `powerup` |
+| powerup_period | 0.99 to 1.01 | 0.99757 to 1.00000 | `powerup` |
+
+The model bench (`signoff sim signoff/piatik.toml model --corner ff,ss --at temp=0,27,70`) now gives a capacitance at vint of 204.2, 204.3 and 204.6 fF at ff and 255.8, 255.9 and 256.1 fF at ss, at 0, 27 and 70 C, against 215.1 to 236.5 fF and 239.5 to 252.5 fF before, and agrees with the transistors within 1.02%. The reset extension was not rerun, because the one-shot is unchanged. The steady period shift with packets also fell, to 0.0097% at tt and 0.0161% at ff (`convert`). The cause was not traced, but it fits the smaller gate charge that a saturated pair moves when its tail settles after a packet's enable (circuits item 38).
