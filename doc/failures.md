@@ -323,7 +323,7 @@ The design bench `vint_split` (benches/vint_split.sp) holds vint at 24 levels fr
 | ss | 7.2, 10.5, 17.7 | 0.4, 1.2, 3.9 | 198.93 | 0.40 to 0.41 | 2.07 to 2.08 |
 | ff | 25.4, 32.7, 45.4 | 7.2, 10.9, 17.8 | 152.47 | 0.33 to 0.34 | 1.94 to 1.96 |
 
-The integrator's elements move by 0.02 fF at most over temperature, and the comparator's input by 10 to 20 fF, which matches the gain's drift. At vint = 0 V the source-drain voltage of XM1 is 8 to 28 mV at every corner and temperature, so the device is in triode, and it reaches 0.1 V only from vint = 0.125 V (ss, 0 C) to 0.325 V (ff, 70 C). Its tail is vint plus a VSG of 0.28 to 0.58 V, while node a is the NMOS diode's 0.50 to 0.59 V. In triode the channel is tied to node a, and the tail no longer follows vint, so both terms grow. At ff the comparator's input is 106, 119 and 134 fF at 0 V, 15, 31 and 58 fF at 0.2 V, and 2.2, 2.8 and 4.4 fF at 0.4 V, at 0, 27 and 70 C. The lvt device's VSG falls by 0.14 V from 0 to 70 C at ff, against 0.05 V for the diode (both at 200 nA), so the triode range reaches further up the ramp when hot. The rise towards the trip, 9 to 25 fF at 0.5 to 0.575 V, is the pair sharing its current and is nearly the same at every temperature.
+The integrator's elements move by 0.02 fF at most over temperature, and the comparator's input by 10 to 20 fF, which matches the gain's drift. At vint = 0 V the source-drain voltage of XM1 is 8 to 28 mV at every corner and temperature, so the device is in triode, and it reaches 0.1 V only from vint = 0.125 V (ss, 0 C) to 0.325 V (ff, 70 C). Its tail is vint plus a VSG of 0.28 to 0.58 V, while node a is the NMOS diode's 0.50 to 0.59 V. In triode the channel is tied to node a, and the tail no longer follows vint, so both terms grow. At ff the comparator's input is 106, 119 and 134 fF at 0 V, 15, 31 and 58 fF at 0.2 V, and 2.2, 2.8 and 4.4 fF at 0.4 V, at 0, 27 and 70 C. The lvt device's VSG falls by 0.14 V from 0 to 70 C at ff, against 0.05 V for the diode (each device alone at 200 nA, in ngspice outside signoff), so the triode range reaches further up the ramp when hot. The rise towards the trip, 9 to 25 fF at 0.5 to 0.575 V, is the pair sharing its current and is nearly the same at every temperature.
 
 ### 8.2 Attempts
 
@@ -332,16 +332,16 @@ The input device must stay saturated from 0 V, so its VSG must exceed the a diod
 | # | Input pair and trip devices | Comparator input at ff, 0, 27, 70 C (fF) | Delay, tt, ss, ff (us) | Result |
 |---|---|---|---|---|
 | 1 | lvt W 10, L 2.5 um, copy 0.97, latch 1.33 (as was) | 25.4, 32.8, 45.4 | 0.736, 0.928, 0.505 | triode at low vint |
-| 2 | lvt W 1.25, L 20 um, in strong inversion | 28.1, 32.4, 39.4 | | saturated from 0 V, but the pair's linear range spans most of the ramp, so the tail follows vint only in part |
+| 2 | lvt W 1.25, L 20 um, in strong inversion | 28.1, 32.4, 39.4 | not run | saturated from 0 V, but the pair's linear range spans most of the ramp, so the tail follows vint only in part |
 | 3 | regular Vt W 40, L 0.6 um, copy 0.97, latch 1.33 | 6.2, 6.3, 6.4 | 1.258, 1.559, 0.944 | too slow |
 | 3a | as 3, drain area of a four-finger array | | 1.123, 1.396, 0.837 | too slow, static trip 1.2 mV later |
 | 4 | regular Vt, 24 fingers of W 0.42, L 2.5 um a side | 5.5, 5.8, 6.2 | 1.098, 1.333, 0.830 | too slow |
 | 5 | as 3a, copy 0.94 and 0.91 | | 0.777, 1.039, 0.492 and 0.420, 0.671, 0.138 | static trip -2.7 and -4.2 mV at tt |
 | 6 | as 3a, copy 0.93, latch 1.4 | 6.2, 6.3, 6.4 | 0.644, 0.907, 0.353 | cure |
 
-The regular-Vt devices have a larger subthreshold slope than the lvt pair, so at the old 0.97 copy their static trip came 1.2 mV later and b charged more slowly. A copy at 0.93 releases b about 3 mV ahead of balance, which gives back the slope trip (2.70, 3.81 and 1.49 mV at tt, ss and ff against 3.09, 3.90 and 2.12), and the latch at 1.4 times the b diode gives back the hysteresis (12.5, 15.0 and 10.1 mV against 12.3, 14.1 and 10.4). The static trip offset over 16 mismatch samples at tt is 2.25 mV sigma (`signoff sim signoff/piatik.toml comparator --corner tt --samples 16`), against 3.4 mV for the lvt pair.
+With the regular-Vt pair at the old 0.97 copy the static trip came 1.2 mV later and the delay grew by 0.4 to 0.5 us. The pair's larger drain and overlap area and its lower gm/ID are the likely causes, and they were not separated. A copy at 0.93 releases b about 3 mV ahead of balance, which gives back the slope trip (2.70, 3.81 and 1.49 mV at tt, ss and ff against 3.09, 3.90 and 2.12), and the latch at 1.4 times the b diode gives back the hysteresis (12.5, 15.0 and 10.1 mV against 12.3, 14.1 and 10.4). The static trip offset over 16 mismatch samples at tt is 2.25 mV sigma (`signoff sim signoff/piatik.toml comparator --corner tt --samples 16`), against 3.4 mV for the lvt pair (circuits item 17).
 
-With the excess gone, the extracted core gave 7.662, 6.845 and 8.604 kHz/nA at tt, ss and ff (`signoff run signoff/core.toml`), 8.604 being 1.7% under the row's 8.75. A 3 by 3 um MIM from the comparator's input to vss (19.8 fF at tt) gave 6.840 kHz/nA at tt, with 6.3 fF more of its wiring, and placed in the comparator's NMOS row it added 810 um2 to the core. A 2.5 um MIM (14.0 fF at tt) among the comparator's upper rows gives 7.045, 6.295 and 7.922 kHz/nA at tt, ss and ff and leaves the core's area at 6,987 um2, which the W 40 um pair had set (6,837 before).
+With the excess gone, the extracted core gave 7.662, 6.845 and 8.604 kHz/nA at tt, ss and ff (`signoff run signoff/core.toml`), 8.604 being 1.7% under the row's 8.75. A 3 by 3 um MIM from the comparator's input to vss (19.8 fF at tt) gave 6.840 kHz/nA at tt, because its wiring adds about 6 fF, and placed in the comparator's NMOS row it added 810 um2 to the core. A 2.5 um MIM (14.0 fF at tt) among the comparator's upper rows gives 7.045, 6.295 and 7.922 kHz/nA at tt, ss and ff and leaves the core's area at 6,987 um2, which the W 40 um pair had set (6,837 before).
 
 ### 8.3 Cure
 
@@ -358,10 +358,13 @@ The comparator's input pair is a regular-Vt PMOS pair of W 40, L 0.6 um (four fi
 | power_gated, tt | at most 1.3 uW | 1.150 (1.154 before) | `power` |
 | packet_isolation_tight_nominal, tt, ff | at most 0.05% | 0.0097, 0.0161 (0.0221, 0.0438 before) | `convert` |
 | gain_3na, tt, ff | 5.25 to 8.75 kHz/nA | 7.044, 7.922 | `convert` |
+| gain_3na_mismatch, 8 samples at tt | 5.25 to 8.75 kHz/nA | 7.018 to 7.079 (6.915 to 7.151 before) | `convert --corner tt --samples 8` |
+| packet_isolation_tight, same samples | at most 0.05% | 0.0079 to 0.0143 (0.0178 to 0.0325 before) | same run |
+| function_mismatch, same samples | at least 4 | 4 in every sample | same run |
 | model_agreement, tt | at most 3% | 0.958 | `model` |
 | reset_leakage, tt, ss, ff | at most 30 pA | 1.74, 1.66, 3.69 | `leakage` |
 | core_bias_startup, tt, ss, ff | at most 20 us | 2.4, 14.2, 0 | `core_startup` |
 | powerup_first_event | at most 2 periods | 0.735 to 1.475 | `powerup` |
 | powerup_period | 0.99 to 1.01 | 0.99757 to 1.00000 | `powerup` |
 
-The model bench (`signoff sim signoff/piatik.toml model --corner ff,ss --at temp=0,27,70`) now gives a capacitance at vint of 204.2, 204.3 and 204.6 fF at ff and 255.8, 255.9 and 256.1 fF at ss, at 0, 27 and 70 C, against 215.1 to 236.5 fF and 239.5 to 252.5 fF before, and agrees with the transistors within 1.02%. The reset extension was not rerun, because the one-shot is unchanged. The steady period shift with packets also fell, to 0.0097% at tt and 0.0161% at ff (`convert`). The cause was not traced, but it fits the smaller gate charge that a saturated pair moves when its tail settles after a packet's enable (circuits item 38).
+The model bench (`signoff sim signoff/piatik.toml model --corner ff,ss --at temp=0,27,70`) now gives a capacitance at vint of 204.2, 204.3 and 204.6 fF at ff and 255.8, 255.9 and 256.1 fF at ss, at 0, 27 and 70 C, against 215.1 to 236.5 fF and 239.5 to 252.5 fF before, and agrees with the transistors within 1.02%. The reset extension was not rerun, because the one-shot is unchanged. The steady period shift with packets also fell, to 0.0097% at tt and 0.0161% at ff, and to 0.0143% at most over the eight samples (`convert`). The cause was not traced, but it fits the smaller gate charge that a saturated pair moves when its tail settles after a packet's enable (circuits item 38).
