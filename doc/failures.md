@@ -353,6 +353,7 @@ The comparator's input pair is a regular-Vt PMOS pair of W 40, L 0.6 um (four fi
 | comparator delay at tt, ss, ff | | 0.644, 0.907, 0.353 us | `comparator` bench |
 | core_gain_3na, tt, ss, ff | 5.25 to 8.75 kHz/nA | 7.045, 6.282, 7.923 | `signoff run signoff/core.toml`, SIGNOFF PASS |
 | rst_vint_coupling, tt, ss, ff | at most 1 fF | 0.337, 0.325, 0.358 | same run |
+| core_gain_3na, every crossing | 5.25 to 8.75 kHz/nA | 6.284 to 7.918 (5.77 to 8.35 before) | `signoff sim signoff/crossings.toml core` |
 | supply_shift_tight, ff | at most 0.2% | 0.100 (0.140 before) | `supply` |
 | linearity, ss | at most 2% | 0.508 (0.514 before) | `linearity` |
 | power_gated, tt | at most 1.3 uW | 1.150 (1.154 before) | `power` |
