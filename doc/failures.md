@@ -354,7 +354,7 @@ The comparator's input pair is a regular-Vt PMOS pair of W 40, L 0.6 um (four fi
 | core_gain_3na, tt, ss, ff | 5.25 to 8.75 kHz/nA | 7.045, 6.282, 7.923 | `signoff run signoff/core.toml`, SIGNOFF PASS |
 | rst_vint_coupling, tt, ss, ff | at most 1 fF | 0.337, 0.325, 0.358 | same run |
 | core_gain_3na, every crossing | 5.25 to 8.75 kHz/nA | 6.284 to 7.918 (5.77 to 8.35 before) | `signoff sim signoff/crossings.toml core` |
-| supply_shift_tight, ff | at most 0.2% | 0.100 (0.140 before) | `supply` |
+| supply_shift_tight, tt, ss, ff | at most 0.2% | 0.083, 0.108, 0.100 (0.0087, 0.0646, 0.140 before) | `supply` |
 | linearity, ss | at most 2% | 0.508 (0.514 before) | `linearity` |
 | power_gated, tt | at most 1.3 uW | 1.150 (1.154 before) | `power` |
 | packet_isolation_tight_nominal, tt, ff | at most 0.05% | 0.0097, 0.0161 (0.0221, 0.0438 before) | `convert` |
@@ -368,4 +368,4 @@ The comparator's input pair is a regular-Vt PMOS pair of W 40, L 0.6 um (four fi
 | powerup_first_event | at most 2 periods | 0.735 to 1.475 | `powerup` |
 | powerup_period | 0.99 to 1.01 | 0.99757 to 1.00000 | `powerup` |
 
-The model bench (`signoff sim signoff/piatik.toml model --corner ff,ss --at temp=0,27,70`) now gives a capacitance at vint of 204.2, 204.3 and 204.6 fF at ff and 255.8, 255.9 and 256.1 fF at ss, at 0, 27 and 70 C, against 215.1 to 236.5 fF and 239.5 to 252.5 fF before, and agrees with the transistors within 1.02%. The reset extension was not rerun, because the one-shot is unchanged. The steady period shift with packets also fell, to 0.0097% at tt and 0.0161% at ff, and to 0.0143% at most over the eight samples (`convert`). The cause was not traced, but it fits the smaller gate charge that a saturated pair moves when its tail settles after a packet's enable (circuits item 38).
+The model bench (`signoff sim signoff/piatik.toml model --corner ff,ss --at temp=0,27,70`) now gives a capacitance at vint of 204.2, 204.3 and 204.6 fF at ff and 255.8, 255.9 and 256.1 fF at ss, at 0, 27 and 70 C, against 215.1 to 236.5 fF and 239.5 to 252.5 fF before, and agrees with the transistors within 1.02%. The supply shift grew at tt and ss, where the frequency now rises by 0.08 to 0.11% from 1.62 to 1.98 V. The comparator's delay at the 1 nA slope moves by 49 and 67 ns across the source at tt and ss, against 33 and 44 ns with the lvt pair (`comparator` bench, delay_shift_ns), because the tail now stands 0.3 V higher and leaves its source less headroom at 1.62 V. The reset extension was not rerun, because the one-shot is unchanged. The steady period shift with packets also fell, to 0.0097% at tt and 0.0161% at ff, and to 0.0143% at most over the eight samples (`convert`). The cause was not traced, but it fits the smaller gate charge that a saturated pair moves when its tail settles after a packet's enable (circuits item 38).
