@@ -368,4 +368,4 @@ The comparator's input pair is a regular-Vt PMOS pair of W 40, L 0.6 um (four fi
 | powerup_first_event | at most 2 periods | 0.735 to 1.475 | `powerup` |
 | powerup_period | 0.99 to 1.01 | 0.99757 to 1.00000 | `powerup` |
 
-The model bench (`signoff sim signoff/piatik.toml model --corner ff,ss --at temp=0,27,70`) now gives a capacitance at vint of 204.2, 204.3 and 204.6 fF at ff and 255.8, 255.9 and 256.1 fF at ss, at 0, 27 and 70 C, against 215.1 to 236.5 fF and 239.5 to 252.5 fF before, and agrees with the transistors within 1.02%. The supply shift grew at tt and ss, where the frequency now rises by 0.08 to 0.11% from 1.62 to 1.98 V. The comparator's delay at the 1 nA slope moves by 49 and 67 ns across the source at tt and ss, against 33 and 44 ns with the lvt pair (`comparator` bench, delay_shift_ns), because the tail now stands 0.3 V higher and leaves its source less headroom at 1.62 V. The reset extension was not rerun, because the one-shot is unchanged. The steady period shift with packets also fell, to 0.0097% at tt and 0.0161% at ff, and to 0.0143% at most over the eight samples (`convert`). The cause was not traced, but it fits the smaller gate charge that a saturated pair moves when its tail settles after a packet's enable (circuits item 38).
+The model bench (`signoff sim signoff/piatik.toml model --corner ff,ss --at temp=0,27,70`) now gives a capacitance at vint of 204.2, 204.3 and 204.6 fF at ff and 255.8, 255.9 and 256.1 fF at ss, at 0, 27 and 70 C, against 215.1 to 236.5 fF and 239.5 to 252.5 fF before, and agrees with the transistors within 1.02%. The supply shift grew at tt and ss, where the frequency now rises by 0.08 to 0.11% from 1.62 to 1.98 V. The comparator's delay at the 1 nA slope moves by 49 and 67 ns across the source at tt and ss, against 33 and 44 ns with the lvt pair (`comparator` bench, delay_shift_ns). The likely cause, not separated, is the tail, which now stands about 0.3 V higher and leaves its current source less headroom at 1.62 V. The reset extension was not rerun, because the one-shot is unchanged. The steady period shift with packets also fell, to 0.0097% at tt and 0.0161% at ff, and to 0.0143% at most over the eight samples (`convert`). The cause was not traced, but it fits the smaller gate charge that a saturated pair moves when its tail settles after a packet's enable (circuits item 38).
