@@ -10,7 +10,7 @@ Vsrc   src    0      {vdd}
 Rfeed  src    vdd    10k
 Cstore vdd    0      1n
 
-* reset, two start pulses, address 5, tx on
+* reset, two start pulses, address 5, tx on, specification frame
 Vrst   rsts   0      pwl(0 0 2u 0 2.005u {vdd})
 Rrst   rsts   rst_n  1k
 Vst    sts    0      pwl(0 0 5u 0 5.005u {vdd} 5.4u {vdd} 5.405u 0 25u 0 25.005u {vdd} 25.4u {vdd} 25.405u 0)
@@ -19,10 +19,11 @@ Ra2    src    addr2  1k
 Ra1    0      addr1  1k
 Ra0    src    addr0  1k
 Rtx    src    tx_en  1k
+Rfrm   0      frame  1k
 
 * blocks and wiring
 Xbias  vbn    vbp    vdd    0      bias
-Xpkt   clk    start  tx_en  addr2  addr1  addr0  rst_n  data  ring_en  vdd  0  packetizer
+Xpkt   clk    start  tx_en  addr2  addr1  addr0  frame  rst_n  data  ring_en  vdd  0  packetizer
 Xring  ring_en rst_n  clk    vbn    vbp    vdd    0      ring
 Xmod   data   piezo  vdd    0      modulator
 Cw1    clk    0      8f

@@ -38,10 +38,11 @@ set_load 0.015 [all_outputs]
 set_input_delay  -clock start -max 21900.0 [get_ports tx_en]
 set_input_delay  -clock start -min 0.0     [get_ports tx_en]
 
-# addr is a strap and rst_n is released while the ring is stopped, so both
-# get the usual fifth of the ring period.
-set_input_delay  -clock clk -max 150.0   [get_ports {addr[*] rst_n}]
-set_input_delay  -clock clk -min 0.0     [get_ports {addr[*] rst_n}]
+# addr and frame are straps sampled at the first ring edge, and rst_n is
+# released while the ring is stopped, so all get the usual fifth of the
+# ring period.
+set_input_delay  -clock clk -max 150.0   [get_ports {addr[*] frame rst_n}]
+set_input_delay  -clock clk -min 0.0     [get_ports {addr[*] frame rst_n}]
 
 set_output_delay -clock clk -max 150.0   [get_ports {data ring_en}]
 set_output_delay -clock clk -min 0.0     [get_ports {data ring_en}]
@@ -50,16 +51,17 @@ set_output_delay -clock clk -min 0.0     [get_ports {data ring_en}]
 # Handshake crossings
 # ----------------------------------------------------------------------------
 
-# A new request must reach the frame register, and ring_en its pin, before
+# A new request must reach the packet register, and ring_en its pin, before
 # the ring's first rising edge. That edge comes at least 0.36 us after the
 # enable over the corners and the mismatch samples, so 0.3 us leaves 60 ns
 # beyond the clock tree's 0.52 ns of latency, which this bound does not count.
 set_max_delay 300.0 -ignore_clock_latency -from [get_clocks start] -to [get_clocks clk]
 
-# acknowledge toggles on the fifth ring edge of a packet, and busy must
-# settle before the next event. Events are 22.9 us apart at least and a
-# packet lasts at most 5 x 1.35 us, which leaves 15.9 us.
-set_max_delay 15900.0 -ignore_clock_latency -from [get_clocks clk] -to [get_clocks start]
+# acknowledge toggles on the eleventh ring edge of an FM0 packet, the
+# longer code, and busy must settle before the next event. Events are
+# 22.9 us apart at least and an FM0 packet lasts at most 11 x 1.35 us
+# from its enable to the ring's stop, which leaves 8.05 us.
+set_max_delay 8050.0 -ignore_clock_latency -from [get_clocks clk] -to [get_clocks start]
 
 # The handshake never lets both ends change together. The ring is stopped
 # when request toggles, and request is held by busy while acknowledge

@@ -40,6 +40,7 @@ module gain_tb;
         .current   (current),
         .tx_en     (1'b1),
         .addr      (3'd5),
+        .frame     (1'b0),
         .rst_n     (rst_n),
         .rst       (rst),
         .event_out (event_out),

@@ -23,6 +23,7 @@ module piatik_model #(
     input  real        current,
     input  logic       tx_en,
     input  logic [2:0] addr,
+    input  logic       frame,
     input  logic       rst_n,
     output logic       rst,
     output logic       event_out,
@@ -70,6 +71,7 @@ module piatik_model #(
         .start   (rst),
         .tx_en   (tx_en),
         .addr    (addr),
+        .frame   (frame),
         .rst_n   (rst_n),
         .data    (data),
         .ring_en (ring_en)

@@ -255,3 +255,151 @@ def period_failure(offsets, shortest, longest, tolerance):
     if outside is not None:
         return f"bit period {outside[0] * 1e6:.3g} us is outside the range {span}"
     return f"transitions are not whole multiples of one bit period in {span}"
+
+
+# ----------------------------------------------------------------------------
+# FM0 reader
+# ----------------------------------------------------------------------------
+
+FM0_HALF_RANGE = (0.72e-6, 1.40e-6)
+FM0_SYMBOLS = ("header", "A2", "A1", "A0", "dummy")
+
+
+def fm0_levels(address):
+    """Line level of each half symbol of an FM0 frame, from idle back to idle.
+
+    The header 1, A2, A1, A0 and the closing dummy 1 take two half symbols
+    each. The line changes at every symbol boundary and in the middle of a
+    0, and returns to idle (low) after the dummy.
+    """
+    if not 0 <= address <= 7:
+        raise ValueError(f"address {address} is not 0 to 7")
+    symbols = (1, (address >> 2) & 1, (address >> 1) & 1, address & 1, 1)
+    level, levels = 0, []
+    for symbol in symbols:
+        level ^= 1
+        levels.append(level)
+        level ^= 1 - symbol
+        levels.append(level)
+    return tuple(levels)
+
+
+def decode_fm0(times, amplitude, half_range=FM0_HALF_RANGE, gap=None, tolerance=0.25):
+    """FM0 packets of a record as Packet(start, bits, address).
+
+    A high line lowers the carrier. Each packet's half-symbol period is
+    fitted to its own transitions within half_range, whose ends lie less
+    than 2 to 1 apart, so that a frame of whole symbols cannot be read at
+    twice its period. The line is then sampled at the centre of each half
+    symbol and checked against the code: a change at every symbol boundary,
+    the header 1, the dummy 1 and idle after it. Transitions closer than gap
+    belong to one packet, by default twice the longest symbol.
+    """
+    times, amplitude = checked_trace(times, amplitude, minimum=3)
+    shortest, longest = (float(limit) for limit in half_range)
+    if not 0 < shortest < longest < 2 * shortest:
+        raise ValueError(f"half-symbol range {half_range!r} is not increasing, positive "
+                         f"and under 2 to 1")
+    if gap is None:
+        gap = 4 * longest * (1 + tolerance)
+
+    idle, modulated = levels(amplitude)
+    threshold = (idle + modulated) / 2
+    low = amplitude < threshold
+    if low[0]:
+        raise DecodeError(f"record begins with the carrier lowered (t = {times[0]:.6g} s)")
+    if low[-1]:
+        raise DecodeError(f"record ends with the carrier lowered (t = {times[-1]:.6g} s)")
+
+    # transitions at the mid level, grouped into packets
+    index = numpy.nonzero(low[1:] != low[:-1])[0]
+    fraction = (threshold - amplitude[index]) / (amplitude[index + 1] - amplitude[index])
+    edges = times[index] + fraction * (times[index + 1] - times[index])
+    groups = numpy.split(edges, numpy.nonzero(numpy.diff(edges) > gap)[0] + 1)
+
+    packets = []
+    for group in groups:
+        offsets = group[1:] - group[0]
+        fit = fit_half_symbol(offsets, shortest, longest, tolerance)
+        if fit is None:
+            raise DecodeError(f"packet at t = {group[0]:.6g} s: transitions are not whole "
+                              f"multiples of one half-symbol period in {shortest * 1e6:.3g} "
+                              f"to {longest * 1e6:.3g} us")
+        period, multiples = fit
+        if multiples[-1] > 2 * len(FM0_SYMBOLS):
+            raise DecodeError(f"packet at t = {group[0]:.6g} s spans {multiples[-1]} half "
+                              f"symbols, longer than the {2 * len(FM0_SYMBOLS)} of a frame")
+
+        centres = group[0] + (numpy.arange(2 * len(FM0_SYMBOLS)) + 0.5) * period
+        line = tuple(int(level) for level in numpy.interp(centres, times, amplitude) < threshold)
+        symbols = fm0_symbols(line, group[0], multiples[-1])
+        address = 4 * symbols[1] + 2 * symbols[2] + symbols[3]
+        packets.append(Packet(float(group[0]), tuple(symbols[:4]), address))
+    return packets
+
+
+def fit_half_symbol(offsets, shortest, longest, tolerance):
+    """Half-symbol period of one packet's transitions, with their multiples.
+
+    offsets are the transition times after the packet's first one. FM0
+    allows intervals of one and two half symbols only, and that reading is
+    taken whenever one fits. Otherwise any whole multiples are accepted, so
+    that the level check can name the boundary change that is missing.
+    """
+    if offsets.size == 0:
+        return None
+    for widest in (2, 2 * len(FM0_SYMBOLS)):
+        best = None
+        for value in offsets:
+            for multiple in range(1, 2 * len(FM0_SYMBOLS) + 1):
+                period = value / multiple
+                for _ in range(10):
+                    multiples = numpy.maximum(numpy.rint(offsets / period), 1)
+                    refined = float(numpy.dot(multiples, offsets) / numpy.dot(multiples, multiples))
+                    if refined == period:
+                        break
+                    period = refined
+                if not shortest <= period <= longest:
+                    continue
+                residual = numpy.abs(offsets - multiples * period) / period
+                intervals = numpy.diff(numpy.concatenate(([0], multiples)))
+                if residual.max() > tolerance or intervals.min() < 1 or intervals.max() > widest:
+                    continue
+                score = float(numpy.sqrt(numpy.mean(residual ** 2)))
+                if best is None or score < best[0]:
+                    best = (score, period, [int(m) for m in multiples])
+        if best is not None:
+            return best[1], best[2]
+    return None
+
+
+def fm0_symbols(line, start, span):
+    """Symbols of sampled half-symbol levels, or DecodeError naming the fault."""
+    where = f"packet at t = {start:.6g} s"
+    previous = 0
+    symbols = []
+    for number, name in enumerate(FM0_SYMBOLS):
+        first, second = line[2 * number], line[2 * number + 1]
+        if first == previous:
+            if name == "dummy":
+                raise DecodeError(f"{where}: no dummy 1, the line does not change after A0")
+            if not any(line[2 * number:]):
+                raise DecodeError(f"{where}: short frame, the line returns to idle after "
+                                  f"{span} half symbols, within {name}")
+            raise DecodeError(f"{where}: no level change at the start of {name}")
+        symbols.append(int(first == second))
+        previous = second
+    if symbols[0] != 1:
+        raise DecodeError(f"{where}: the header is a 0")
+    if symbols[-1] != 1:
+        raise DecodeError(f"{where}: the dummy is a 0")
+    return symbols
+
+
+def decode_code(times, amplitude, code):
+    """Packets of a record in code "fm0" or "specification"."""
+    if code == "fm0":
+        return decode_fm0(times, amplitude)
+    if code == "specification":
+        return decode(times, amplitude)
+    raise ValueError(f"code must be 'fm0' or 'specification', not {code!r}")

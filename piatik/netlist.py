@@ -8,7 +8,7 @@ import re
 import sys
 
 TOP = "packetizer"
-PORTS = ["clk", "start", "tx_en", "addr2", "addr1", "addr0", "rst_n", "data", "ring_en"]
+PORTS = ["clk", "start", "tx_en", "addr2", "addr1", "addr0", "frame", "rst_n", "data", "ring_en"]
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 

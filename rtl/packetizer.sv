@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// packetizer.sv   Event-driven OOK packet serializer
+// packetizer.sv   Event-driven OOK and FM0 packet serializer
 // ----------------------------------------------------------------------------
 
 module packetizer (
@@ -7,6 +7,7 @@ module packetizer (
     input  logic       start,
     input  logic       tx_en,
     input  logic [2:0] addr,
+    input  logic       frame,
     input  logic       rst_n,
     output logic       data,
     output logic       ring_en
@@ -15,7 +16,12 @@ module packetizer (
     logic       request;
     logic       acknowledge;
     logic       busy;
-    logic [4:0] frame;
+    logic       line;
+    logic [3:0] bits;
+    logic       symbol;
+    logic       fm0;
+    logic       half;
+    logic       load;
     logic       frame_end;
 
     // Toggle handshake between the event and ring clock domains.
@@ -35,25 +41,57 @@ module packetizer (
     end
 
     // ring clock domain
-    // frame[4] drives data. A stop marker loaded into frame[0] reaches
-    // frame[3] after the last address bit, which marks clk rise 5.
-    // Nothing moves while busy is low, so that a stray clk edge from a
-    // stopping ring cannot load a new frame.
-    assign frame_end = (frame[3:0] == 4'b1000);
-    assign data      = frame[4];
+    // data is the line flip-flop in both codes. The first edge loads the
+    // header on the line and {A2, A1, A0, marker} into bits, and samples
+    // frame with addr. In the specification frame bits shifts into the line
+    // at every edge, the marker reaching bits[3] marks clk rise 5, and
+    // symbol, fm0 and half stay low.
+    //
+    // In FM0 one edge is a half symbol. bits shifts into symbol at every
+    // symbol boundary, so symbol holds the header, A2, A1, A0 and then the
+    // marker, which is sent as the closing dummy 1. The line changes at
+    // every boundary and in the middle of a 0, and clk rise 11 returns it
+    // to idle.
+    //
+    // Only the load waits for busy. Every other state exists only while
+    // busy is high, and the idle state holds itself, so a stray clk edge
+    // from a stopping ring cannot load a new frame.
+    assign data      = line;
+    assign load      = busy && bits == 4'b0 && !fm0;
+    assign frame_end = fm0 ? (bits == 4'b0 && !half) : (bits == 4'b1000);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            frame       <= 5'b0;
+            line        <= 1'b0;
+            bits        <= 4'b0;
+            symbol      <= 1'b0;
+            fm0         <= 1'b0;
+            half        <= 1'b0;
             acknowledge <= 1'b0;
-        end else if (busy) begin
-            if (frame == 5'b0)
-                frame <= {1'b1, addr, 1'b1};
-            else if (frame_end) begin
-                frame       <= 5'b0;
-                acknowledge <= request;
-            end else
-                frame <= {frame[3:0], 1'b0};
+        end else if (load) begin
+            line   <= 1'b1;
+            bits   <= {addr, 1'b1};
+            symbol <= frame;
+            fm0    <= frame;
+            half   <= frame;
+        end else if (frame_end) begin
+            line        <= 1'b0;
+            bits        <= 4'b0;
+            symbol      <= 1'b0;
+            fm0         <= 1'b0;
+            half        <= 1'b0;
+            acknowledge <= request;
+        end else if (!fm0) begin
+            line <= bits[3];
+            bits <= {bits[2:0], 1'b0};
+        end else if (half) begin
+            line <= line ^ !symbol;
+            half <= 1'b0;
+        end else begin
+            line   <= !line;
+            symbol <= bits[3];
+            bits   <= {bits[2:0], 1'b0};
+            half   <= 1'b1;
         end
     end
 

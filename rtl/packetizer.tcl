@@ -11,8 +11,9 @@ yosys read_slang rtl/packetizer.sv
 yosys synth -top packetizer -flatten
 
 # cells
+# lpflow cells serve power domains, and the stock flow does not use them either.
 yosys dfflibmap -liberty $liberty
-yosys abc -liberty $liberty
+yosys abc -liberty $liberty -dont_use *lpflow*
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys setundef -zero
 yosys opt_clean -purge

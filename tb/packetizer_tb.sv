@@ -27,7 +27,7 @@ module packetizer_case #(
     // bench timing
     localparam real RAMP       = CAPACITANCE * (TRIP_LEVEL - START_LEVEL) / (CURRENT - LEAKAGE);
     localparam real TIMEOUT    = 2.0 * RAMP + 10e-6;
-    localparam real PACKET     = FIRST_EDGE + 5.0 * PERIOD + 1e-6;
+    localparam real PACKET     = FIRST_EDGE + 11.0 * PERIOD + 1e-6;
     localparam real MID_PACKET = FIRST_EDGE + 1.5 * PERIOD;
 
     // A current burst of 100 nA trips the converter again about 2 us after
@@ -37,6 +37,7 @@ module packetizer_case #(
     real        current = CURRENT;
     logic       tx_en   = 1'b1;
     logic [2:0] addr    = 3'd5;
+    logic       frame   = 1'b0;
     logic       rst_n;
     logic       rst;
     logic       event_out;
@@ -63,6 +64,7 @@ module packetizer_case #(
         .current   (current),
         .tx_en     (tx_en),
         .addr      (addr),
+        .frame     (frame),
         .rst_n     (rst_n),
         .rst       (rst),
         .event_out (event_out),
@@ -79,9 +81,10 @@ module packetizer_case #(
 
     bit         sending         = 1'b0;
     bit         decoding        = 1'b0;
-    logic [4:0] expected;
-    logic [4:0] received;
-    int         rises           = 0;
+    logic [10:0] expected;
+    logic [10:0] received;
+    int          length;
+    int          rises           = 0;
 
     int         events          = 0;
     int         trips           = 0;
@@ -91,6 +94,23 @@ module packetizer_case #(
     int         silences        = 0;
     int         busy_events     = 0;
     int         aborted         = 0;
+
+    // data after clk rises 1 to 11 of an FM0 packet: the header, A2, A1, A0
+    // and the dummy 1 as half symbols, the level changing at every symbol
+    // boundary and in the middle of a 0, then idle
+    function automatic logic [10:0] fm0_levels(input logic [2:0] address);
+        logic [4:0] symbols = {1'b1, address, 1'b1};
+        logic       level   = 1'b0;
+        logic [10:0] levels = '0;
+        for (int index = 4; index >= 0; index--) begin
+            level  = !level;
+            levels = {levels[9:0], level};
+            if (!symbols[index])
+                level = !level;
+            levels = {levels[9:0], level};
+        end
+        return {levels[9:0], 1'b0};
+    endfunction
 
     task automatic check(input bit condition, input string message);
         if (!condition) begin
@@ -105,7 +125,8 @@ module packetizer_case #(
 
     // expected traffic
     // An event sends a packet when tx_en is high and no packet is under way,
-    // and nothing otherwise.
+    // and nothing otherwise. addr and frame are steady from the event to the
+    // first clk rise, where the packetizer samples them.
     always @(posedge event_out) begin
         events++;
         if (sending)
@@ -113,8 +134,9 @@ module packetizer_case #(
         else if (tx_en === 1'b1) begin
             sending  = 1'b1;
             decoding = 1'b1;
-            expected = {1'b1, addr, 1'b0};
-            received = 'x;
+            length   = frame ? 11 : 5;
+            expected = frame ? fm0_levels(addr) : {6'b0, 1'b1, addr, 1'b0};
+            received = '0;
             rises    = 0;
             accepted++;
         end else
@@ -122,23 +144,24 @@ module packetizer_case #(
     end
 
     // packet decoding
-    // The busy period ends at clk rise 5, and data is sampled at every clk
-    // fall, half a bit after it changed.
+    // The busy period ends at clk rise 5, or 11 in FM0, and data is sampled
+    // at every clk fall, half a clock period after it changed.
     always @(posedge clk)
         if (!stray) begin
             check(sending, "clk rise with no packet due");
             rises++;
-            if (rises == 5)
+            if (rises == length)
                 sending = 1'b0;
         end
 
     always @(negedge clk)
         if (!stray && decoding) begin
-            received = {received[3:0], data};
-            if (rises == 5) begin
-                check(received === expected, $sformatf("packet for address %0d: bits %b, %b expected",
-                                                       expected[3:1], received, expected));
-                check(ring_en === 1'b0, "ring_en still high after clk rise 5");
+            received = {received[9:0], data};
+            if (rises == length) begin
+                check(received === expected, $sformatf("%s packet: data %b, %b expected",
+                                                       length == 11 ? "FM0" : "specification",
+                                                       received, expected));
+                check(ring_en === 1'b0, $sformatf("ring_en still high after clk rise %0d", length));
                 packets++;
                 decoding = 1'b0;
             end
@@ -195,11 +218,13 @@ module packetizer_case #(
     endtask
 
     // one event, and the packet or silence it must give
-    task automatic conversion(input logic enable, input logic [2:0] address, input string name);
+    task automatic conversion(input logic enable, input logic [2:0] address, input string name,
+                              input logic code = 1'b0);
         int sent  = packets;
         int quiet = silences;
         tx_en = enable;
         addr  = address;
+        frame = code;
         await_event(name);
         #(PACKET);
         settled(name);
@@ -229,9 +254,25 @@ module packetizer_case #(
         #(1e-6);
         release_reset("release of rst_n under a high rst");
 
-        // every address
+        // every address in both codes
         for (address = 0; address < 8; address++)
             conversion(1'b1, address[2:0], $sformatf("address %0d", address));
+        for (address = 0; address < 8; address++)
+            conversion(1'b1, address[2:0], $sformatf("FM0 address %0d", address), 1'b1);
+
+        // frame changed mid-packet, which takes effect at the next packet
+        frame = 1'b0;
+        addr  = 3'd2;
+        await_event("frame rising mid-packet");
+        #(MID_PACKET) frame = 1'b1;
+        #(PACKET);
+        settled("frame rising mid-packet");
+        conversion(1'b1, 3'd2, "FM0 after frame rose", 1'b1);
+        await_event("frame falling mid-packet");
+        #(MID_PACKET) frame = 1'b0;
+        #(PACKET);
+        settled("frame falling mid-packet");
+        conversion(1'b1, 3'd2, "specification frame after frame fell");
 
         // tx_en low at the event
         conversion(1'b0, 3'd5, "tx_en low");
@@ -277,8 +318,9 @@ module packetizer_case #(
               "stray clk edges while idle moved the outputs");
         conversion(1'b1, 3'd1, "after stray clk edges");
 
-        // rst_n low mid-packet
-        addr = 3'd7;
+        // rst_n low mid-packet, in FM0
+        addr  = 3'd7;
+        frame = 1'b1;
         await_event("rst_n low mid-packet");
         #(MID_PACKET) rst_n = 1'b0;
         #(10e-9);
@@ -287,6 +329,7 @@ module packetizer_case #(
         #(2e-6);
         release_reset("release of rst_n after a packet was cut");
         conversion(1'b1, 3'd2, "after reset mid-packet");
+        conversion(1'b1, 3'd6, "FM0 after reset mid-packet", 1'b1);
 
         // rst_n low before clk rise 1, while rst is still high
         addr = 3'd4;

@@ -60,3 +60,16 @@ def packet_record(packets, period, length, idle=10.3e-3, modulated=1.6e-3, offse
     times = sample_times(length, seed=seed)
     closed = keyed(times, packets, period)
     return times, carrier(times, envelope(times, closed, idle, modulated), offset)
+
+
+def fm0_line(address, dummy=True):
+    """Half-symbol line levels of an FM0 frame, written out from the code's rules."""
+    symbols = [1, (address >> 2) & 1, (address >> 1) & 1, address & 1] + ([1] if dummy else [])
+    level, line = 0, []
+    for symbol in symbols:
+        level = 1 - level
+        line.append(level)
+        if symbol == 0:
+            level = 1 - level
+        line.append(level)
+    return line

@@ -23,12 +23,13 @@ Ra2    src    addr2  1k
 Ra1    0      addr1  1k
 Ra0    src    addr0  1k
 Rtx    src    tx_en  1k
+Rfrm   0      frame  1k
 
 * clock
 Binv   clkb   0      v = {vdd} - {active} * v(clk_rec)
 Xinv   clkb   0      0      vdd    vdd    clk    sky130_fd_sc_hd__inv_1
 
-Xpkt   clk    start  tx_en  addr2  addr1  addr0  rst_n  data  ring_en  vdd  0  packetizer
+Xpkt   clk    start  tx_en  addr2  addr1  addr0  frame  rst_n  data  ring_en  vdd  0  packetizer
 Cw1    clk    0      8f
 Cw2    data   0      8f
 Cw3    ring_en 0     6f

@@ -20,10 +20,11 @@ Ra2    src    addr2  1k
 Ra1    0      addr1  1k
 Ra0    src    addr0  1k
 Rtx    src    tx_en  1k
+Rfrm   0      frame  1k
 
 * blocks and wiring
 Xbias  vbn    vbp    vdd    0      bias
-Xpkt   clk    start  tx_en  addr2  addr1  addr0  rst_n  data  ring_en  vdd  0  packetizer
+Xpkt   clk    start  tx_en  addr2  addr1  addr0  frame  rst_n  data  ring_en  vdd  0  packetizer
 Xring  ring_en rst_n  clk    vbn    vbp    vdd    0      ring
 Xmod   data   piezo  vdd    0      modulator
 Cw1    clk    0      8f
