@@ -5,6 +5,7 @@ Whole macro at 3 nA: gain, packet isolation, power and packets
 
 .include circuits/piatik.spice
 .param isense=3n
+.param frame=0
 
 * supply step from zero
 Vsrc   src    0      pwl(0 0 100n {vdd})
@@ -23,8 +24,9 @@ Ra2    src    addr2  1k
 Ra1    0      addr1  1k
 Ra0    src    addr0  1k
 
-* specification frame, trim at its reset code 1000
-Rfrm   0      frame  1k
+* specification frame (frame = 0) or FM0 (frame = 1), trim at its reset code 1000
+Vfrm   frms   0      {frame * vdd}
+Rfrm   frms   frame  1k
 Rt3    src    trim3  1k
 Rt2    0      trim2  1k
 Rt1    0      trim1  1k
@@ -41,14 +43,16 @@ Rtx    txs    tx_en  1k
 * The carrier sets the time step wherever it runs, so it is on only from
 * about 2.5 us of ramp ahead of the threshold until about 11 us after the
 * event falls, and never in the power-on hold. That span holds each packet
-* window with a settled envelope ahead of it, and carrier marks it.
+* window with a settled envelope ahead of it, and carrier marks it. An FM0
+* packet lasts about 11 ring periods against 5, so its window is held for
+* about 17 us instead.
 Cp     piezo  0      62.75p
 Rp     piezo  0      3552
 Bwin   0      window i = 1m * (2 - v(window))
 + * (0.25 * (1 + tanh((v(vint) - 0.6 + {11e6 * isense}) / 5m)) * (1 + tanh((v(rst_n) - 0.9) / 50m))
 + + 0.5 * (1 + tanh((v(event) - 0.9) / 50m)))
 Cwin   window 0      1p
-Rwin   window 0      16meg
+Rwin   window 0      {16meg + frame * 9meg}
 Bon    carrier 0     v = 0.5 + 0.5 * tanh((v(window) - 1) / 20m)
 Bcar   0      piezo  i = v(carrier) * 10u * sin(4e6 * pi * time)
 
@@ -61,7 +65,7 @@ Xdut   vint vref addr2 addr1 addr0 tx_en frame trim3 trim2 trim1 trim0 rst_n pie
 * KLU halves the time of the matrix factor and solve, and this deck
 * runs no .noise, which KLU breaks.
 .option klu
-.save v(event) v(piezo) v(tx_en) v(src) i(vsrc) v(vint) v(carrier)
+.save v(event) v(piezo) v(tx_en) v(src) i(vsrc) v(vint) v(carrier) v(frame)
 .csparam supply = {vdd}
 
 .control
@@ -105,7 +109,7 @@ resume
 
 set wr_singlescale
 set wr_vecnames
-wrdata convert.txt v(event) v(piezo) v(tx_en) v(src) i(vsrc) v(vint) v(carrier)
+wrdata convert.txt v(event) v(piezo) v(tx_en) v(src) i(vsrc) v(vint) v(carrier) v(frame)
 rusage all
 .endc
 .end

@@ -5,6 +5,7 @@ Whole macro: packets from addresses 1 to 5 at the piezo node
 
 .include circuits/piatik.spice
 .param isense=3n
+.param frame=0
 
 * supply
 Vsrc   src    0      {vdd}
@@ -33,8 +34,9 @@ Ra2    a2s    addr2  1k
 Ra1    a1s    addr1  1k
 Ra0    a0s    addr0  1k
 
-* specification frame, trim at its reset code 1000
-Rfrm   0      frame  1k
+* specification frame (frame = 0) or FM0 (frame = 1), trim at its reset code 1000
+Vfrm   frms   0      {frame * vdd}
+Rfrm   frms   frame  1k
 Rt3    src    trim3  1k
 Rt2    0      trim2  1k
 Rt1    0      trim1  1k
@@ -42,13 +44,14 @@ Rt0    0      trim0  1k
 
 * piezo with its 2 MHz incident current
 * The carrier is on only from about 2.5 us of ramp ahead of the threshold
-* until about 7.5 us after the event falls, which holds each packet with a
-* settled envelope ahead of it and idle carrier after it.
+* until about 7.5 us after the event falls, or 16 us for an FM0 packet of
+* about 11 ring periods, which holds each packet with a settled envelope
+* ahead of it and idle carrier after it.
 Cp     piezo  0      62.75p
 Rp     piezo  0      3552
 Bwin   0      window i = 0.5m * (2 - v(window)) * (2 + tanh((v(vint) - 0.6 + {11e6 * isense}) / 5m) + tanh((v(event) - 0.9) / 50m))
 Cwin   window 0      1p
-Rwin   window 0      11meg
+Rwin   window 0      {11meg + frame * 12meg}
 Bon    carrier 0     v = 0.5 + 0.5 * tanh((v(window) - 1) / 20m)
 Bcar   0      piezo  i = v(carrier) * 10u * sin(4e6 * pi * time)
 
@@ -60,7 +63,7 @@ Xdut   vint vref addr2 addr1 addr0 tx_en frame trim3 trim2 trim1 trim0 rst_n pie
 * KLU halves the time of the matrix factor and solve, and this deck
 * runs no .noise, which KLU breaks.
 .option klu
-.save v(event) v(piezo) v(carrier)
+.save v(event) v(piezo) v(carrier) v(frame)
 .csparam supply = {vdd}
 
 .control
@@ -111,7 +114,7 @@ delete all
 stop when time > $&end_at
 resume
 
-wrdata packets.txt v(event) v(piezo) v(carrier)
+wrdata packets.txt v(event) v(piezo) v(carrier) v(frame)
 rusage all
 .endc
 .end

@@ -19,6 +19,8 @@ RELEASE_SHORT = 5e-6
 MEASURED_PERIODS = 1
 PACKET_WINDOW = 10e-6
 PACKET_LENGTH = 7e-6
+FM0_PACKET_WINDOW = 16e-6
+FM0_PACKET_LENGTH = 15e-6
 CARRIER_PERIOD = 0.5e-6
 CARRIER_SETTLE = 1.5e-6
 VREF = 0.6
@@ -29,6 +31,9 @@ SUPPLY_RUNS = ("1v62", "1v80", "1v98")
 PACKET_ADDRESSES = (1, 2, 3, 4, 5)
 PATH_BITS = (1, 1, 0, 1, 0, 1, 1, 0, 1, 0)
 PATH_SAMPLE = 0.3e-6
+FRAME_LEAD = 2.2e-6
+FRAME_SAMPLE = 0.2e-6
+FRAME_TAIL = 0.5e-6
 RUN_LOG = "run.log"
 
 # figure, line of ngspice's `rusage all`, and the type of its value
@@ -147,6 +152,21 @@ def gated_carrier(record, start):
     return np.concatenate(centres), np.concatenate(amplitude)
 
 
+def record_code(record):
+    """Code of a macro record, from its frame column where it has one."""
+    try:
+        frame = column(record, "frame")
+    except RecordError:
+        return "specification"
+    rail = float(np.max(column(record, "event")))
+    high = frame > 0.5 * rail
+    if high.all():
+        return "fm0"
+    if not high.any():
+        return "specification"
+    raise RecordError("frame changes within the record")
+
+
 def covered(times, spans):
     """Raise unless every span (start, end) lies within the amplitude samples."""
     gaps = np.diff(times) > 1.5 * CARRIER_PERIOD / 2
@@ -191,17 +211,19 @@ def convert(folder):
     current = -column(record, "i(vsrc)")
     power = time_mean(time, source * current, edges[0], edges[TX_ON_EVENTS])
 
+    code = record_code(record)
+    window = FM0_PACKET_WINDOW if code == "fm0" else PACKET_WINDOW
     times, amplitude = gated_carrier(record, RELEASE_CONVERT)
-    covered(times, [(edge, edge + PACKET_WINDOW) for edge in edges[:-1]])
+    covered(times, [(edge, edge + window) for edge in edges[:-1]])
     try:
         idle, modulated = envelope.levels(amplitude)
         drops = packets.carrier_drops(times, amplitude, (idle + modulated) / 2)
-        decoded = envelope.decode(times, amplitude)
+        decoded = envelope.decode_code(times, amplitude, code)
     except envelope.DecodeError as error:
-        print(f"note: decode failed: {error}")
+        print(f"note: {code} decode failed: {error}")
         drops, decoded = [], []
     ok = packets.packets_ok(edges[:TX_ON_EVENTS], edges[TX_ON_EVENTS:-1], decoded,
-                            drops, CONVERT_ADDRESS, PACKET_WINDOW) if decoded else 0
+                            drops, CONVERT_ADDRESS, window) if decoded else 0
 
     # every event pulse from t = 0 against the comparator's trips after release
     pulses = events_after(record, -np.inf)
@@ -277,17 +299,19 @@ def ripple(folder):
 
 def packets_bench(folder):
     record = wave.read_wrdata(folder / "packets.txt")
+    code = record_code(record)
+    length = FM0_PACKET_LENGTH if code == "fm0" else PACKET_LENGTH
     times, amplitude = gated_carrier(record, RELEASE_SHORT)
     edges = events_after(record, RELEASE_SHORT)[:len(PACKET_ADDRESSES)]
-    covered(times, [(edge, edge + PACKET_LENGTH) for edge in edges])
+    covered(times, [(edge, edge + length) for edge in edges])
     try:
         idle, modulated = envelope.levels(amplitude)
         print(f"amp_idle_mv = {idle * 1e3:.4f}")
         print(f"amp_mod_mv = {modulated * 1e3:.4f}")
         print(f"depth_pct = {envelope.depth_pct(idle, modulated):.4f}")
-        decoded = envelope.decode(times, amplitude)
+        decoded = envelope.decode_code(times, amplitude, code)
     except envelope.DecodeError as error:
-        print(f"note: decode failed: {error}")
+        print(f"note: {code} decode failed: {error}")
         decoded = []
     addresses = [packet.address for packet in decoded]
     print(f"note: addresses decoded {addresses}")
@@ -311,6 +335,60 @@ def packet_path(folder):
     print(f"note: bits after each clock rise {bits}")
     print(f"clock_edges = {len(edges)}")
     print(f"bits_ok = {right}")
+
+
+def frames(folder):
+    """Packets of the frames bench, each decoded from its own carrier window.
+
+    Each packet's address and code are read from the pins at its start. A
+    window runs from its carrier's lead ahead of the start to the next
+    carrier's lead, so that no other packet's changes enter it.
+    """
+    record = wave.read_wrdata(folder / "frames.txt")
+    time = column(record, "time")
+    start = column(record, "start")
+    ring_en = column(record, "ring_en")
+    level = 0.5 * float(np.max(start))
+    starts = frequency.rising_edges(time, start, level)
+    stops = frequency.rising_edges(time, -ring_en, -level)
+    if starts.size == 0:
+        raise RecordError("no packet start in the record")
+
+    def pin(name):
+        return (np.interp(starts + FRAME_SAMPLE, time, column(record, name)) > level).astype(int)
+
+    addresses = 4 * pin("addr2") + 2 * pin("addr1") + pin("addr0")
+    codes = ["fm0" if high else "specification" for high in pin("frame")]
+    if len(set(codes)) != 1:
+        raise RecordError(f"the codes change within the record: {codes}")
+    if list(addresses) != list(range(addresses[0], addresses[0] + addresses.size)):
+        raise RecordError(f"addresses {addresses.tolist()} at the starts do not follow in turn")
+    code = codes[0]
+
+    times, amplitude = gated_carrier(record, 0.0)
+    bounds = list(starts - FRAME_LEAD) + [time[-1]]
+    decoded = 0
+    for index, address in enumerate(addresses):
+        low, high = bounds[index], bounds[index + 1]
+        stop = stops[(stops > starts[index]) & (stops < high)]
+        if stop.size != 1:
+            raise RecordError(f"packet {index + 1}: ring_en fell {stop.size} times after its "
+                              f"start, 1 expected")
+        covered(times, [(starts[index], stop[0] + FRAME_TAIL)])
+        inside = (times >= low) & (times < high)
+        try:
+            packets = envelope.decode_code(times[inside], amplitude[inside], code)
+        except envelope.DecodeError as error:
+            print(f"note: address {address} not decoded: {error}")
+            continue
+        read = [packet.address for packet in packets]
+        if read == [address]:
+            decoded += 1
+        else:
+            print(f"note: address {address} read as {read}")
+    print(f"note: {code} packets of addresses {addresses.tolist()}")
+    print(f"packets = {addresses.size}")
+    print(f"{'fm0' if code == 'fm0' else 'specification'}_decoded = {decoded}")
 
 
 # ----------------------------------------------------------------------------
@@ -360,6 +438,7 @@ BENCHES = {
     "ripple": ripple,
     "packets": packets_bench,
     "packet_path": packet_path,
+    "frames": frames,
     "power": None,
     "cost": None,
 }
