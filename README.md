@@ -38,6 +38,7 @@ The macro subcircuit is `piatik` in circuits/piatik.spice, with the ports below 
 | vref | in | comparator threshold, 0.6 V |
 | addr2, addr1, addr0 | in | address A2 A1 A0 |
 | tx_en | in | high enables packets; sampled at each event |
+| frame | in | low selects the specification's frame, high FM0; sampled with addr at each packet's first ring edge |
 | rst_n | in | low resets the packetizer, holds the integrator discharged and sets the ring's held bias nodes from vbn |
 | piezo | inout | modulator node to the transducer |
 | event | out | one pulse per conversion; none during the power-on hold or at its release |
@@ -57,7 +58,7 @@ Each block is one subcircuit in circuits/, with the reasons for its sizes beside
 | bias | bias.spice | beta multiplier, about 100 nA a branch, with a start-up that turns off; 830 kohm of high poly in eight segments; the vbn diode is nine unit devices and the vbp diode four, for matching |
 | ring | ring.spice, layout/ring.py | three starved stages with lvt PMOS gate capacitors, NAND gating held through the clock's high phase, Schmitt trigger and clock driver; the starving sink is cut while stopped and its bias nodes are held, so a stopped ring draws leakage only; drawn (section 3.1) |
 | modulator | modulator.spice, layout/modulator.py | two-inverter driver, 7 um NMOS switch drawn as two fingers strapped on metal, Rm of 3552 ohm high poly; drawn (section 3.1) |
-| packetizer | rtl/packetizer.sv | toggle handshake between event and ring clock, five-bit frame register; 7 flip-flops and 23 gates |
+| packetizer | rtl/packetizer.sv | toggle handshake between event and ring clock, packet register for the specification's frame and FM0 (datasheet section 13.1); 10 flip-flops and 37 gates |
 | core | core.spice, layout/core.py | integrator, comparator, one-shot and bias, drawn (section 3.1) |
 | model | model/ | real-number SystemVerilog model of the converter, ring and event logic around the packetizer RTL |
 
@@ -228,6 +229,19 @@ A packet of five clock periods is the unit of cost. A tx-on period of `convert` 
 | In all | | 225 | 7,465 |
 
 The macro decks now take 72 CPU-minutes alone, and the two following stages add about 52, 124 in all. At the 1.2 times that eight runs side by side cost, and with the 115 CPU-minutes of the whole of .ci/run measured in section 6.2, the following stages would bring CI to about 178 CPU-minutes against the 180 planned, with no margin left. The cuts not taken are ending `convert` after one transmit-off period, which saves about 16% of its points (Piatik design failures, section 4, attempt 9), and a 0.5 us maximum step in `packet_path` (attempt 8).
+
+#### 6.1.3 Packet bench
+
+The `frames` bench (benches/frames.sp) drives the ring, the packetizer, the modulator and the piezo with its carrier from a start pulse, without the converter, and reads every packet from its own carrier window alone. The parameter frame selects the code, and first and packets the addresses sent in turn. Its first version sent addresses 0 to 7 in FM0 and then in the specification frame in one run. That run at tt (`signoff sim signoff/piatik.toml frames --corner tt --samples 0 -j 1`, working tree of branch wt-fm0 on 2026-12-25, alone but on a machine shared with other work) decoded 8 FM0 packets and 5 specification frames, and took 113,456 points, 50,506 rejected points, 542,877 Newton iterations and 738 s of CPU. An FM0 packet took 9,300 to 9,640 points and a specification frame 4,560 to 4,700, with the carrier running for 181 of the 229 us. A copy of one FM0 packet without the carrier's current took 9,594 points against 9,785, so the clock edges and not the carrier set the cost. Each run therefore sends two packets by default, and four runs read the eight addresses. The runs below were made in the same way.
+
+| Run | Points | Rejected | Newton iterations | CPU (s) | Decoded |
+|---|---|---|---|---|---|
+| FM0, addresses 6 and 7 (`--at first=6 --at packets=2`) | 19,040 | 8,477 | 91,121 | 138.1 | 2 of 2 |
+| specification frame, addresses 3 and 4 (`--at frame=0 --at first=3 --at packets=2`) | 9,464 | 4,129 | 44,630 | 62.3 | 1 of 2 |
+
+The two were run side by side. The FM0 packetizer also costs CPU at every point of the decks that hold it. On copies of the `packet_path` deck at tt and 1.62 V run side by side, the present netlist took 9,620 points and 56.5 s and the netlist of 7 flip-flops and 23 gates 9,474 points and 37.7 s, with the matrix load at 40.1 s against 26.6 s.
+
+The rows on the bench run four runs of two FM0 packets at tt, the same over 2 mismatch samples, and the same at four crossings at reltol 1e-5, where a run is expected to take about 2.3 times the points, about 290 to 320 s. That is about 520 s at tt, 1,040 s for the samples and 4,800 s at the crossings, some 106 CPU-minutes in all against the 12 of section 6.1.2, so the CI budget does not hold them as they stand. No crossing run of the bench has been made.
 
 ### 6.2 CI run
 

@@ -34,7 +34,7 @@ The converter core holds the integrator, the comparator, the one-shot and the bi
            |                                  |              modulator (driver, switch, Rm) --> piezo
 ```
 
-A conversion proceeds as follows. The comparator trips when vint crosses vref, the one-shot raises rst and discharges the integrator, and rst stays high for about 390 ns after the comparator falls. The rising edge of rst toggles the packetizer's request, which enables the ring. The first ring edge loads the frame {1, A2, A1, A0}, the next edges shift it out on data, and the fifth edge returns the acknowledge, which stops the ring at the end of its clock pulse.
+A conversion proceeds as follows. The comparator trips when vint crosses vref, the one-shot raises rst and discharges the integrator, and rst stays high for about 390 ns after the comparator falls. The rising edge of rst toggles the packetizer's request, which enables the ring. The first ring edge loads the frame {1, A2, A1, A0}, the next edges shift it out on data, and the fifth edge returns the acknowledge, which stops the ring at the end of its clock pulse. With frame high the same bits go out in FM0 (section 13.1), and the eleventh edge stops the ring.
 
 ## 3 Ports
 
@@ -46,6 +46,7 @@ The macro is the subcircuit `piatik` in circuits/piatik.spice, with the ports be
 | vref | in | comparator threshold, 0.6 V |
 | addr2, addr1, addr0 | in | address A2 A1 A0, sent most significant bit first |
 | tx_en | in | high enables packets, sampled at each event |
+| frame | in | low selects the specification's frame, high FM0; sampled with addr at each packet's first ring edge |
 | rst_n | in | low resets the packetizer, holds the integrator discharged and sets the ring's held bias nodes from vbn |
 | piezo | inout | modulator node to the transducer |
 | event | out | one pulse per conversion, none during the power-on hold or at its release |
@@ -237,14 +238,33 @@ A capacitor of the wrong size in circuits/integrator.spice (tests/faults/integra
 
 ## 13 Packetizer
 
-The packetizer is a toggle handshake between the event and the ring clock. request toggles on the rising edge of rst when tx_en is high and no packet is under way, and ring_en is request XOR acknowledge. The frame register and acknowledge run on the ring clock. Its self-checking testbench (tb/packetizer_tb.sv, `make logic`) drives the RTL and the mapped netlist from the model at the ends of its ranges (ring period 0.75 and 1.35 us, sensor current 1 and 5 nA), and checks every event's packet or silence while tx_en and rst_n change before, during and after packets, and every output after reset for unknown values.
+The packetizer is a toggle handshake between the event and the ring clock. request toggles on the rising edge of rst when tx_en is high and no packet is under way, and ring_en is request XOR acknowledge. The packet register and acknowledge run on the ring clock. The packetizer maps to 10 flip-flops and 37 gates. Its self-checking testbench (tb/packetizer_tb.sv, `make logic`) drives the RTL and the mapped netlist from the model at the ends of its ranges (ring period 0.75 and 1.35 us, sensor current 1 and 5 nA), and checks every event's packet or silence in both codes while tx_en, frame and rst_n change before, during and after packets, and every output after reset for unknown values. The expected FM0 levels are written out from the code's rules in the testbench, apart from the RTL.
 
-The packetizer goes through the kit's stock OpenROAD flow for sky130hd by flow/run.sh, with slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate. The ring clock is timed at 0.75 us, the shortest period it may have. The two crossings of the handshake are bounded by `set_max_delay` in flow/packetizer.sdc: a new request must reach the frame register and ring_en within 300 ns, less than the ring's 0.36 us at the least from enable to its first edge, and the acknowledge must settle within 15.9 us, the shortest event spacing (22.9 us) less the longest packet. The table below gives the results of the run of .ci/run on a clean clone of commit 91809d6 on 2026-12-25.
+The packetizer goes through the kit's stock OpenROAD flow for sky130hd by flow/run.sh, with slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate. The ring clock is timed at 0.75 us, the shortest period it may have. The two crossings of the handshake are bounded by `set_max_delay` in flow/packetizer.sdc: a new request must reach the packet register and ring_en within 300 ns, less than the ring's 0.36 us at the least from enable to its first edge, and the acknowledge must settle within 8.05 us, the shortest event spacing (22.9 us) less the longest packet, an FM0 packet of 11 periods at 1.35 us. The table below gives the results of `make flow` on the working tree of branch wt-fm0 on 2026-12-25.
 
 | Figure | Slow | Fast |
 |---|---|---|
 | Routing violations | 0 | |
-| Worst setup slack (ns) | 147.77 | 149.31 |
-| Worst hold slack (ns) | 0.135 | 0.118 |
+| Worst setup slack (ns) | 147.83 | 149.32 |
+| Worst hold slack (ns) | 0.222 | 0.123 |
 
 The flow's own `make lvs` fails as installed, so the packetizer's layout has no LVS, and none stands in for it.
+
+### 13.1 Frame codes
+
+The pin frame selects the code of a packet, and is sampled with addr at the packet's first ring edge, so a change during a packet takes effect at the next one. With frame low the packetizer sends the specification's frame, the header 1 and A2, A1, A0, one ring period each, with the switch closed for a 1. With frame high it sends the same four bits in FM0 baseband (bi-phase space), as in the tag-to-interrogator link of the EPC radio-frequency identity protocol, Class-1 Generation-2, and closes with that protocol's dummy 1. Each symbol lasts two ring periods, one half symbol each. The level changes at every symbol boundary and once more in the middle of a 0, and a high level closes the switch. The line leaves idle (data low, switch open) with the change that opens the header, and clk rise 11 returns it to idle and ends the packet, which lasts about 11 ring periods against 5.
+
+The table below gives data in each half symbol, after clk rises 1 to 10, for every address, and the level changes from idle back to idle. Addresses 0, 3, 5 and 6 leave the line high after A0, so their dummy lies at the idle level and the return to idle is the change that closes A0. Addresses 1, 2, 4 and 7 leave it low, so the dummy is sent high and the line returns to idle at its end. Every boundary of the four bits is therefore marked by a change, and the count of changes is even for every address.
+
+| Address | Header | A2 | A1 | A0 | Dummy | Changes |
+|---|---|---|---|---|---|---|
+| 0 | 11 | 01 | 01 | 01 | 00 | 8 |
+| 1 | 11 | 01 | 01 | 00 | 11 | 8 |
+| 2 | 11 | 01 | 00 | 10 | 11 | 8 |
+| 3 | 11 | 01 | 00 | 11 | 00 | 6 |
+| 4 | 11 | 00 | 10 | 10 | 11 | 8 |
+| 5 | 11 | 00 | 10 | 11 | 00 | 6 |
+| 6 | 11 | 00 | 11 | 01 | 00 | 6 |
+| 7 | 11 | 00 | 11 | 00 | 11 | 6 |
+
+A reader that sees one packet knows the ring's period only to within 0.75 to 1.35 us. In the specification's frame the packets of addresses 4, 6 and 7 (1100, 1110 and 1111) hold no run of a single bit, so their bit period cannot be found from the packet alone, and only 5 of the 8 addresses can be read that way. In FM0 every interval between changes is one or two half symbols. The reader in piatik/envelope.py fits the half symbol of each packet to its own changes within 0.72 to 1.40 us, a window under 2 to 1, so that a frame of whole symbols (address 7) cannot be read at twice its period, and then checks a change at every boundary, the header 1, the dummy 1 and idle after it. The `frames` bench drives the ring, the packetizer, the modulator and the piezo with its carrier from a start pulse and reads each packet from its own carrier window alone. Its run at tt with all sixteen packets (working tree of branch wt-fm0 on 2026-12-25) decoded all 8 addresses in FM0 and 5 of 8 in the specification's frame, which refused addresses 4, 6 and 7 for want of a single-bit run. The specification frame's count is given for reference and has no row. FM0 packets read alone are a row at tt, over mismatch samples at tt and at the four crossings where the ring's period lies nearest the ends of its window.

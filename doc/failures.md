@@ -59,6 +59,7 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 6 | model | The event gate of the model pulsed when rst_n fell, although no conversion had happened. | rst rises and armed clears at the same instant when rst_n falls, and the zero-time overlap passed the AND. | The gate keeps the cell's own delay as an inertial 100 ps, which swallows the overlap. |
 | 7 | flow | Synthesis in the stock flow would have read the ring clock's 750 ns as 750 ps. | The flow takes the first -period of the SDC as picoseconds for ABC. | ABC_CLOCK_PERIOD_IN_PS is set to 750000 in flow/config.mk. |
 | 8 | flow | The first constraint file timed the repair after the clock tree, and the final timing, with ideal clocks. | The flow reads the SDC again after the tree is built, which creates the clocks anew as ideal. | The SDC propagates its clocks once the tree is built; hold slack fell from 0.59 to 0.13 ns at slow and stays positive. |
+| 9 | packetizer mapping | With the frame pin and the FM0 encoder, ABC mapped one gate to sky130_fd_sc_hd__lpflow_isobufsrc_1, an isolation cell for power domains. | The mapping script let ABC choose from every cell of the Liberty file, while the stock flow leaves the lpflow cells out. | ABC is given `-dont_use *lpflow*`, and the packetizer maps to 10 flip-flops and 37 ordinary gates. |
 
 ## 3 Measurement
 
@@ -92,6 +93,8 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 26 | ring bench at the crossings | At reltol 1e-5 two runs stopped with "Timestep too small" at 162 us, on the branch of the en source, and ngspice then started the whole transient again at each later `resume`, so two more runs took over 20 CPU-minutes. | The second rise of en lay in the PWL that the control block had altered at the first stop, and ngspice does not step onto the corners of an altered PWL, so a 2 us step met a 0.2 ns edge. | en is a PWL of rises written in the deck less a PWL of falls that the control block alters at clk rise 5, when the steps are picoseconds, through 1 kohm: seven of eight crossing runs then passed in 35 to 161 s. |
 | 27 | ring bench at the crossings with KLU | At ss devices with passives low and reltol 1e-5 the run made no headway after the first stop, and with Sparse 1.3 it finished in 43 s. | Not found. The stopped ring holds its bias nodes on their own capacitance through off switches, and KLU may pivot badly on that matrix. | The ring bench solves with Sparse 1.3. KLU stays in the macro decks, where every run at every corner and sample finished. |
 | 28 | ring bench, mismatch sample 6 at ff and 1.98 V | The run never counted a clock rise, ran to its end, and each later `resume` started the transient again. The pause at 5.1 us, amid the ring's start, also broke off on "Too many iterations without convergence" in another sample. | With en driven through its resistor the operating point of that sample settled with clk high and no stage switching, which the bench's wait for clk to fall never passed. | A nodeset puts clk low at the operating point, and the first pauses come at 4.9 and 161.9 us, ahead of each enable: all 57 runs of the ring bench and the 8 at the crossings then gave every figure. |
+| 29 | FM0 reader tests | A lone pulse of two half symbols at 1.35 us read as 1.41 us, outside the reader's 0.72 to 1.40 us window, and the fallback fit then found 0.94 us with runs of three, so a short frame was refused as a missing change. | The carrier's envelope stretches every high line by about 0.1 us, because the piezo node recovers through about 110 ns when the switch opens, and one pulse gives the fit no opposite edge to average against. | The short frames of the tests keep at least two changes after the first, and are refused as short. A lone pulse is still refused, with another message. Whole frames read within 1% of their half symbol at both ends of the ring's window. |
+| 30 | `frames` bench | The first run's log showed "doAnalyses: Too many iterations without convergence" at its first pause, and the run was stopped by hand. | ngspice prints that line at every `stop when` pause of a transient, as a short deck with one pause and no alter also did, and then goes on. | Nothing in the deck. A run is judged by its record and by `rusage all`. |
 
 ## 4 Run time
 
@@ -111,6 +114,7 @@ Each attempt at the macro run time is listed with its result. The first three we
 | 10 | `convert` at tt without its XSPICE counter, on a copy of its run deck, with tx_en switched by a PWL at the time the counter switched it and the record ended at the same event | 30,223 points against 58,234 (48% fewer), 136,914 Newton iterations against 234,280, and 237 s of CPU against 366 s (the two not run side by side). Gain 7.00434 against 7.00427 kHz/nA, period shift 0.04488 against 0.04511%, power 1.15282 against 1.15256 uW, packets_ok 4 and event_excess 0. A tx-on period takes 5,450 points against 10,650, a tx-off period 1,660 against 3,110. `ripple` at tt in the same way, each of its two runs ended where the counter ended it: 12,381 points against 23,902 and 57,072 Newton iterations against 97,911, with the quiet frequency 21.01709 against 21.01591 kHz and the shift 0.00811 against 0.01035%. The stand-ins for the counter are fixed to these runs, so they are measures and not benches. |
 | 11 | Tolerance sets against a reference at reltol 1e-6 and chgtol 1e-18 in `packet_path` (section 4.2) | No looser set keeps every edge within 50 ps of the reference, because the ring's phase drifts. The logic converges at reltol 1e-4 and 3e-4 with chgtol 1e-16. |
 | 12 | The macro decks and the ring bench without XSPICE: each deck pauses the transient at the edges of event (or of clk in the ring bench) with `stop when` and `resume`, and alters tx_en, the address or en between analyses (applied) | `convert` at tt 30,221 points against 58,234, `linearity` 28,901 against 55,609, `supply` 17,218 against 33,272 and a ring run about 6,400 points. Every figure of `convert`, `linearity`, `supply`, `ripple` and `packets` at tt, ss and ff, and of the 8 `convert` samples at tt, was compared on the same netlists (README, section 6.1). Gain and frequencies moved by at most 0.007%, but one, the 2 nA point of `linearity` at ss, by 0.061%; the shifts by at most 0.0025 points and the deviation by at most 0.0073 points, every packet decoded, and the modulation depth fell by 0.11 to 0.13 points. |
+| 13 | The `frames` bench with all sixteen packets in one run, the carrier only around each packet, 18 and 10 us between starts, and the addresses altered between analyses | 113,456 points and 738 s of CPU at tt against the 300 s allowed a run (README, section 6.1.3). The carrier adds about 200 points to an FM0 packet of about 9,500, and the clock edges cost the rest. Each run now sends two packets of one code, 138 s at tt for two FM0 packets. |
 
 
 ### 4.1 Where a packet's points go
