@@ -6,6 +6,7 @@ Whole macro at 3 nA: gain, packet isolation, power and packets
 .include circuits/piatik.spice
 .param isense=3n
 .param frame=0
+.param code=8
 
 * supply step from zero
 Vsrc   src    0      pwl(0 0 100n {vdd})
@@ -24,13 +25,17 @@ Ra2    src    addr2  1k
 Ra1    0      addr1  1k
 Ra0    src    addr0  1k
 
-* specification frame (frame = 0) or FM0 (frame = 1), trim at its reset code 1000
+* specification frame (frame = 0) or FM0 (frame = 1), trim code from the source
 Vfrm   frms   0      {frame * vdd}
 Rfrm   frms   frame  1k
-Rt3    src    trim3  1k
-Rt2    0      trim2  1k
-Rt1    0      trim1  1k
-Rt0    0      trim0  1k
+Bt3    t3     0      v = {floor(code / 8)} * v(src)
+Bt2    t2     0      v = {floor(code / 4) - 2 * floor(code / 8)} * v(src)
+Bt1    t1     0      v = {floor(code / 2) - 2 * floor(code / 4)} * v(src)
+Bt0    t0     0      v = {code - 2 * floor(code / 2)} * v(src)
+Rt3    t3     trim3  1k
+Rt2    t2     trim2  1k
+Rt1    t1     trim1  1k
+Rt0    t0     trim0  1k
 Vrst   rsts   0      pwl(0 0 60u 0 60.005u {vdd})
 Rrst   rsts   rst_n  1k
 
