@@ -26,6 +26,7 @@ Vramp   ramp  0     pwl(0 0.58  10n 1.5  30u 1.5  30.02u 0
 +                       263u 0  264u 0.57  384u 0.63  504u 0.57  506u 0.57)  ac 1
 Rramp   ramp  vint  1k
 Xint    vint  0     vdd   0     integrator
+Xtrim   vint  vdd   0     0     0     0     trim
 Vin     vint  inp   0
 
 Xcmp    inp   inn   out   vbp   vddc  0     comparator

@@ -27,7 +27,13 @@ Xgate  rst    armed  0  0  vdd  vdd  ev  sky130_fd_sc_hd__and2_2
 Cload  vbn    0      10f
 Cload2 vbp    0      10f
 
-Xdut   vint vref rst_n rst vbn vbp vdd 0  core
+* trim at its reset code 1000
+Rt3    src    trim3  1k
+Rt2    0      trim2  1k
+Rt1    0      trim1  1k
+Rt0    0      trim0  1k
+
+Xdut   vint vref rst_n rst vbn vbp trim3 trim2 trim1 trim0 vdd 0  core
 
 .save v(vint) v(rst) i(vsrc)
 

@@ -24,7 +24,13 @@ Xarm    rst   vdd   rst_n 0 0 vdd vdd armed sky130_fd_sc_hd__dfrtn_1
 Xgate   rst   armed 0 0 vdd vdd ev sky130_fd_sc_hd__and2_2
 
 Vbias   vdd   vddb  0
-Xdut    vint  vref  rst_n rst vbn vbp vddb 0  core
+* trim at its reset code 1000
+Rt3    src    trim3  1k
+Rt2    0      trim2  1k
+Rt1    0      trim1  1k
+Rt0    0      trim0  1k
+
+Xdut    vint  vref  rst_n rst vbn vbp trim3 trim2 trim1 trim0 vddb 0  core
 
 * ring loads
 * The ring's four-unit sink, which the reset joins to vbn, as one device of

@@ -32,6 +32,7 @@ Vprobe  hold  ramp  0
 Rramp   ramp  vint  1k
 Csens   vint  0     10f
 Xint    vint  0     vdd   0     integrator
+Xtrim   vint  vdd   0     0     0     0     trim
 Vin     vint  inp   0
 
 Xcmp    inp   inn   out   vbp   vdd   0     comparator

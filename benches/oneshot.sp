@@ -21,6 +21,7 @@ Rtrig  trs    trig  1k
 * device and its loads
 Xdut   trig   rst_n rst  vbn vdd 0  oneshot
 Xint   vint   rst   vdd  0    integrator
+Xtrim  vint   vdd   0    0    0    0    trim
 Cvint  vint   0     20f
 Xload  rst    0     0    vdd  vdd  ev  sky130_fd_sc_hd__buf_2
 

@@ -5,7 +5,7 @@
 .subckt integrator vint rst vdd vss
 
 * integrating capacitor
-XC1  vint vss  sky130_fd_pr__cap_mim_m3_1  w=9.2 l=9.2                                       $ 175 fF at tt, of about 235 fF on vint with the comparator input and the extracted wiring
+XC1  vint vss  sky130_fd_pr__cap_mim_m3_1  w=7.2 l=7.2                                       $ 109 fF at tt; with the trim array's 67 fF at the reset code, the 175 fF that set the untrimmed gain
 
 * reset switch
 * One device, not a series pair: the inner node of a pair took the channel

@@ -10,7 +10,7 @@
 * storage capacitor.
 .subckt piatik isense vref addr2 addr1 addr0 tx_en frame trim3 trim2 trim1 trim0 rst_n piezo event vdda vddd vss
 
-Xcore  isense vref  rst_n  rst   vbn   vbp   vdda vss                        core
+Xcore  isense vref  rst_n  rst   vbn   vbp   trim3 trim2 trim1 trim0 vdda vss core
 Xpkt   clk    rst   tx_en  addr2 addr1 addr0 rst_n data ring_en vddd vss      packetizer
 Xring  ring_en rst_n clk  vbn   vbp   vddd  vss                            ring
 Xmod   data   piezo vddd   vss                                              modulator

@@ -37,6 +37,7 @@ Vramp   ramp  0     pwl(0 0  {s1} 0  {s2} {top}  {s2 + 20n} 0
 +                       {s5} 0.57  {s5 + 1u} 0.57  {s5 + 121u} 0.63  {s5 + 241u} 0.57)
 Rramp   ramp  vint  1k
 Xint    vint  0     vdd   0     integrator
+Xtrim   vint  vdd   0     0     0     0     trim
 
 * one-shot as the load, held in reset so that its output stays quiet
 Xone    out   0     rst   vbn   vdd   0     oneshot

@@ -20,6 +20,7 @@ Xdut   trig   rst_n rst  vbn vdd 0  oneshot
 
 * loads: reset switch, packetizer start, event qualifier and gate, wiring
 Xint   vint   rst   vdd  0    integrator
+Xtrim  vint   vdd   0    0    0    0    trim
 Cvint  vint   0     200f
 Xstart rst    vdd   rst_n  0  0  vdd  vdd  q  sky130_fd_sc_hd__dfrtp_1
 Xarm   rst    vdd   rst_n  0  0  vdd  vdd  armed  sky130_fd_sc_hd__dfrtn_1
