@@ -5,7 +5,7 @@
 .subckt integrator vint rst vdd vss
 
 * integrating capacitor
-XC1  vint vss  sky130_fd_pr__cap_mim_m3_1  w=7.2 l=7.2                                       $ 109 fF at tt; with the trim array's 67 fF at the reset code, the 175 fF that set the untrimmed gain
+XC1  vint vss  sky130_fd_pr__cap_mim_m3_1  w=6.06 l=6.06                                      $ 77 fF at tt, which with the trim array at its reset code keeps the untrimmed gain
 
 * reset switch
 * One device, not a series pair: the inner node of a pair took the channel

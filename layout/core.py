@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bias import draw_bias
-from devices import TRACK, Device, array, dummy, frame, label, mim, mos, read, rect, row, via, write
+from devices import PIN, TRACK, Device, Part, Pin, array, dummy, frame, label, mim, mos, place, read, rect, row, via, write
 
 
 # ----------------------------------------------------------------------------
@@ -29,6 +30,77 @@ def draw_integrator():
     # vss keeps a track between vint and the reset lines
     order = ["vint", "vss", "rstb", "rst", "vdd"]
     return frame("integrator", bottom, [(top, 0.0)], ["vint", "vss", "rst", "vdd"], order)
+
+
+# ----------------------------------------------------------------------------
+# Trim array: unit cells about a common centroid
+# ----------------------------------------------------------------------------
+
+# weight of the unit in each place, two rows of eight
+# The 8s lie on a checkerboard and the 4s and 2s in mirrored pairs, so that
+# the three largest weights share the array's centroid; 0 is the fixed unit.
+TRIM_PLACES = [[8, 4, 8, 2, 8, 4, 8, 1],
+               [0, 8, 4, 8, 2, 8, 4, 8]]
+SWITCH_DEPTH = 5.2          # switch's pin edge under the cell's, clear of the MIM's tab
+
+
+def trim_cell(unit, switch):
+    # switch under its MIM, the bottom plate's strip running straight down to the drain
+    part = Part(f"trim_cell_{unit.name}")
+    capacitor = mim(unit)
+    top_pin, bottom_pin = capacitor.pins
+    x0 = capacitor.bounds()[0]
+    if switch is None:
+        part.pins = place(part.cell, capacitor, 0.0, 0.0)
+        part.capacitor_left = x0
+        return part
+    device = mos(switch)
+    gate, source, drain = sorted(device.pins, key=lambda pin: pin.x)
+    assert drain.net == bottom_pin.net
+    mx = drain.x - bottom_pin.x
+    capacitor_pins = place(part.cell, capacitor, mx, 0.0)
+    switch_pins = place(part.cell, device, 0.0, -SWITCH_DEPTH)
+    for pin in switch_pins:
+        rect(part.cell, "met1", pin.x - PIN / 2, pin.y, pin.x + PIN / 2, 0.0 if pin.net != drain.net else -1.0)
+    assert min(mx + x0, 0.0) >= gate.x - 0.5 and mx + x0 > source.x + PIN
+    part.pins = [pin for pin in capacitor_pins if pin.net != drain.net]
+    part.pins += [Pin(pin.net, pin.x, 0.0) for pin in switch_pins if pin.net != drain.net]
+    part.capacitor_left = mx + x0
+    return part
+
+
+def draw_trim():
+    circuit = read("trim")
+    cells = {}
+    for device in circuit.devices.values():
+        if "cap_mim" in device.model:
+            weight = 0 if device.nodes[1] == "vss" else int(re.sub(r"[a-z]$", "", device.nodes[1][6:]))
+            switch = next((d for d in circuit.devices.values() if d.nodes[0] == device.nodes[1]), None)
+            cells.setdefault(weight, []).append((device, switch))
+    vss = circuit.ports[-1]
+    rows = []
+    for places in TRIM_PLACES:
+        parts = [trim_cell(*cells[weight].pop(0)) for weight in places]
+
+        # the fixed unit keeps its MIM where a cell's would be, so that the places keep one pitch
+        unit = next(part for part in parts if len(part.pins) == 3)
+        ux0, _, ux1, _ = unit.bounds()
+        spaced = []
+        for part in parts:
+            x0, _, x1, _ = part.bounds()
+            offset = part.capacitor_left - x0 - (unit.capacitor_left - ux0)
+            spaced += [part] if len(part.pins) == 3 else [-offset, part, ux1 - ux0 + offset - (x1 - x0)]
+        parts = spaced
+        rows.append(row("trim_row", parts, "p", vss))
+    assert not any(cells.values()), "every unit has a place"
+
+    # the upper row faces the lower one half a place along, so that no pin meets another net's
+    lower = sorted(pin.x for pin in rows[0].pins if pin.net == circuit.ports[0])
+    shift = (lower[1] - lower[0]) / 2
+
+    # vss keeps a track between vint and the switches' gates
+    preference = ["vint", "vss"] + circuit.ports[1:5]
+    return frame("trim", rows[0], [(rows[1], shift)], circuit.ports, preference)
 
 
 # ----------------------------------------------------------------------------
@@ -92,16 +164,19 @@ def draw_oneshot():
 
 SPACE = 2.0                 # between blocks, clears a MIM's bottom plate by 1.2 um
 LADDER_CLEARANCE = 1.0
-BELOW = ["isense", "vss", "vref", "trig", "vbp", "vbn", "vdd"]
+BELOW = ["isense", "vss", "vref", "trig", "vbp", "vbn", "vdd", "trim3", "trim2", "trim1", "trim0"]
 ABOVE = ["rst_n", "rst"]    # rst runs over the blocks, away from the integrating node
 # Turned half a turn, so that vint meets the comparator's input and the
 # integrator's channel lies next to the tracks below rather than over its MIM.
-TURNED = {"integrator"}
+# The trim array is turned too, so that its vint column is next to the
+# integrator's.
+TURNED = {"trim", "integrator"}
 
 
 def draw_blocks():
     # the bias's resistor ladder runs over the other blocks, so it must clear the tallest
-    blocks = {"integrator": draw_integrator(), "comparator": draw_comparator(), "oneshot": draw_oneshot()}
+    blocks = {"trim": draw_trim(), "integrator": draw_integrator(), "comparator": draw_comparator(),
+              "oneshot": draw_oneshot()}
     boxes = [block.cell.bounding_box() for block in blocks.values()]
     tallest = max(y1 - y0 for (_, y0), (_, y1) in boxes)
     blocks["bias"] = draw_bias(tallest + LADDER_CLEARANCE)
@@ -153,8 +228,8 @@ def draw_core():
 
 
 def standalone(name, path):
-    block = {"integrator": draw_integrator, "comparator": draw_comparator, "oneshot": draw_oneshot,
-             "bias": draw_bias}[name]()
+    block = {"trim": draw_trim, "integrator": draw_integrator, "comparator": draw_comparator,
+             "oneshot": draw_oneshot, "bias": draw_bias}[name]()
     for net, (x, y) in block.ports.items():
         label(block.cell, "met3", net, x, y)
     write(block.cell, path)
