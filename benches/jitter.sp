@@ -11,7 +11,7 @@ Piatik comparator: period jitter at 3 nA, estimated from .noise
 * sensor current, its period, extracted wiring on vint
 .csparam isense = 3n
 .csparam period = 48u
-.csparam wiring = 27.7f
+.csparam wiring = 43.9f
 
 * supply
 Vsrc    src   0     {vdd}

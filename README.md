@@ -38,10 +38,11 @@ The macro subcircuit is `piatik` in circuits/piatik.spice, with the ports below 
 | vref | in | comparator threshold, 0.6 V |
 | addr2, addr1, addr0 | in | address A2 A1 A0 |
 | tx_en | in | high enables packets; sampled at each event |
+| trim3, trim2, trim1, trim0 | in | gain trim code, static; 1000 is the reset code, at which the untrimmed figures are given, and the gain falls as the code rises |
 | rst_n | in | low resets the packetizer, holds the integrator discharged and sets the ring's held bias nodes from vbn |
 | piezo | inout | modulator node to the transducer |
 | event | out | one pulse per conversion; none during the power-on hold or at its release |
-| vdda | power | converter core (integrator, comparator, one-shot, bias), tied to vddd at the storage capacitor |
+| vdda | power | converter core (integrator, trim array, comparator, one-shot, bias), tied to vddd at the storage capacitor |
 | vddd | power | packet path (ring, packetizer, modulator driver, event logic) |
 | vss | ground | common to both |
 
@@ -51,7 +52,8 @@ Each block is one subcircuit in circuits/, with the reasons for its sizes beside
 
 | Block | File | Contents |
 |---|---|---|
-| integrator | integrator.spice | 9.2 x 9.2 um MIM (175 fF at tt), one reset NMOS of 0.29 um2, and a half-length dummy on the complement of rst that cancels its charge injection |
+| integrator | integrator.spice | 6.06 x 6.06 um MIM (77 fF at tt), one reset NMOS of 0.29 um2, and a half-length dummy on the complement of rst that cancels its charge injection |
+| trim | trim.spice | 15 unit MIMs of 1.75 um (7.3 fF at tt) in weights of 1, 2, 4 and 8 and one fixed unit, each with its own W 0.42, L 4 um switch from its bottom plate to vss; a step is 2.1 to 3.2% of the gain at tt |
 | comparator | comparator.spice | low-Vt PMOS pair 10/2.5 um in weak inversion, hysteresis in stage 1, common-source stage 2, output inverter |
 | oneshot | oneshot.spice | level-sensitive reset, extension timed by Iref into a 27 fF MIM, and an lvt gate on vbn that damps the step at each packet's enable |
 | bias | bias.spice | beta multiplier, about 100 nA a branch, with a start-up that turns off; 830 kohm of high poly in eight segments; the vbn diode is nine unit devices and the vbp diode four, for matching |
@@ -63,11 +65,11 @@ Each block is one subcircuit in circuits/, with the reasons for its sizes beside
 
 ### 3.1 Layout
 
-The converter core, the ring and the modulator are drawn by layout/core.py, layout/ring.py and layout/modulator.py with gdstk, on the shapes of layout/devices.py, and every device size is read from circuits/, so `make layout` follows any change of size. In the core the comparator's input pair is an interdigitated ABBA ABBA array with a dummy at each end, the rising-trip mirror is ABBA with dummies, the bias unit devices are interdigitated with dummies, and the eight resistor segments lie side by side with a dummy segment at each end. rst runs over the blocks, away from vint, and the integrator is turned so that vint's column to the comparator is short. In the ring the stage current sources and the starving diode form one array with a dummy at each end, the sink's unit copies share one diffusion, and the three stage capacitors share one diffusion with a dummy at each end in their own well. The ring's bias tracks lie next to vss, away from clk and the enable nets. The modulator's switch is two fingers whose source and drain are strapped on metal with three contact columns a strip, and Rm is one high-poly body with three contacts in each head. Every row has its well or substrate taps.
+The converter core, the ring and the modulator are drawn by layout/core.py, layout/ring.py and layout/modulator.py with gdstk, on the shapes of layout/devices.py, and every device size is read from circuits/, so `make layout` follows any change of size. In the core the comparator's input pair is an interdigitated ABBA ABBA array with a dummy at each end, the rising-trip mirror is ABBA with dummies, the bias unit devices are interdigitated with dummies, and the eight resistor segments lie side by side with a dummy segment at each end. rst runs over the blocks, away from vint, and the integrator is turned so that vint's column to the comparator is short. The trim array lies between the bias and the integrator, turned as the integrator is, so that its vint column meets the integrator's. Its units are two rows of eight cells, each a MIM over its own switch, with the 8s on a checkerboard and the 4s and 2s in mirrored pairs about the array's centre, and the fixed unit in the sixteenth place. In the ring the stage current sources and the starving diode form one array with a dummy at each end, the sink's unit copies share one diffusion, and the three stage capacitors share one diffusion with a dummy at each end in their own well. The ring's bias tracks lie next to vss, away from clk and the enable nets. The modulator's switch is two fingers whose source and drain are strapped on metal with three contact columns a strip, and Rm is one high-poly body with three contacts in each head. Every row has its well or substrate taps.
 
 `make layout` also writes the core's extracted netlist less the MIM plate coupling that Magic counts beside the kit's own model (piatik/extraction.py, doc/failures.md section 5), and every configuration simulates that netlist through signoff's `extracted` key.
 
-Each drawn block has a configuration of its own, in which it passes Magic's and KLayout's DRC and netgen's LVS, and a planted layout fault that LVS must catch. The table below gives each block's size from the run of section 6.2. The core grew from 180.8 x 33.7 um with the 0.55 pF gate on vbn in the one-shot's row.
+Each drawn block has a configuration of its own, in which it passes Magic's and KLayout's DRC and netgen's LVS, and a planted layout fault that LVS must catch. The table below gives each block's size from the run of section 6.2. The core grew from 180.8 x 33.7 um with the 0.55 pF gate on vbn in the one-shot's row, and the trim array makes it 249.4 x 37.4 um (9,289 um2, `signoff run signoff/core.toml` on the working tree of branch wt-trim, 2026-12-25).
 
 | Block | Configuration | Size (um) | Area (um2) | Rows on the extracted block | Planted fault |
 |---|---|---|---|---|---|

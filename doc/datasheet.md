@@ -46,10 +46,11 @@ The macro is the subcircuit `piatik` in circuits/piatik.spice, with the ports be
 | vref | in | comparator threshold, 0.6 V |
 | addr2, addr1, addr0 | in | address A2 A1 A0, sent most significant bit first |
 | tx_en | in | high enables packets, sampled at each event |
+| trim3, trim2, trim1, trim0 | in | gain trim code, static; 1000 is the reset code, at which the untrimmed figures are given, and the gain falls as the code rises |
 | rst_n | in | low resets the packetizer, holds the integrator discharged and sets the ring's held bias nodes from vbn |
 | piezo | inout | modulator node to the transducer |
 | event | out | one pulse per conversion, none during the power-on hold or at its release |
-| vdda | power | converter core (integrator, comparator, one-shot, bias), tied to vddd at the storage capacitor |
+| vdda | power | converter core (integrator, trim array, comparator, one-shot, bias), tied to vddd at the storage capacitor |
 | vddd | power | packet path (ring, packetizer, modulator driver, event logic) |
 | vss | ground | common to both |
 
@@ -151,6 +152,27 @@ The piezo node through one packet of address 5 at tt and 1 nA is shown below, wi
 The rail and the bias reference current after a source step from zero are shown below.
 
 ![Bias start-up](bias_startup.png)
+
+The gain at 3 nA of the extracted core alone at each trim code is given in the next table, from the `core` bench with `table = 1` (`signoff sim signoff/core.toml core --at table=1`, and signoff/crossings.toml at the two crossings that bound the untrimmed gain, on the working tree of branch wt-trim, 2026-12-25). Each code runs one period from a reset, so code 1000 reads within 0.22% of the bench's two-period figure. The gain falls at every step, by 2.14 to 3.21% at tt, 2.50 to 3.97% at ss and 1.72 to 2.30% at ff, the largest at code 0. At ss_passives_low the highest code gives 7.203 kHz/nA, so 7.0 kHz/nA within 2% is not reached there.
+
+| Code | tt | ss | ff | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| 0000 | 8.858 | 8.851 | 8.217 | 10.431 | 7.259 |
+| 0001 | 8.578 | 8.499 | 8.030 | 10.129 | 7.021 |
+| 0010 | 8.303 | 8.165 | 7.845 | 9.829 | 6.793 |
+| 0011 | 8.059 | 7.867 | 7.674 | 9.565 | 6.585 |
+| 0100 | 7.810 | 7.576 | 7.507 | 9.289 | 6.383 |
+| 0101 | 7.594 | 7.319 | 7.348 | 9.053 | 6.200 |
+| 0110 | 7.384 | 7.073 | 7.193 | 8.820 | 6.022 |
+| 0111 | 7.191 | 6.848 | 7.049 | 8.607 | 5.858 |
+| 1000 | 6.988 | 6.629 | 6.910 | 8.382 | 5.700 |
+| 1001 | 6.817 | 6.434 | 6.774 | 8.192 | 5.554 |
+| 1010 | 6.652 | 6.247 | 6.647 | 8.007 | 5.415 |
+| 1011 | 6.496 | 6.074 | 6.524 | 7.833 | 5.284 |
+| 1100 | 6.345 | 5.907 | 6.412 | 7.663 | 5.159 |
+| 1101 | 6.204 | 5.752 | 6.295 | 7.504 | 5.040 |
+| 1110 | 6.067 | 5.603 | 6.186 | 7.349 | 4.925 |
+| 1111 | 5.938 | 5.463 | 6.080 | 7.203 | 4.816 |
 
 ## 7 Linearity
 

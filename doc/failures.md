@@ -44,6 +44,11 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 36 | modulator | switch_ron_drawn was 168.6 ohm at ss with four fingers of 1.75 um and one contact column each, against 120.8 ohm on the schematic. | Magic's rc extraction charges about 185 ohm for each n-diffusion licon, and the narrow strips held five licons each. | Two fingers of 3.5 um with three contact columns a strip: 151.2 ohm. |
 | 37 | modulator | KLayout's DRC found 27 mcon spacing errors (ct.2) in the switch. | Two contact columns at the licon pitch of 0.34 um put the mcons 0.17 um apart, under the 0.19 um rule. | The licon columns stay at 0.34 um under one li strip, and the mcons are spread over the strip at their own pitch. |
 | 38 | oneshot, comparator | With packets enabled the conversion ran 23 ns long at tt and 47 ns at ff (`convert`, steady period shift 0.049% and 0.096%), while the reset ran 11 to 12 ns short. | At each enable the ring's held sink gate joins vbn, and vbn was still 1.1 to 1.6 mV high, and vdd less vbp 1.0 to 1.6 mV high, when the reset released vint 0.43 to 0.53 us later. The one-shot's extension ran short, and the comparator's tail stood 1.0 to 1.2 mV higher over vint. As the bias settled over the ramp, the tail fell back and drew about 0.16 fC from vint through the input pair's gate capacitance. | An lvt NMOS gate of W 16, L 5 um (0.55 pF, two fingers) from vbn to vss in the one-shot: steady shift 0.0221% at tt, 0.0105% at ss and 0.0438% at ff (section 7, attempt 6). Twice that gate gave 0.027% at ff but slowed the bias start-up inside the core to 25.6 us at ss, against 20 us. |
+| 39 | trim | With one switch a weight and the bottom plates joined on met2 tracks through the array's channel, the extracted plates carried 3.7, 6.5, 11.7 and 16.9 fF for the 1, 2, 4 and 8 weights, so the 7 to 8 step was estimated at 1.75 times the others. | A floating plate leaves its wiring on vint in series with the unit, and the tracks of the four weights were of about the same length, not in proportion to the weights. | Each unit has its own switch under its MIM, joined to the plate by a straight met1 strip, so every unit carries 1.15 to 1.20 fF (extracted) and each weight is whole unit cells. |
+| 40 | trim bench | In the first 16-code table the steps into codes 4, 8 and 12 at ff fell by 1.2, -0.1 and 0.9%, against 2 to 3% for the others. | The code was switched within 5 ns inside a reset. A switch cut off that fast left half its channel charge on its floating plate, which then drifted back through the next ramp and lengthened that period. | The pins move over 200 ns: 1.72 to 2.30% at every step at ff. |
+| 41 | leakage bench | The first ramp run gave 26.8 pA for the array at ff and 35.3 pA with reset_leakage, against 30. | The replica switch's current also held the charging current of its own drain capacitance (0.34 fF at 3.8 kV/s up the ramp, 1.3 pA) and the solver's gmin, neither of which is leakage. | A second replica with its gate at -0.5 V carries the same two currents, and the difference is the channel's: 8.46 pA at ff, 12.1 pA with reset_leakage. |
+| 42 | leakage bench | With the trim at its reset code, reset_leakage at ff rose from 3.69 to 8.41 pA. | The seven off units' plates were lifted about 0.28 V when the reset released vint at 5 us, and their switches then leak for seconds, which read as DC current from vint. | The held run sets code 1111, so that no plate floats (3.69 pA at ff), and the off switches are judged on the ramp (array_leakage). |
+| 43 | trim | The array does not cover the crossings with steps of at most 4% at every corner. The step at code 0 is 3.97% at ss and 2.30% at ff, and code 15 at ss_passives_low gives 7.20 kHz/nA, 2.9% above 7.0. Open. | The unit of 1.75 um has 18% of its capacitance at tt in the perimeter term, which runs from 0.03 to 0.35 fF/um over the capacitor corners, so it spans 5.8 to 8.6 fF while about 85 fF of wiring and comparator input on vint do not follow the corner. The step follows the unit, and it is largest at low codes, where vint carries least. Any unit large enough for the range at passives low exceeds 4% at ss. The same share moves the untrimmed gain from 6.711 to 6.637 kHz/nA at ss and from 6.876 to 6.906 at ff. | Units of 1.75 um keep 4% at ss by 0.03%. A unit that follows the corner as vint's total does, or a finer step where vint carries least, is needed (pending). |
 
 ## 2 Logic and mapping
 
