@@ -31,9 +31,18 @@ class ModelError(RuntimeError):
 # ngspice runs
 # ----------------------------------------------------------------------------
 
+def flat_probes(text, netlist_text):
+    """Inner nets probed as x1.x2.n, named x1.x2_n where the netlist holds x2's nets flat."""
+    def name(match):
+        flat = f"{match.group(2)}_{match.group(3)}"
+        found = re.search(rf"(?<![\w.]){re.escape(flat)}(?![\w.])", netlist_text, re.IGNORECASE)
+        return f"{match.group(1)}.{flat}" if found else match.group(0)
+    return re.sub(r"(?<![\w.])(x\w*)\.(x\w*)\.(\w+)", name, text, flags=re.IGNORECASE)
+
+
 def compose(deck, folder, header, netlist, parameters):
     """The deck with the run's models and cells in place of its own includes."""
-    lines = deck.read_text().splitlines()
+    lines = flat_probes(deck.read_text(), Path(netlist).read_text()).splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include circuits/")]
     cells = Path(os.environ["PDK_ROOT"]) / STANDARD_CELLS
     head = [lines[0], f".include {header}", f".include {netlist}", f".include {cells}"]

@@ -69,3 +69,15 @@ def test_model_period_follows_its_equation(tmp_path):
 def test_model_without_parameters_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.run_model(tmp_path, [3e-9])
+
+
+def test_probe_named_as_the_flat_netlist_names_it():
+    netlist = "X3 isense xtrim_bottom1 sky130_fd_pr__cap_mim_m3_1 l=1.75 w=1.75\n"
+    text = "Ecopy drain 0 xdut.xtrim.bottom1 0 1\n.save v(xdut.xtrim.bottom1)\n"
+    assert model.flat_probes(text, netlist) == "Ecopy drain 0 xdut.xtrim_bottom1 0 1\n.save v(xdut.xtrim_bottom1)\n"
+
+
+def test_probe_kept_where_the_netlist_is_hierarchical():
+    netlist = ".subckt trim vint trim3 trim2 trim1 trim0 vss\nXU1 vint bottom1 sky130_fd_pr__cap_mim_m3_1\n"
+    text = "meas tran low min v(xdut.xtrim.bottom1)\n"
+    assert model.flat_probes(text, netlist) == text

@@ -231,6 +231,8 @@ A packet of five clock periods is the unit of cost. A tx-on period of `convert` 
 
 The macro decks now take 72 CPU-minutes alone, and the two following stages add about 52, 124 in all. At the 1.2 times that eight runs side by side cost, and with the 115 CPU-minutes of the whole of .ci/run measured in section 6.2, the following stages would bring CI to about 178 CPU-minutes against the 180 planned, with no margin left. The cuts not taken are ending `convert` after one transmit-off period, which saves about 16% of its points (Piatik design failures, section 4, attempt 9), and a 0.5 us maximum step in `packet_path` (attempt 8).
 
+The trim array's rows add to signoff/core.toml 90 runs of the `core` bench at the reset code (30 mismatch samples at each corner, 8.1 s alone at tt) and three 16-code tables (23.7 s alone at tt, 19.1 s at ff), about 800 CPU-s in all, which the budget above does not hold. The leakage bench with its ramp takes 6.0 s alone at ff. These times come from `signoff sim` runs at one job on the working tree of branch wt-trim, 2026-12-25, while other users' runs shared the machine.
+
 ### 6.2 CI run
 
 The run of .ci/run on a clean clone of commit 5ceb04f, with an empty HOME, took 1063 s of wall time on 8 cores on 2026-12-25, under `/usr/bin/time`, which gave 6,836 s of user time and 70 s of system time, 115.1 CPU-minutes in all, against 224 to 268 at commit 713a0b8 and the 150 aimed for. signoff/core.toml, signoff/crossings.toml, signoff/modulator.toml and signoff/ring.toml each ended in SIGNOFF PASS, and signoff/piatik.toml in SIGNOFF OPEN with ring_period_margin as its only failing row, which stands in signoff/pending. `make test` gave 154 passed, and .ci/run exited 0. The table below gives each deck's CPU in that run as its post or `rusage` reports it, with eight runs sharing the machine, which makes a macro run about 1.2 times slower than alone.
