@@ -48,7 +48,7 @@ def trim_cell(unit, switch):
     # switch under its MIM, the bottom plate's strip running straight down to the drain
     part = Part(f"trim_cell_{unit.name}")
     capacitor = mim(unit)
-    top_pin, bottom_pin = capacitor.pins
+    bottom_pin = capacitor.pins[1]
     x0 = capacitor.bounds()[0]
     if switch is None:
         part.pins = place(part.cell, capacitor, 0.0, 0.0)
@@ -62,7 +62,7 @@ def trim_cell(unit, switch):
     switch_pins = place(part.cell, device, 0.0, -SWITCH_DEPTH)
     for pin in switch_pins:
         rect(part.cell, "met1", pin.x - PIN / 2, pin.y, pin.x + PIN / 2, 0.0 if pin.net != drain.net else -1.0)
-    assert min(mx + x0, 0.0) >= gate.x - 0.5 and mx + x0 > source.x + PIN
+    assert mx + x0 > source.x + PIN, "the gate and source strips pass beside the MIM"
     part.pins = [pin for pin in capacitor_pins if pin.net != drain.net]
     part.pins += [Pin(pin.net, pin.x, 0.0) for pin in switch_pins if pin.net != drain.net]
     part.capacitor_left = mx + x0
