@@ -11,7 +11,7 @@ Piatik comparator: period jitter at 3 nA, estimated from .noise
 * sensor current, its period, extracted wiring on vint
 .csparam isense = 3n
 .csparam period = 48u
-.csparam wiring = 27.7f
+.csparam wiring = 43.9f
 
 * supply
 Vsrc    src   0     {vdd}
@@ -32,6 +32,7 @@ Vprobe  hold  ramp  0
 Rramp   ramp  vint  1k
 Csens   vint  0     10f
 Xint    vint  0     vdd   0     integrator
+Xtrim   vint  vdd   0     0     0     0     trim
 Vin     vint  inp   0
 
 Xcmp    inp   inn   out   vbp   vdd   0     comparator

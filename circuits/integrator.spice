@@ -5,7 +5,7 @@
 .subckt integrator vint rst vdd vss
 
 * integrating capacitor
-XC1  vint vss  sky130_fd_pr__cap_mim_m3_1  w=9.2 l=9.2                                       $ 175 fF at tt, of about 235 fF on vint with the comparator input and the extracted wiring
+XC1  vint vss  sky130_fd_pr__cap_mim_m3_1  w=6.06 l=6.06                                      $ 77 fF at tt, which with the trim array at its reset code keeps the untrimmed gain
 
 * reset switch
 * One device, not a series pair: the inner node of a pair took the channel
