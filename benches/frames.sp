@@ -16,12 +16,12 @@ Cstore vdd    0      1n
 
 * A packet every 18 us in FM0 or 10 us in the specification frame from
 * 5 us, addresses first to first + packets - 1 in turn, all in the code
-* that frame selects. An FM0 packet costs about a minute of CPU at tt and
-* twice that at the crossings' tolerances, so a run sends two packets by
-* default and stays within 5 CPU-minutes. Each spacing holds the packet at a 1.35 us ring,
-* 1.5 us of carrier after ring_en falls and the 2.2 us lead of the next
-* carrier, and the stopped path between packets costs few points.
-.param frame=1 first=0 packets=2
+* that frame selects. An FM0 packet costs about a minute of CPU at tt, so a
+* run sends four packets and stays within 5 CPU-minutes. Each spacing
+* holds the packet at a 1.35 us ring, 1.5 us of carrier after ring_en falls
+* and the 2.2 us lead of the next carrier, and the stopped path between
+* packets costs few points.
+.param frame=1 first=0 packets=4
 .param spacing={10u + 8u * frame}
 Vrst   rsts   0      pwl(0 0 2u 0 2.005u {vdd})
 Rrst   rsts   rst_n  1k
