@@ -50,13 +50,13 @@ Xdut   vint vref rst_n rst vbn vbp trim3 trim2 trim1 trim0 vdd 0  core
 .control
 set num_threads=1
 
-* two periods after the first full one, as in the core bench
+* the second full period after release
 * The run pauses at the edges of rst after the power-on hold and ends 20 ns
-* after the fourth rise, so that its length follows the code's period.
+* after the third rise, so that its length follows the code's period.
 stop when time > 6u
 tran 10n 1m 0 0.2u
 let rises = 0
-while rises < 3
+while rises < 2
   delete all
   stop when v(rst) > 0.9
   resume
@@ -76,9 +76,9 @@ resume
 meas tran rail avg v(vdd) from=2u to=4u
 let half = 0.5 * rail
 meas tran e2 when v(rst)=$&half rise=2
-meas tran e4 when v(rst)=$&half rise=4
-let period_us = (e4 - e2) / 2 * 1e6
-let gain_khz_per_na = 1 / ((e4 - e2) / 2) / 3e-9 * 1e-12
+meas tran e3 when v(rst)=$&half rise=3
+let period_us = (e3 - e2) * 1e6
+let gain_khz_per_na = 1 / (e3 - e2) / 3e-9 * 1e-12
 echo "period_us = $&period_us"
 echo "gain_khz_per_na = $&gain_khz_per_na"
 rusage all
