@@ -21,7 +21,7 @@ DRIFT_TEMPS = (0.0, 70.0)
 
 # Gain falls by about this fraction of the reset code's gain a code, from the
 # core bench's table at tt. It only picks the first code to simulate.
-STEP = 0.03
+STEP = 0.026
 
 
 # ----------------------------------------------------------------------------
