@@ -72,6 +72,7 @@ Xdut   vint vref addr2 addr1 addr0 tx_en frame trim3 trim2 trim1 trim0 rst_n pie
 .option klu
 .save v(event) v(piezo) v(tx_en) v(src) i(vsrc) v(vint) v(carrier) v(frame)
 .csparam supply = {vdd}
+.csparam current = {isense}
 
 .control
 
@@ -115,6 +116,8 @@ resume
 
 set wr_singlescale
 set wr_vecnames
+let current_na = current * 1e9
+echo "current_na = $&current_na"
 wrdata convert.txt v(event) v(piezo) v(tx_en) v(src) i(vsrc) v(vint) v(carrier) v(frame)
 rusage all
 .endc

@@ -1,4 +1,4 @@
-Gated ring clocking two packets into six flip-flop clock pins
+Gated ring clocking two packets into nine flip-flop clock pins
 * ----------------------------------------------------------------------------
 * ring.sp   Ring period, start, stop and held bias over two packets
 * ----------------------------------------------------------------------------
@@ -13,7 +13,7 @@ Vload  vdd    vload  0
 Xbias  vbn    vbp    vdd    0      bias
 Xdut   en     rst_n  clk    vbn    vbp    vring  0      ring
 
-* packetizer load: six clock pins and wiring
+* packetizer load: nine clock pins and wiring
 Vrst   rs     0      pwl(0 0 1u 0 1.005u {vdd})
 Rrst   rs     rst_n  1k
 Xff1   clk    0      rst_n  0      0      vload  vload  q1     sky130_fd_sc_hd__dfrtp_1
@@ -22,6 +22,9 @@ Xff3   clk    0      rst_n  0      0      vload  vload  q3     sky130_fd_sc_hd__
 Xff4   clk    0      rst_n  0      0      vload  vload  q4     sky130_fd_sc_hd__dfrtp_1
 Xff5   clk    0      rst_n  0      0      vload  vload  q5     sky130_fd_sc_hd__dfrtp_1
 Xff6   clk    0      rst_n  0      0      vload  vload  q6     sky130_fd_sc_hd__dfrtp_1
+Xff7   clk    0      rst_n  0      0      vload  vload  q7     sky130_fd_sc_hd__dfrtp_1
+Xff8   clk    0      rst_n  0      0      vload  vload  q8     sky130_fd_sc_hd__dfrtp_1
+Xff9   clk    0      rst_n  0      0      vload  vload  q9     sky130_fd_sc_hd__dfrtp_1
 Cwire  clk    0      8f
 
 * ----------------------------------------------------------------------------

@@ -12,7 +12,6 @@ import numpy as np
 
 from piatik import envelope, frequency, packets, wave
 
-CONVERT_CURRENT = 3e-9
 CONVERT_ADDRESS = 5
 RELEASE_CONVERT = 60e-6
 RELEASE_SHORT = 5e-6
@@ -181,7 +180,16 @@ def covered(times, spans):
 # Benches
 # ----------------------------------------------------------------------------
 
+def printed(folder, name):
+    """A figure that the deck itself printed in its log."""
+    match = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", (folder / RUN_LOG).read_text(), re.MULTILINE)
+    if not match:
+        raise RecordError(f"the deck printed no {name}")
+    return float(match.group(1))
+
+
 def convert(folder):
+    sensor = printed(folder, "current_na") * 1e-9
     record = wave.read_wrdata(folder / "convert.txt")
     time = column(record, "time")
     edges = events_after(record, RELEASE_CONVERT)
@@ -232,7 +240,7 @@ def convert(folder):
 
     print(f"period_on_us = {period_on * 1e6:.5f}")
     print(f"period_off_us = {period_off * 1e6:.5f}")
-    print(f"gain_khz_per_na = {1.0 / period_on / CONVERT_CURRENT * 1e-12:.5f}")
+    print(f"gain_khz_per_na = {1.0 / period_on / sensor * 1e-12:.5f}")
     print(f"period_shift_pct = {abs(period_on - period_off) / period_off * 100:.5f}")
     print(f"period_on_steady_us = {period_on_steady * 1e6:.5f}")
     print(f"period_shift_steady_pct = "

@@ -159,16 +159,50 @@ def bench():
     print(f"simulations = {core.runs}")
 
 
-def main(arguments):
-    if arguments[1:] != ["bench"]:
-        print("usage: python3 -m piatik.trim bench", file=sys.stderr)
-        return 2
+# ----------------------------------------------------------------------------
+# Trimmed code in the whole macro against the search
+# ----------------------------------------------------------------------------
+
+MACRO_CODE = 9
+MACRO_LIMIT_PCT = 2.0
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def figures_in(path):
     try:
-        bench()
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {path} ({error.strerror})") from None
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def compare(spec):
+    """Gain of convert at MACRO_CODE at tt against the search's figure for that code."""
+    search = figures_in(Path(spec) / "trim" / "tt" / "command.log")
+    name = f"gain_code{MACRO_CODE}_khz_per_na"
+    if name not in search:
+        raise ModelError(f"the search at tt did not simulate code {MACRO_CODE}")
+    macro = figures_in(Path(spec) / "convert" / f"tt_code_{MACRO_CODE:.1f}" / "post.log")
+    if "gain_khz_per_na" not in macro:
+        raise ModelError(f"convert at code {MACRO_CODE} printed no gain")
+    error = (macro["gain_khz_per_na"] - search[name]) / search[name] * 100
+    print(f"code {MACRO_CODE} at tt: macro {macro['gain_khz_per_na']:.5f}, "
+          f"core alone {search[name]:.5f} kHz/nA, {error:+.3f}% (limit {MACRO_LIMIT_PCT:g}%)")
+    return abs(error) <= MACRO_LIMIT_PCT
+
+
+def main(arguments):
+    try:
+        if arguments[1:] == ["bench"]:
+            bench()
+            return 0
+        if len(arguments) == 3 and arguments[1] == "compare":
+            return 0 if compare(arguments[2]) else 1
     except (ModelError, KeyError) as failure:
-        print(f"trim search failed: {failure}", file=sys.stderr)
+        print(f"trim: {failure}", file=sys.stderr)
         return 1
-    return 0
+    print("usage: python3 -m piatik.trim bench | compare SPEC", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":

@@ -91,6 +91,13 @@ def test_trim_ends_missing_run_fails(tmp_path, capsys, monkeypatch):
     assert post.main(["trim_ends"]) == 1
 
 
+def test_convert_without_its_current_fails(tmp_path, monkeypatch):
+    convert_record(tmp_path / "convert.txt", 47.619e-6, 47.619e-6)
+    (tmp_path / post.RUN_LOG).write_text(RUSAGE.read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["convert"]) == 1
+
+
 def test_ripple_shift_known_answer(tmp_path, capsys, monkeypatch):
     write_events(tmp_path / "ripple_off.txt", 1.0 / 21.0e3)
     write_events(tmp_path / "ripple_on.txt", 1.0 / 21.021e3)
@@ -168,6 +175,7 @@ def convert_record(path, on_period, off_period, stray_packet=False, stray_event=
                                vint, gate))
     path.write_text(table(["time", "v(event)", "v(piezo)", "v(tx_en)", "v(src)", "i(vsrc)",
                            "v(vint)", "v(carrier)"], rows))
+    (path.parent / post.RUN_LOG).write_text(RUSAGE.read_text() + "current_na = 3\n")
 
 
 def test_convert_known_answer(tmp_path, capsys, monkeypatch):
@@ -233,9 +241,9 @@ def test_convert_vint_short_of_vref_fails(tmp_path, capsys, monkeypatch):
 
 
 def test_convert_carrier_off_in_a_packet_window_fails(tmp_path, monkeypatch):
-    # the carrier stops 2 us into the window of the sixth event, a tx-off one
+    # the carrier stops 2 us into the window of the fifth event, the tx-off one
     convert_record(tmp_path / "convert.txt", 47.619e-6, 47.619e-6,
-                   carrier_gap=(100e-6 + 5 * 47.619e-6 + 2e-6, 100e-6 + 5 * 47.619e-6 + 20e-6))
+                   carrier_gap=(100e-6 + 4 * 47.619e-6 + 2e-6, 100e-6 + 4 * 47.619e-6 + 20e-6))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["convert"]) == 1
 

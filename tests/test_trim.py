@@ -78,3 +78,25 @@ def test_header_conditions_replaced(tmp_path):
     written = trim.header_at(header, tmp_path, 27, 1.8)
     assert trim.corner_conditions(written) == (27.0, 1.8)
     assert ".option seed=3" in written.read_text()
+
+
+def write_runs(spec, search, macro):
+    (spec / "trim" / "tt").mkdir(parents=True)
+    (spec / "trim" / "tt" / "command.log").write_text(search)
+    folder = spec / "convert" / f"tt_code_{trim.MACRO_CODE:.1f}"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(macro)
+
+
+def test_macro_within_two_percent_of_the_search(tmp_path):
+    write_runs(tmp_path, "gain_code9_khz_per_na = 6.8676\n", "gain_khz_per_na = 6.95\n")
+    assert trim.compare(tmp_path)
+    write_runs(tmp_path / "far", "gain_code9_khz_per_na = 6.8676\n", "gain_khz_per_na = 7.1\n")
+    assert not trim.compare(tmp_path / "far")
+
+
+def test_compare_without_the_code_fails(tmp_path):
+    write_runs(tmp_path, "gain_code8_khz_per_na = 7.04\n", "gain_khz_per_na = 6.95\n")
+    with pytest.raises(trim.ModelError):
+        trim.compare(tmp_path)
+    assert trim.main(["trim", "compare", str(tmp_path / "missing")]) == 1
