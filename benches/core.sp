@@ -46,7 +46,27 @@ Xdut   vint vref rst_n rst vbn vbp trim3 trim2 trim1 trim0 vdd 0  core
 if table = 0
 
 * reset code
-tran 10n 260u 0 0.2u
+* The run pauses at the edges of rst after the power-on hold and ends
+* 20 ns after the fourth conversion's rise.
+stop when time > 6u
+tran 10n 400u 0 0.2u
+let rises = 0
+while rises < 3
+  delete all
+  stop when v(rst) > 0.9
+  resume
+  delete all
+  stop when v(rst) < 0.9
+  resume
+  let rises = rises + 1
+end
+delete all
+stop when v(rst) > 0.9
+resume
+let end_at = time[length(time) - 1] + 20e-9
+delete all
+stop when time > $&end_at
+resume
 meas tran e1 when v(rst)=0.9 rise=1
 meas tran e2 when v(rst)=0.9 rise=2
 meas tran e4 when v(rst)=0.9 rise=4
