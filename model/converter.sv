@@ -6,6 +6,7 @@
 
 module converter #(
     parameter real CAPACITANCE   = 229e-15,
+    parameter real TRIM_STEP     = 6.15e-15,
     parameter real START_LEVEL   = -4.4e-3,
     parameter real TRIP_LEVEL    = 0.5975,
     parameter real HYSTERESIS    = 12.2e-3,
@@ -18,9 +19,10 @@ module converter #(
     parameter real EXTENSION     = 386e-9,
     parameter real LEAKAGE       = 0.63e-12
 ) (
-    input  real  current,
-    input  logic rst_n,
-    output logic rst
+    input  real        current,
+    input  logic [3:0] trim,
+    input  logic       rst_n,
+    output logic       rst
 );
 
     // The step only refreshes vint for probing and finds the crossing, whose
@@ -31,6 +33,9 @@ module converter #(
     // comparator delay, A + B / slope through the two measured points
     localparam real DELAY_B = (DELAY_SLOW - DELAY_FAST) / (1.0 / SLOPE_SLOW - 1.0 / SLOPE_FAST);
     localparam real DELAY_A = DELAY_FAST - DELAY_B / SLOPE_FAST;
+
+    // trim code at which CAPACITANCE is measured
+    localparam int RESET_CODE = 8;
 
     real  vint    = START_LEVEL;
     real  slope   = 0.0;
@@ -44,14 +49,18 @@ module converter #(
         return DELAY_A + DELAY_B / ramp;
     endfunction
 
+    function automatic real capacitance(input logic [3:0] code);
+        return CAPACITANCE + (real'(code) - RESET_CODE) * TRIM_STEP;
+    endfunction
+
     // ------------------------------------------------------------------------
     // Integrator
     // ------------------------------------------------------------------------
 
-    // CAPACITANCE dvint/dt = current - LEAKAGE, or vint = START_LEVEL while
-    // rst is high. slope and held stand for the interval since updated, and
-    // every change of current or rst ends an interval, which keeps the ramp
-    // exact between steps.
+    // capacitance(trim) dvint/dt = current - LEAKAGE, or vint = START_LEVEL
+    // while rst is high. slope and held stand for the interval since updated,
+    // and every change of current, trim or rst ends an interval, which keeps
+    // the ramp exact between steps.
     task automatic advance();
         real now      = $realtime;
         real previous = vint;
@@ -73,13 +82,13 @@ module converter #(
         held = (rst !== 1'b0);
         if (held)
             vint = START_LEVEL;
-        slope   = (current - LEAKAGE) / CAPACITANCE;
+        slope   = (current - LEAKAGE) / capacitance(trim);
         updated = now;
     endtask
 
     always #(STEP) advance();
 
-    always @(rst or current) advance();
+    always @(rst or current or trim) advance();
 
     // ------------------------------------------------------------------------
     // Comparator

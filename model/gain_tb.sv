@@ -8,12 +8,15 @@ module gain_tb;
 
 `include "model_parameters.svh"
 
-    localparam int  PERIODS = 2;
-    localparam real HOLD    = 1e-6;
-    localparam real TIMEOUT = 20e-3;
+    localparam int  PERIODS    = 2;
+    localparam real HOLD       = 1e-6;
+    localparam real TIMEOUT    = 20e-3;
+    localparam int  RESET_CODE = 8;
 
     real        current = 0.0;
     int         points  = 0;
+    int         code    = RESET_CODE;
+    logic [3:0] trim;
     logic       rst_n;
     logic       rst;
     logic       event_out;
@@ -23,6 +26,7 @@ module gain_tb;
 
     piatik_model #(
         .CAPACITANCE   (CAPACITANCE),
+        .TRIM_STEP     (TRIM_STEP),
         .START_LEVEL   (START_LEVEL),
         .TRIP_LEVEL    (TRIP_LEVEL),
         .HYSTERESIS    (HYSTERESIS),
@@ -38,6 +42,7 @@ module gain_tb;
         .FIRST_EDGE    (FIRST_EDGE)
     ) dut (
         .current   (current),
+        .trim      (trim),
         .tx_en     (1'b1),
         .addr      (3'd5),
         .frame     (1'b0),
@@ -80,14 +85,19 @@ module gain_tb;
             await_event(amps);
         period = ($realtime - first) / PERIODS;
 
-        $display("point current_na=%.3f period_us=%.6f gain_khz_per_na=%.6f",
-                 amps * 1e9, period * 1e6, 1e-3 / period / (amps * 1e9));
+        $display("point current_na=%.3f period_us=%.6f gain_khz_per_na=%.6f code=%0d",
+                 amps * 1e9, period * 1e6, 1e-3 / period / (amps * 1e9), trim);
     endtask
 
     initial begin
         string listing;
         int    file;
         real   amps;
+
+        void'($value$plusargs("code=%d", code));
+        if (code < 0 || code > 15)
+            $fatal(1, "trim code %0d outside 0 to 15", code);
+        trim = code[3:0];
 
         if ($value$plusargs("currents=%s", listing)) begin
             file = $fopen(listing, "r");

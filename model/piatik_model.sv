@@ -6,6 +6,7 @@
 
 module piatik_model #(
     parameter real CAPACITANCE   = 229e-15,
+    parameter real TRIM_STEP     = 6.15e-15,
     parameter real START_LEVEL   = -4.4e-3,
     parameter real TRIP_LEVEL    = 0.5975,
     parameter real HYSTERESIS    = 12.2e-3,
@@ -21,6 +22,7 @@ module piatik_model #(
     parameter real FIRST_EDGE    = 0.47e-6
 ) (
     input  real        current,
+    input  logic [3:0] trim,
     input  logic       tx_en,
     input  logic [2:0] addr,
     input  logic       frame,
@@ -38,6 +40,7 @@ module piatik_model #(
 
     converter #(
         .CAPACITANCE   (CAPACITANCE),
+        .TRIM_STEP     (TRIM_STEP),
         .START_LEVEL   (START_LEVEL),
         .TRIP_LEVEL    (TRIP_LEVEL),
         .HYSTERESIS    (HYSTERESIS),
@@ -51,6 +54,7 @@ module piatik_model #(
         .LEAKAGE       (LEAKAGE)
     ) converter (
         .current (current),
+        .trim    (trim),
         .rst_n   (rst_n),
         .rst     (rst)
     );

@@ -14,11 +14,21 @@ from piatik import post
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
+TRIM_DECK = ROOT / "benches" / "trim" / "period.sp"
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 COMPARED_CURRENT = 3e-9
 SLOW_CURRENT = 1e-9
 FAST_CURRENT = 5e-9
+RESET_CODE = 8
+TOP_CODE = 15
+COMPARED_CODES = (4, 12)
+
+# An off unit's switch sits at zero drain voltage in the operating point, and
+# at ff and 70 C its conductance there shunts the bottom plate at 1 kHz, which
+# an off plate that follows vint up a ramp never sees. The trim step is read
+# where that shunt is gone and from a difference, so the common part cancels.
+STEP_FREQUENCY = 100e3
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 POINT = re.compile(r"^point\s+(.*)$")
 
@@ -40,10 +50,20 @@ def flat_probes(text, netlist_text):
     return re.sub(r"(?<![\w.])(x\w*)\.(x\w*)\.(\w+)", name, text, flags=re.IGNORECASE)
 
 
+def given_default(line, parameters):
+    """True for a deck's own .param line that a given parameter replaces."""
+    match = re.match(r"^\.param\s+(\w+)\s*=", line, re.IGNORECASE)
+    return bool(match) and match.group(1).lower() in {name.lower() for name in parameters}
+
+
 def compose(deck, folder, header, netlist, parameters):
     """The deck with the run's models and cells in place of its own includes."""
     lines = flat_probes(deck.read_text(), Path(netlist).read_text()).splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include circuits/")]
+
+    # ngspice keeps the last of two .param lines, so the deck's default goes
+    body = [line for line in body if not given_default(line, parameters)]
+
     cells = Path(os.environ["PDK_ROOT"]) / STANDARD_CELLS
     head = [lines[0], f".include {header}", f".include {netlist}", f".include {cells}"]
     head += [f".param {name} = {value:.9g}" for name, value in parameters.items()]
@@ -109,11 +129,27 @@ def record_length(capacitance, current, events):
     return 10e-6 + (events + 0.6) * capacitance * 0.6 / current
 
 
+def capacitance_levels(folder, header, netlist, code=None):
+    """C(v) at vint at the deck's reset code, or at a code for the trim step in a folder of its own."""
+    if code is None:
+        run, parameters = folder, {}
+    else:
+        run = folder / f"capacitance_code{code}"
+        parameters = {"code": code, "probe_hz": STEP_FREQUENCY}
+        run.mkdir(exist_ok=True)
+        (run / ".spiceinit").write_text("set num_threads=1\n")
+    _, points = simulate(DECKS / "capacitance.sp", run, header, netlist, parameters)
+    if len(points) < 5:
+        raise ModelError(f"capacitance at code {RESET_CODE if code is None else code}: "
+                         f"{len(points)} levels printed")
+    return points
+
+
 def measure(folder, header, netlist):
     """Every model parameter, each from its own block run at this corner."""
-    _, points = simulate(DECKS / "capacitance.sp", folder, header, netlist)
-    if len(points) < 5:
-        raise ModelError(f"capacitance: {len(points)} levels printed")
+    points = capacitance_levels(folder, header, netlist)
+    lowest = capacitance_levels(folder, header, netlist, 0)
+    highest = capacitance_levels(folder, header, netlist, TOP_CODE)
     # first estimate over the reference's range, for record lengths and slopes
     capacitance = ramp_capacitance(points, 0.0, 0.6)
     start_run, _ = simulate(DECKS / "start.sp", folder, header, netlist,
@@ -125,6 +161,8 @@ def measure(folder, header, netlist):
     comparator, _ = simulate(DECKS / "comparator.sp", folder, header, netlist, slopes)
     trip = need(comparator, "trip_mv", "comparator.sp") * 1e-3
     capacitance = ramp_capacitance(points, start, trip)
+    trim_step = (ramp_capacitance(highest, start, trip)
+                 - ramp_capacitance(lowest, start, trip)) / TOP_CODE
 
     oneshot, _ = simulate(DECKS / "oneshot.sp", folder, header, netlist)
     leakage, _ = simulate(ROOT / "benches" / "leakage.sp", folder, header, netlist)
@@ -134,6 +172,7 @@ def measure(folder, header, netlist):
                need(comparator, "fall_fast_ns", "comparator.sp"))
     return {
         "CAPACITANCE":   capacitance,
+        "TRIM_STEP":     trim_step,
         "START_LEVEL":   start,
         "TRIP_LEVEL":    trip,
         "HYSTERESIS":    need(comparator, "hysteresis_mv", "comparator.sp") * 1e-3,
@@ -156,6 +195,7 @@ def measure(folder, header, netlist):
 
 PRINTED = {
     "CAPACITANCE":   ("capacitance_ff",     1e15),
+    "TRIM_STEP":     ("trim_step_ff",       1e15),
     "START_LEVEL":   ("start_level_mv",     1e3),
     "TRIP_LEVEL":    ("trip_level_mv",      1e3),
     "HYSTERESIS":    ("hysteresis_mv",      1e3),
@@ -170,7 +210,8 @@ PRINTED = {
 }
 MODEL_SOURCES = ["model/gain_tb.sv", "model/piatik_model.sv", "model/converter.sv",
                  "model/ring.sv", "rtl/packetizer.sv"]
-MODEL_POINT = re.compile(r"^point\s+current_na=(\S+)\s+period_us=(\S+)\s+gain_khz_per_na=(\S+)")
+MODEL_POINT = re.compile(r"^point\s+current_na=(\S+)\s+period_us=(\S+)\s+gain_khz_per_na=(\S+)"
+                         r"\s+code=(\d+)$")
 
 
 def write_parameters(parameters, path):
@@ -178,8 +219,8 @@ def write_parameters(parameters, path):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder, currents):
-    """Gain of the model at each current, with the parameters in folder."""
+def run_model(folder, currents, code=RESET_CODE):
+    """Gain of the model at each current and one trim code, with the parameters in folder."""
     binary = folder / "gain_model"
     compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(binary)]
                                  + [str(ROOT / source) for source in MODEL_SOURCES],
@@ -188,16 +229,18 @@ def run_model(folder, currents):
         raise ModelError(f"iverilog: {compile_run.stderr.strip()}")
     listing = folder / "currents.txt"
     listing.write_text("".join(f"{current:.6e}\n" for current in currents))
-    result = subprocess.run(["vvp", "-n", str(binary), f"+currents={listing}"],
+    result = subprocess.run(["vvp", "-n", str(binary), f"+currents={listing}", f"+code={code}"],
                             cwd=folder, capture_output=True, text=True)
-    (folder / "gain_model.log").write_text(result.stdout + result.stderr)
+    (folder / f"gain_model_code{code}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelError(f"vvp exited with {result.returncode}: {result.stdout[-400:]}")
     points = []
     for line in result.stdout.splitlines():
         match = MODEL_POINT.match(line.strip())
         if match:
-            points.append(tuple(float(value) for value in match.groups()))
+            if int(match.group(4)) != code:
+                raise ModelError(f"model ran code {match.group(4)} for code {code}")
+            points.append(tuple(float(value) for value in match.groups()[:3]))
     if len(points) != len(currents):
         raise ModelError(f"model printed {len(points)} points for {len(currents)} currents")
     return points
@@ -228,6 +271,22 @@ def bench():
     print(f"gain_khz_per_na = {gain:.5f}")
     print(f"transistor_gain_khz_per_na = {transistor:.5f}")
     print(f"gain_error_pct = {error:.4f}")
+
+    # trimmed codes against the trim search's own deck at this corner
+    errors = []
+    for code in COMPARED_CODES:
+        run = folder / f"trim_code{code}"
+        run.mkdir(exist_ok=True)
+        (run / ".spiceinit").write_text("set num_threads=1\n")
+        core, _ = simulate(TRIM_DECK, run, header, netlist, {"code": code})
+        transistor = need(core, "gain_khz_per_na", f"{run.name}/period.sp")
+
+        (_, _, gain), = run_model(folder, [COMPARED_CURRENT], code)
+        errors.append(abs(gain - transistor) / transistor * 100)
+        print(f"model_gain_code{code}_khz_per_na = {gain:.5f}")
+        print(f"transistor_gain_code{code}_khz_per_na = {transistor:.5f}")
+        print(f"gain_error_code{code}_pct = {errors[-1]:.4f}")
+    print(f"trim_error_max_pct = {max(errors):.4f}")
 
 
 # ----------------------------------------------------------------------------

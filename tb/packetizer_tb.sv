@@ -62,6 +62,7 @@ module packetizer_case #(
         .FIRST_EDGE    (FIRST_EDGE)
     ) dut (
         .current   (current),
+        .trim      (4'd8),
         .tx_en     (tx_en),
         .addr      (addr),
         .frame     (frame),

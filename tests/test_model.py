@@ -43,15 +43,16 @@ def test_capacitance_refused_with_reset_on_or_bias_off(rst, vbn):
 # ----------------------------------------------------------------------------
 
 PARAMETERS = {
-    "CAPACITANCE": 229e-15, "START_LEVEL": -4.4e-3, "TRIP_LEVEL": 0.5975, "HYSTERESIS": 12.2e-3,
+    "CAPACITANCE": 229e-15, "TRIM_STEP": 6.0e-15, "START_LEVEL": -4.4e-3, "TRIP_LEVEL": 0.5975, "HYSTERESIS": 12.2e-3,
     "SLOPE_SLOW": 4.36e3, "SLOPE_FAST": 2.18e4, "DELAY_SLOW": 1.23e-6, "DELAY_FAST": 0.80e-6,
     "FALL_DELAY": 135e-9, "ONESHOT_DELAY": 0.5e-9, "EXTENSION": 386e-9, "LEAKAGE": 0.63e-12,
     "PERIOD": 1.05e-6, "FIRST_EDGE": 0.47e-6,
 }
 
 
-def expected_period(current, p):
-    slope = (current - p["LEAKAGE"]) / p["CAPACITANCE"]
+def expected_period(current, p, code=8):
+    capacitance = p["CAPACITANCE"] + (code - 8) * p["TRIM_STEP"]
+    slope = (current - p["LEAKAGE"]) / capacitance
     b = (p["DELAY_SLOW"] - p["DELAY_FAST"]) / (1 / p["SLOPE_SLOW"] - 1 / p["SLOPE_FAST"])
     a = p["DELAY_FAST"] - b / p["SLOPE_FAST"]
     return ((p["TRIP_LEVEL"] - p["START_LEVEL"]) / slope + a + b / slope
@@ -66,9 +67,42 @@ def test_model_period_follows_its_equation(tmp_path):
         assert period_us * 1e-6 == pytest.approx(expected_period(current, PARAMETERS), rel=1e-6)
 
 
+@pytest.mark.parametrize("code", [0, 4, 12, 15])
+def test_trimmed_period_follows_its_equation(tmp_path, code):
+    model.write_parameters(PARAMETERS, tmp_path / "model_parameters.svh")
+    (_, period_us, _), = model.run_model(tmp_path, [3e-9], code)
+    assert period_us * 1e-6 == pytest.approx(expected_period(3e-9, PARAMETERS, code), rel=1e-6)
+
+
+def test_code_outside_the_trim_range_fails(tmp_path):
+    model.write_parameters(PARAMETERS, tmp_path / "model_parameters.svh")
+    with pytest.raises(model.ModelError):
+        model.run_model(tmp_path, [3e-9], 16)
+
+
 def test_model_without_parameters_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.run_model(tmp_path, [3e-9])
+
+
+def test_given_parameter_replaces_the_deck_default():
+    assert model.given_default(".param code = 8", {"code": 4})
+    assert model.given_default(".PARAM Code=8", {"code": 4})
+    assert not model.given_default(".param bit3 = {floor(code / 8)}", {"code": 4})
+    assert not model.given_default(".param code = 8", {})
+
+
+def test_composed_deck_keeps_the_given_code_only(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    deck = tmp_path / "decks" / "trimmed.sp"
+    deck.parent.mkdir()
+    deck.write_text("title\n.param code = 8\n.param bit0 = {code - 2 * floor(code / 2)}\n.end\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* empty\n")
+    lines = model.compose(deck, tmp_path, tmp_path / "header.spice", netlist, {"code": 4}).read_text()
+    assert ".param code = 4" in lines.splitlines()
+    assert ".param code = 8" not in lines
+    assert ".param bit0 = {code - 2 * floor(code / 2)}" in lines
 
 
 def test_probe_named_as_the_flat_netlist_names_it():

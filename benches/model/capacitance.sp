@@ -3,6 +3,16 @@ Model parameter: capacitance at vint of the drawn core over the ramp
 * capacitance.sp   Small-signal capacitance at vint against its level
 * ----------------------------------------------------------------------------
 
+.param code = 8
+.param probe_hz = 1k
+.csparam probe_hz = {probe_hz}
+
+* trim code bits
+.param bit3 = {floor(code / 8)}
+.param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
+.param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
+.param bit0 = {code - 2 * floor(code / 2)}
+
 * supply
 Vsrc   src    0      {vdd}
 Rfeed  src    vdd    10k
@@ -24,11 +34,15 @@ Xgate  rst    armed  0  0  vdd  vdd  ev  sky130_fd_sc_hd__and2_2
 Cload  vbn    0      10f
 Cload2 vbp    0      10f
 
-* trim at its reset code 1000
-Rt3    src    trim3  1k
-Rt2    0      trim2  1k
-Rt1    0      trim1  1k
-Rt0    0      trim0  1k
+* trim pins from the source, at the reset code 1000 unless code is given
+Vt3    t3     0      {bit3 * vdd}
+Vt2    t2     0      {bit2 * vdd}
+Vt1    t1     0      {bit1 * vdd}
+Vt0    t0     0      {bit0 * vdd}
+Rt3    t3     trim3  1k
+Rt2    t2     trim2  1k
+Rt1    t1     trim1  1k
+Rt0    t0     trim0  1k
 
 Xdut   vint vref rst_n rst vbn vbp trim3 trim2 trim1 trim0 vdd 0  core
 
@@ -46,8 +60,8 @@ while index < length(levels)
   let vbn_v = v(vbn)
   set rst_text = "$&rst_v"
   set vbn_text = "$&vbn_v"
-  ac lin 1 1k 1k
-  let c_ff = imag(-i(vhold)) / (2 * pi * 1e3) * 1e15
+  ac lin 1 $&probe_hz $&probe_hz
+  let c_ff = imag(-i(vhold)) / (2 * pi * probe_hz) * 1e15
   set c_text = "$&c_ff"
   setplot const
   echo "point level_v=$&level c_ff=$c_text rst_v=$rst_text vbn_v=$vbn_text"
