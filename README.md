@@ -88,7 +88,7 @@ In signoff/ring.toml the bias that the ring bench instantiates is drawn alone by
 
 ### 3.2 Model and packetizer flow
 
-The real-number model in model/ runs in Icarus. Its parameters come from block runs at the same corner, made by the `model` bench (piatik/model.py with the decks in benches/model/): the capacitance from the admittance at vint of the extracted core, the comparator's trip and delays from ramps at the 1 and 5 nA slopes, the start level, the one-shot's timing, the leakage and the ring. Its gain at 3 nA is compared with a separate transistor run of the extracted core. `make model-linearity` sweeps the model from 1 to 5 nA in 0.05 nA steps at each corner's parameters (doc/model_linearity.csv and .png, datasheet section 7).
+The real-number model in model/ runs in Icarus. Its parameters come from block runs at the same corner, made by the `model` bench (piatik/model.py with the decks in benches/model/): the capacitance from the admittance at vint of the extracted core, the comparator's trip and delays from ramps at the 1 and 5 nA slopes, the start level, the one-shot's timing, the leakage and the ring. Its gain at 3 nA is compared with a separate transistor run of the extracted core. The trim code adds a step of capacitance a code, read from the capacitance deck at codes 0 and 15, and the model's gain at codes 4 and 12 is compared with the trim search's period deck at the same codes (datasheet section 12.1). `make model-linearity` sweeps the model from 1 to 5 nA in 0.05 nA steps at each corner's parameters (doc/model_linearity.csv and .png, datasheet section 7).
 
 The packetizer's testbench (tb/packetizer_tb.sv, `make logic`) drives the RTL and the mapped netlist from the model, and flow/run.sh takes the packetizer through the kit's stock OpenROAD flow for sky130hd at slow and fast corners (datasheet section 13). The flow's own `make lvs` fails as installed, so the packetizer's layout has no LVS.
 

@@ -268,6 +268,18 @@ The model's gain at 3 nA is compared with a separate transistor run of the extra
 
 A capacitor of the wrong size in circuits/integrator.spice (tests/faults/integrating_capacitor.patch) redraws the layout and raises the capacitance at vint to 384 to 427 fF. In the same run's faults check it moved the model's gain to 3.84 to 4.29 kHz/nA, out of its 5.25 to 8.75 kHz/nA row, while the model still agreed with the faulty core within 0.57%.
 
+### 12.1 Gain trim
+
+The model takes the 4-bit trim code on its trim input, and its integrating capacitance is the capacitance at the reset code 1000 plus (code - 8) times the trim step. The step is (C15 - C0)/15, where C0 and C15 are the capacitance deck's readings at codes 0 and 15, averaged over the same ramp as the reset code's. They are read at 100 kHz, because at 1 kHz an off unit's switch shunts its bottom plate in the operating point at ff (doc/failures.md, section 3). The model's gain at 3 nA at codes 4 and 12 is compared with the trim search's own period deck (benches/trim/period.sp) at the same code, as shown in the table below. The row model_agreement_trim holds the larger error to 3% at tt, where the trim is calibrated. The figures come from `signoff sim signoff/piatik.toml model --corner C --samples 0 -j 1` on the working tree of branch wt-model on 2026-12-25.
+
+| Corner | Trim step (fF) | Code 4, model (kHz/nA) | Code 4, transistors (kHz/nA) | Code 12, model (kHz/nA) | Code 12, transistors (kHz/nA) | Larger error (%) |
+|---|---|---|---|---|---|---|
+| tt | 6.161 | 7.959 | 7.867 | 6.449 | 6.385 | 1.17 |
+| ss | 7.718 | 7.102 | 7.036 | 5.627 | 5.575 | 0.93 |
+| ff | 4.775 | 8.614 | 8.766 | 7.202 | 7.309 | 1.74 |
+
+At each corner the error at both codes is close to the error at the reset code in the same run (1.14%, 1.00% and 1.51%), so the linear step adds little of its own.
+
 ## 13 Packetizer
 
 The packetizer is a toggle handshake between the event and the ring clock. request toggles on the rising edge of rst when tx_en is high and no packet is under way, and ring_en is request XOR acknowledge. The packet register and acknowledge run on the ring clock. The packetizer maps to 10 flip-flops and 37 gates. Its self-checking testbench (tb/packetizer_tb.sv, `make logic`) drives the RTL and the mapped netlist from the model at the ends of its ranges (ring period 0.75 and 1.35 us, sensor current 1 and 5 nA), and checks every event's packet or silence in both codes while tx_en, frame and rst_n change before, during and after packets, and every output after reset for unknown values. The expected FM0 levels are written out from the code's rules in the testbench, apart from the RTL.

@@ -102,6 +102,8 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 28 | ring bench, mismatch sample 6 at ff and 1.98 V | The run never counted a clock rise, ran to its end, and each later `resume` started the transient again. The pause at 5.1 us, amid the ring's start, also broke off on "Too many iterations without convergence" in another sample. | With en driven through its resistor the operating point of that sample settled with clk high and no stage switching, which the bench's wait for clk to fall never passed. | A nodeset puts clk low at the operating point, and the first pauses come at 4.9 and 161.9 us, ahead of each enable: all 57 runs of the ring bench and the 8 at the crossings then gave every figure. |
 | 29 | FM0 reader tests | A lone pulse of two half symbols at 1.35 us read as 1.41 us, outside the reader's 0.72 to 1.40 us window, and the fallback fit then found 0.94 us with runs of three, so a short frame was refused as a missing change. | The carrier's envelope stretches every high line by about 0.1 us, because the piezo node recovers through about 110 ns when the switch opens, and one pulse gives the fit no opposite edge to average against. | The short frames of the tests keep at least two changes after the first, and are refused as short. A lone pulse is still refused, with another message. Whole frames read within 1% of their half symbol at both ends of the ring's window. |
 | 30 | `frames` bench | The first run's log showed "doAnalyses: Too many iterations without convergence" at its first pause, and the run was stopped by hand. | ngspice prints that line at every `stop when` pause of a transient, as a short deck with one pause and no alter also did, and then goes on. | Nothing in the deck. A run is judged by its record and by `rusage all`. |
+| 31 | `model` bench, trim step | With both codes read at 1 kHz the step at ff was 3.91 fF, and the model at code 4 was 3.45% under the transistors (`signoff sim signoff/piatik.toml model --corner ff`), against 1.5% at the reset code. The transistor gains at codes 4, 8 and 12 imply about 4.7 fF a code. | In the operating point an off unit's bottom plate sits at vss, so its switch has no drain voltage, and at ff and 70 C its conductance there shunts the plate at 1 kHz. Over a ramp the plate follows vint, and the switch then only leaks its 0.75 pA. | Codes 0 and 15 are read at 100 kHz, where the shunt is gone. The step is 4.7745 fF at ff at both 100 kHz and 1 MHz, and the error at code 4 is 1.74%. The reset code's capacitance is still read at 1 kHz, where at ff it reads 208.7 fF against 202.7 fF at 100 kHz, because seven of its units are off. |
+| 32 | `model` bench, capacitance deck | Giving the deck its trim pins through four sources, with the same levels at the reset code, moved the capacitance at tt from 229.59 to 228.75 fF and model_agreement from 0.78% to 1.14%. Single levels at codes 0 and 8 jump by 1 to 5 fF between neighbours, while code 15, with every switch on, gives a smooth curve. | Not found. The jumps come with the operating point's path, not with the probe frequency (the same at 1 and 100 kHz), and remain with the flip-flop loads removed. They follow the off units, but every off plate read 0 V. | None yet. The figures of the run are given with this spread of about 0.4% in the reset code's capacitance. |
 
 ## 4 Run time
 
