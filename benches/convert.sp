@@ -7,6 +7,10 @@ Whole macro at 3 nA: gain, packet isolation, power and packets
 .param isense=3n
 .param frame=0
 .param code=8
+.param bit3 = {floor(code / 8)}
+.param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
+.param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
+.param bit0 = {code - 2 * floor(code / 2)}
 
 * supply step from zero
 Vsrc   src    0      pwl(0 0 100n {vdd})
@@ -28,10 +32,10 @@ Ra0    src    addr0  1k
 * specification frame (frame = 0) or FM0 (frame = 1), trim code from the source
 Vfrm   frms   0      {frame * vdd}
 Rfrm   frms   frame  1k
-Bt3    t3     0      v = {floor(code / 8)} * v(src)
-Bt2    t2     0      v = {floor(code / 4) - 2 * floor(code / 8)} * v(src)
-Bt1    t1     0      v = {floor(code / 2) - 2 * floor(code / 4)} * v(src)
-Bt0    t0     0      v = {code - 2 * floor(code / 2)} * v(src)
+Bt3    t3     0      v = {bit3} * v(src)
+Bt2    t2     0      v = {bit2} * v(src)
+Bt1    t1     0      v = {bit1} * v(src)
+Bt0    t0     0      v = {bit0} * v(src)
 Rt3    t3     trim3  1k
 Rt2    t2     trim2  1k
 Rt1    t1     trim1  1k
