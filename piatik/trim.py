@@ -182,7 +182,10 @@ def compare(spec):
     name = f"gain_code{MACRO_CODE}_khz_per_na"
     if name not in search:
         raise ModelError(f"the search at tt did not simulate code {MACRO_CODE}")
-    macro = figures_in(Path(spec) / "convert" / f"tt_code_{MACRO_CODE:.1f}" / "post.log")
+    runs = sorted((Path(spec) / "convert").glob(f"tt_code_{MACRO_CODE}*_isense_3e-09"))
+    if len(runs) != 1:
+        raise ModelError(f"{len(runs)} convert runs at tt, code {MACRO_CODE} and 3 nA, 1 expected")
+    macro = figures_in(runs[0] / "post.log")
     if "gain_khz_per_na" not in macro:
         raise ModelError(f"convert at code {MACRO_CODE} printed no gain")
     error = (macro["gain_khz_per_na"] - search[name]) / search[name] * 100

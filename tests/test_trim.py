@@ -83,7 +83,7 @@ def test_header_conditions_replaced(tmp_path):
 def write_runs(spec, search, macro):
     (spec / "trim" / "tt").mkdir(parents=True)
     (spec / "trim" / "tt" / "command.log").write_text(search)
-    folder = spec / "convert" / f"tt_code_{trim.MACRO_CODE:.1f}"
+    folder = spec / "convert" / f"tt_code_{trim.MACRO_CODE:.1f}_frame_1.0_isense_3e-09"
     folder.mkdir(parents=True)
     (folder / "post.log").write_text(macro)
 
