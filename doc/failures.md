@@ -104,6 +104,7 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 30 | `frames` bench | The first run's log showed "doAnalyses: Too many iterations without convergence" at its first pause, and the run was stopped by hand. | ngspice prints that line at every `stop when` pause of a transient, as a short deck with one pause and no alter also did, and then goes on. | Nothing in the deck. A run is judged by its record and by `rusage all`. |
 | 31 | `model` bench, trim step | With both codes read at 1 kHz the step at ff was 3.91 fF, and the model at code 4 was 3.45% under the transistors (`signoff sim signoff/piatik.toml model --corner ff`), against 1.5% at the reset code. The transistor gains at codes 4, 8 and 12 imply about 4.7 fF a code. | In the operating point an off unit's bottom plate sits at vss, so its switch has no drain voltage, and at ff and 70 C its conductance there shunts the plate at 1 kHz. Over a ramp the plate follows vint, and the switch then only leaks its 0.75 pA. | Codes 0 and 15 are read at 100 kHz, where the shunt is gone. The step is 4.7745 fF at ff at both 100 kHz and 1 MHz, and the error at code 4 is 1.74%. The reset code's capacitance is still read at 1 kHz, where at ff it reads 208.7 fF against 202.7 fF at 100 kHz, because seven of its units are off. |
 | 32 | `model` bench, capacitance deck | Giving the deck its trim pins through four sources, with the same levels at the reset code, moved the capacitance at tt from 229.59 to 228.75 fF and model_agreement from 0.78% to 1.14%. Single levels at codes 0 and 8 jump by 1 to 5 fF between neighbours, while code 15, with every switch on, gives a smooth curve. | Not found. The jumps come with the operating point's path, not with the probe frequency (the same at 1 and 100 kHz), and remain with the flip-flop loads removed. They follow the off units, but every off plate read 0 V. | None yet. The figures of the run are given with this spread of about 0.4% in the reset code's capacitance. |
+| 33 | `convert` at trim code 1001 | The gain at tt read 7.04904 kHz/nA, the same as at the reset code to the fifth digit, while the core alone falls by 2.5% from code 1000 to 1001. | The trim pins were driven by B sources whose value held a braced expression, `v = {code - 2 * floor(code / 2)} * v(src)`. ngspice puts the braces' content into the B source's expression without its grouping, so the source read code - 2 * floor(code / 2) * v(src): trim0, trim1 and trim2 sat at -6.4, -3.2 and -1.6 V at code 1000, and trim0 at -5.4 V at code 1001, every switch off. | Each bit is a parameter of its own (`.param bit0 = {code - 2 * floor(code / 2)}`) and the B source reads `{bit0} * v(src)`. At the reset code the switches were off as they should be, so the runs at code 1000 were not affected. |
 
 ## 4 Run time
 
