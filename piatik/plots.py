@@ -24,6 +24,9 @@ PACKET_RUN = "tt_isense_1e-09"
 PACKET_ADDRESS = 5
 PACKET_BEFORE = 2e-6
 PACKET_AFTER = 7e-6
+FRAMES_RUN = "tt_first_4.0_frame_1.0_packets_4.0"
+FM0_BEFORE = 2e-6
+FM0_AFTER = 15e-6
 BIT_PERIOD_RANGE = (0.7e-6, 1.45e-6)
 BIT_TOLERANCE = 0.25
 STARTUP_SHOWN = 50e-6
@@ -31,9 +34,9 @@ SIZE_INCHES = (6, 4)
 DPI = 100
 
 
-def required(spec, packets):
+def required(spec, packets, frames):
     """Every record the plots read, so that a missing one stops the run before any PNG is written."""
-    paths = [spec / "packets" / packets / "packets.txt"]
+    paths = [spec / "packets" / packets / "packets.txt", spec / "frames" / frames / "frames.txt"]
     for corner in CORNERS:
         paths += [spec / "linearity" / corner / f"linearity_{index}.txt"
                   for index in range(1, len(post.LINEARITY_CURRENTS) + 1)]
@@ -156,6 +159,49 @@ def packet_envelope(spec, out, run):
 
 
 # ----------------------------------------------------------------------------
+# FM0 packet of the frames bench
+# ----------------------------------------------------------------------------
+
+def fm0_packet(spec, out, run):
+    data = record(spec / "frames" / run / "frames.txt")
+    time = post.column(data, "time")
+    piezo = post.column(data, "piezo")
+    line = post.column(data, "data")
+    times, amplitude = post.gated_carrier(data, 0.0)
+    packets = envelope.decode_fm0(times, amplitude)
+    chosen = [packet for packet in packets if packet.address == PACKET_ADDRESS]
+    if not chosen:
+        raise post.RecordError(f"no FM0 packet with address {PACKET_ADDRESS} in {run}, "
+                               f"decoded {[packet.address for packet in packets]}")
+    packet = chosen[0]
+
+    # half symbols from the data line's own changes inside the packet
+    level = 0.5 * float(np.max(line))
+    first, last = packet.start - FM0_BEFORE, packet.start + FM0_AFTER
+    raw = (time >= first) & (time <= last)
+    near = (times >= first) & (times <= last)
+    origin = packet.start
+
+    figure, axes = plt.subplots(figsize=SIZE_INCHES)
+    peak = float(np.max(np.abs(piezo[raw]))) * 1e3
+    axes.plot((time[raw] - origin) * 1e6, piezo[raw] * 1e3, color="0.7", linewidth=0.5,
+              label="piezo node")
+    axes.plot((times[near] - origin) * 1e6, amplitude[near] * 1e3, color="black", linewidth=1.5,
+              label="carrier amplitude")
+    axes.plot((time[raw] - origin) * 1e6, (line[raw] > level) * 1.3 * peak - 1.45 * peak,
+              color="tab:blue", linewidth=1.0, label="data (high closes the switch)")
+    names = ["header"] + [f"A{bit}" for bit in range(2, -1, -1)] + ["dummy"]
+    symbols = list(packet.bits) if len(packet.bits) == 4 else list(packet.bits)[:4]
+    axes.set_title(f"FM0 packet of address {packet.address} "
+                   f"({' '.join(names)}: 1 {' '.join(str(bit) for bit in symbols[1:4])} 1)")
+    axes.set_xlabel("Time from the packet's first change (us)")
+    axes.set_ylabel("Piezo node (mV)")
+    axes.set_ylim(-1.6 * peak, 1.6 * peak)
+    axes.legend(loc="upper right", ncol=1, fontsize="small")
+    save(figure, out / "fm0_packet.png")
+
+
+# ----------------------------------------------------------------------------
 # Bias start-up
 # ----------------------------------------------------------------------------
 
@@ -183,15 +229,17 @@ def main(arguments=None):
     parser.add_argument("spec", type=Path, help="spec folder of a run, build/signoff/piatik/spec")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     parser.add_argument("--packets", default=PACKET_RUN, help="run folder of the packets bench")
+    parser.add_argument("--frames", default=FRAMES_RUN, help="run folder of the frames bench")
     options = parser.parse_args(arguments)
 
     print(f"reading records in {options.spec.resolve()}")
     try:
-        required(options.spec, options.packets)
+        required(options.spec, options.packets, options.frames)
         options.out.mkdir(parents=True, exist_ok=True)
         frequency_current(options.spec, options.out)
         frequency_supply(options.spec, options.out)
         packet_envelope(options.spec, options.out, options.packets)
+        fm0_packet(options.spec, options.out, options.frames)
         bias_startup(options.spec, options.out)
     except (post.RecordError, envelope.DecodeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
