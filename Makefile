@@ -32,12 +32,16 @@ tables: $(VENV)/ready
 # Packetizer mapped to sky130_fd_sc_hd
 # ----------------------------------------------------------------------------
 
-packetizer: $(BUILD)/packetizer/packetizer.spice
+packetizer: $(BUILD)/packetizer/packetizer.spice $(BUILD)/packetizer/packetizer_events.spice
 
 $(BUILD)/packetizer/packetizer.spice: rtl/packetizer.sv rtl/packetizer.tcl piatik/netlist.py $(VENV)/ready
 	mkdir -p $(BUILD)/packetizer
 	TMPDIR=/tmp yosys -q -c rtl/packetizer.tcl
 	$(PYTHON) -m piatik.netlist $(BUILD)/packetizer/packetizer.json $@
+
+# the same cells as XSPICE digital primitives, for the frames bench
+$(BUILD)/packetizer/packetizer_events.spice: $(BUILD)/packetizer/packetizer.spice piatik/events.py
+	$(PYTHON) -m piatik.events $(BUILD)/packetizer/packetizer.json $@
 
 # ----------------------------------------------------------------------------
 # Drawn blocks, sizes read from circuits/

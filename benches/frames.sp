@@ -4,6 +4,7 @@ Packet path with the piezo carrier: addresses in turn, in FM0 or the specificati
 * ----------------------------------------------------------------------------
 
 .include circuits/piatik.spice
+.include build/packetizer/packetizer_events.spice
 
 * supply
 Vsrc   src    0      {vdd}
@@ -16,12 +17,11 @@ Cstore vdd    0      1n
 
 * A packet every 18 us in FM0 or 10 us in the specification frame from
 * 5 us, addresses first to first + packets - 1 in turn, all in the code
-* that frame selects. An FM0 packet costs about a minute of CPU at tt, so a
-* run sends four packets and stays within 5 CPU-minutes. Each spacing
-* holds the packet at a 1.35 us ring, 1.5 us of carrier after ring_en falls
-* and the 2.2 us lead of the next carrier, and the stopped path between
-* packets costs few points.
-.param frame=1 first=0 packets=4
+* that frame selects. An FM0 packet costs about 9 s of CPU at tt, so one
+* run sends all eight addresses. Each spacing holds the packet at a 1.35 us
+* ring, 1.5 us of carrier after ring_en falls and the 2.2 us lead of the
+* next carrier, and the stopped path between packets costs few points.
+.param frame=1 first=0 packets=8
 .param spacing={10u + 8u * frame}
 Vrst   rsts   0      pwl(0 0 2u 0 2.005u {vdd})
 Rrst   rsts   rst_n  1k
@@ -46,7 +46,11 @@ Ra0    a0s    addr0  1k
 * ----------------------------------------------------------------------------
 
 Xbias  vbn    vbp    vdd    0      bias
-Xpkt   clk    start  tx_en  addr2  addr1  addr0  frame  rst_n  data  ring_en  vdd  0  packetizer
+* The packetizer runs as its mapped cells in XSPICE primitives at their tt
+* delays, which takes its transistors out of every matrix load. This bench
+* reads the envelope at the ring's period, and the cells' transistors run
+* in every macro deck. XSPICE holds the whole run at trtol 1.
+Xpkt   clk    start  tx_en  addr2  addr1  addr0  frame  rst_n  data  ring_en  vdd  0  packetizer_events
 Xring  ring_en rst_n  clk    vbn    vbp    vdd    0      ring
 Xmod   data   piezo  vdd    0      modulator
 Cw1    clk    0      8f
@@ -71,9 +75,10 @@ Rwin   window 0      2.2meg
 Bon    carrier 0     v = 0.5 + 0.5 * tanh((v(window) - 1) / 20m)
 Bcar   0      piezo  i = v(carrier) * 10u * sin(4e6 * pi * time)
 
-* KLU halves the time of the matrix factor and solve, and this deck
-* runs no .noise, which KLU breaks.
-.option klu
+* Sparse 1.3 solves this deck. With an XSPICE instance in it, KLU stopped
+* with "Timestep too small" at a source breakpoint at ss_passives_low and
+* ff_passives_high, and without the packetizer's transistors the matrix is
+* small.
 .save v(piezo) v(carrier) v(start) v(ring_en) v(data) v(addr2) v(addr1) v(addr0) v(frame)
 .csparam supply = {vdd}
 .csparam first = {first}
@@ -84,11 +89,14 @@ Bcar   0      piezo  i = v(carrier) * 10u * sin(4e6 * pi * time)
 set wr_singlescale
 set wr_vecnames
 
+* Steps of about 10 fs late in a record of eight packets print as equal
+* times at ngspice's default digits, which the reader refuses.
+set numdgt=15
+
 * addresses between packets
 * Each source is altered with a vector at a pause 1.5 us ahead of the
-* next start, for an edge 0.5 us later. An XSPICE driver would hold the
-* whole run at a truncation tolerance of one (trtol), and $& prints six
-* digits only. The record ends ahead of the next carrier's lead.
+* next start, for an edge 0.5 us later, from a vector because $& prints
+* six digits only. The record ends ahead of the next carrier's lead.
 let end_at = 5e-6 + packets * spacing - 2.5e-6
 let packet = 1
 let pause_at = 5e-6 + spacing - 1.5e-6

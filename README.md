@@ -243,7 +243,24 @@ The `frames` bench (benches/frames.sp) drives the ring, the packetizer, the modu
 
 The two were run side by side. The FM0 packetizer also costs CPU at every point of the decks that hold it. On copies of the `packet_path` deck at tt and 1.62 V run side by side, the present netlist took 9,620 points and 56.5 s and the netlist of 7 flip-flops and 23 gates 9,474 points and 37.7 s, with the matrix load at 40.1 s against 26.6 s.
 
-The rows on the bench run four runs of two FM0 packets at tt, the same over 2 mismatch samples, and the same at four crossings at reltol 1e-5, where a run is expected to take about 2.3 times the points, about 290 to 320 s. That is about 520 s at tt, 1,040 s for the samples and 4,800 s at the crossings, some 106 CPU-minutes in all against the 12 of section 6.1.2, so the CI budget does not hold them as they stand. No crossing run of the bench has been made.
+The bench simulates the packetizer as its mapped cells in ngspice's XSPICE digital primitives (build/packetizer/packetizer_events.spice, written by piatik/events.py from the Yosys netlist and the kit's tt Liberty), with the ring, the modulator and the piezo at transistor level. Each input is read at half the rail and carries its pins' Liberty capacitance (16.1 fF on clk for its nine clock pins), each combinational cell is a lookup table built from its Liberty function, each flip-flop is a D flip-flop cleared by rst_n, and data and ring_en leave as ramps of their cells' Liberty transitions into 8 fF. The delays are the tt Liberty's at a 0.1 ns input transition into each net's fanout: 0.36 to 0.44 ns from clk to a flip-flop's output and 0.06 to 0.31 ns a gate, one value a gate, the mean of its rise and fall (Piatik design failures, logic item 10). The packetizer's transistors still run in every macro deck and its logic in its own testbench. The XSPICE instances hold the whole run at trtol 1, so a run takes about 20% more points than with the transistors, but a point costs about an eighth as much CPU. The bench solves with Sparse 1.3 (measurement item 31). The runs below are `signoff sim` at one job with `--samples 0` at tt, on the working tree of branch wt-events on 2026-12-25, two runs side by side on a machine shared with other work. The transistor run is a copy of the same deck with the transistor packetizer and KLU.
+
+| Run | Packetizer | Points | Rejected | CPU (s) | Decoded |
+|---|---|---|---|---|---|
+| FM0, addresses 4 to 7, tt | transistors | 38,055 | 16,979 | 245.4 | 4 of 4 |
+| FM0, addresses 0 to 3, tt | events | 46,504 | 16,592 | 38.8 | 4 of 4 |
+| FM0, addresses 4 to 7, tt | events | 45,916 | 16,423 | 37.3 | 4 of 4 |
+| specification frame, addresses 0 to 3, tt | events | 24,033 | 8,399 | 19.1 | 4 of 4 |
+| specification frame, addresses 4 to 7, tt | events | 23,432 | 8,261 | 18.6 | 1 of 4 (address 5) |
+| FM0, addresses 0 to 3, ss_passives_low | events | 48,625 | 16,418 | 34.4 | 4 of 4 |
+| FM0, addresses 4 to 7, ss_passives_low | events | 48,096 | 16,240 | 34.4 | 4 of 4 |
+| FM0, addresses 0 to 3, ff_passives_high | events | 46,012 | 16,863 | 33.5 | 4 of 4 |
+| FM0, addresses 4 to 7, ff_passives_high | events | 45,380 | 16,754 | 33.4 | 4 of 4 |
+| FM0, addresses 0 to 7, tt | events | 92,085 | 32,883 | 75.5 | 8 of 8 |
+| FM0, addresses 0 to 7, ff_0c_passives_high | events | 95,304 | 36,175 | 71.5 | 8 of 8 |
+| specification frame, addresses 0 to 7, tt | events | 47,160 | 16,596 | 36.7 | 5 of 8 |
+
+The crossing runs use signoff/crossings.toml. In the FM0 run of addresses 4 to 7 at tt, with clk added to the record of each deck, the 26 data edges and 8 ring_en edges of the two netlists keep their count and sense. They lie within 3.6 ns of each other, because the ring's rises drift apart by up to 3.7 ns over a packet, and within 0.11 ns (data) and 0.13 ns (ring_en) measured from their own clock rise, the events netlist being the later. Each row on the bench is therefore one run of the eight addresses a corner, at tt, over 8 mismatch samples at tt, and at the four crossings of signoff/crossings.toml, about 1,000 CPU-s in all at these figures.
 
 The trim array's rows add to signoff/core.toml 90 runs of the `core` bench at the reset code (30 mismatch samples at each corner, 8.1 s alone at tt) and three 16-code tables (23.7 s alone at tt, 19.1 s at ff), about 800 CPU-s in all, which the budget above does not hold. The leakage bench with its ramp takes 6.0 s alone at ff. These times come from `signoff sim` runs at one job on the working tree of branch wt-trim, 2026-12-25, while other users' runs shared the machine.
 

@@ -67,6 +67,7 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 7 | flow | Synthesis in the stock flow would have read the ring clock's 750 ns as 750 ps. | The flow takes the first -period of the SDC as picoseconds for ABC. | ABC_CLOCK_PERIOD_IN_PS is set to 750000 in flow/config.mk. |
 | 8 | flow | The first constraint file timed the repair after the clock tree, and the final timing, with ideal clocks. | The flow reads the SDC again after the tree is built, which creates the clocks anew as ideal. | The SDC propagates its clocks once the tree is built; hold slack fell from 0.59 to 0.13 ns at slow and stays positive. |
 | 9 | packetizer mapping | With the frame pin and the FM0 encoder, ABC mapped one gate to sky130_fd_sc_hd__lpflow_isobufsrc_1, an isolation cell for power domains. | The mapping script let ABC choose from every cell of the Liberty file, while the stock flow leaves the lpflow cells out. | ABC is given `-dont_use *lpflow*`, and the packetizer maps to 10 flip-flops and 37 ordinary gates. |
+| 10 | event-driven packetizer | The `frames` bench with the packetizer as XSPICE primitives decoded no FM0 packet of addresses 4 to 7 at tt, and the line stopped changing after the first half symbol of A2. A deck that drove both netlists from ideal sources showed the a21oi on half, symbol and data ending high after clk rise 3. | Each gate had its own rise and fall delays from the Liberty (0.142 and 0.068 ns for that a21oi). data fell first and scheduled a rise, half rose 0.06 ns later and scheduled a fall that came due before the queued rise, and XSPICE kept the rise. | Each gate takes one delay, the mean of its rise and fall, so that a later input never schedules an earlier output event. Both netlists then sent the same edges for address 4 in that deck, and the bench decodes every address. |
 
 ## 3 Measurement
 
@@ -102,6 +103,7 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 28 | ring bench, mismatch sample 6 at ff and 1.98 V | The run never counted a clock rise, ran to its end, and each later `resume` started the transient again. The pause at 5.1 us, amid the ring's start, also broke off on "Too many iterations without convergence" in another sample. | With en driven through its resistor the operating point of that sample settled with clk high and no stage switching, which the bench's wait for clk to fall never passed. | A nodeset puts clk low at the operating point, and the first pauses come at 4.9 and 161.9 us, ahead of each enable: all 57 runs of the ring bench and the 8 at the crossings then gave every figure. |
 | 29 | FM0 reader tests | A lone pulse of two half symbols at 1.35 us read as 1.41 us, outside the reader's 0.72 to 1.40 us window, and the fallback fit then found 0.94 us with runs of three, so a short frame was refused as a missing change. | The carrier's envelope stretches every high line by about 0.1 us, because the piezo node recovers through about 110 ns when the switch opens, and one pulse gives the fit no opposite edge to average against. | The short frames of the tests keep at least two changes after the first, and are refused as short. A lone pulse is still refused, with another message. Whole frames read within 1% of their half symbol at both ends of the ring's window. |
 | 30 | `frames` bench | The first run's log showed "doAnalyses: Too many iterations without convergence" at its first pause, and the run was stopped by hand. | ngspice prints that line at every `stop when` pause of a transient, as a short deck with one pause and no alter also did, and then goes on. | Nothing in the deck. A run is judged by its record and by `rusage all`. |
+| 31 | `frames` bench with the event-driven packetizer | Every run at ss_passives_low and ff_passives_high stopped with "Timestep too small" (step 6.25e-20 s), at tt none did. On copies of the run deck the stop fell on a source's breakpoint (the end of start's edge, or a PWL corner added to test it), on xmod.gate or a bridge's branch. | KLU with any XSPICE instance in this deck: a copy with the packetizer removed and one lone adc_bridge stopped in the same way, the same copy without the bridge ran, and the copy with the bridges ran with Sparse 1.3. A series resistance on the bridged outputs let ss_passives_low run and not ff_passives_high. | The bench solves with Sparse 1.3, at the same CPU as with KLU at tt (37.3 against 36.6 s for addresses 4 to 7), and every run at tt and at both crossings decodes 4 of 4 FM0 packets. |
 
 ## 4 Run time
 
