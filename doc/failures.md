@@ -67,6 +67,7 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 7 | flow | Synthesis in the stock flow would have read the ring clock's 750 ns as 750 ps. | The flow takes the first -period of the SDC as picoseconds for ABC. | ABC_CLOCK_PERIOD_IN_PS is set to 750000 in flow/config.mk. |
 | 8 | flow | The first constraint file timed the repair after the clock tree, and the final timing, with ideal clocks. | The flow reads the SDC again after the tree is built, which creates the clocks anew as ideal. | The SDC propagates its clocks once the tree is built; hold slack fell from 0.59 to 0.13 ns at slow and stays positive. |
 | 9 | packetizer mapping | With the frame pin and the FM0 encoder, ABC mapped one gate to sky130_fd_sc_hd__lpflow_isobufsrc_1, an isolation cell for power domains. | The mapping script let ABC choose from every cell of the Liberty file, while the stock flow leaves the lpflow cells out. | ABC is given `-dont_use *lpflow*`, and the packetizer maps to 10 flip-flops and 37 ordinary gates. |
+| 10 | event-driven packetizer | The `frames` bench with the packetizer as XSPICE primitives decoded no FM0 packet of addresses 4 to 7 at tt, and the line stopped changing after the first half symbol of A2. A deck that drove both netlists from ideal sources showed the a21oi on half, symbol and data ending high after clk rise 3. | Each gate had its own rise and fall delays from the Liberty (0.142 and 0.068 ns for that a21oi). data fell first and scheduled a rise, half rose 0.06 ns later and scheduled a fall that came due before the queued rise, and XSPICE kept the rise. | Each gate takes one delay, the mean of its rise and fall, so that a later input never schedules an earlier output event. Both netlists then sent the same edges for address 4 in that deck, and the bench decodes every address. |
 
 ## 3 Measurement
 
@@ -105,6 +106,7 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 31 | `model` bench, trim step | With both codes read at 1 kHz the step at ff was 3.91 fF, and the model at code 4 was 3.45% under the transistors (`signoff sim signoff/piatik.toml model --corner ff`), against 1.5% at the reset code. The transistor gains at codes 4, 8 and 12 imply about 4.7 fF a code. | In the operating point an off unit's bottom plate sits at vss, so its switch has no drain voltage, and at ff and 70 C its conductance there shunts the plate at 1 kHz. Over a ramp the plate follows vint, and the switch then only leaks its 0.75 pA. | Codes 0 and 15 are read at 100 kHz, where the shunt is gone. The step is 4.7745 fF at ff at both 100 kHz and 1 MHz, and the error at code 4 is 1.74%. The reset code's capacitance is still read at 1 kHz, where at ff it reads 208.7 fF against 202.7 fF at 100 kHz, because seven of its units are off. |
 | 32 | `model` bench, capacitance deck | Giving the deck its trim pins through four sources, with the same levels at the reset code, moved the capacitance at tt from 229.59 to 228.75 fF and model_agreement from 0.78% to 1.14%. Single levels at codes 0 and 8 jump by 1 to 5 fF between neighbours, while code 15, with every switch on, gives a smooth curve. | Not found. The jumps come with the operating point's path, not with the probe frequency (the same at 1 and 100 kHz), and remain with the flip-flop loads removed. They follow the off units, but every off plate read 0 V. | None yet. The figures of the run are given with this spread of about 0.4% in the reset code's capacitance. |
 | 33 | `convert` at trim code 1001 | The gain at tt read 7.04904 kHz/nA, the same as at the reset code to the fifth digit, while the core alone falls by 2.5% from code 1000 to 1001. | The trim pins were driven by B sources whose value held a braced expression, `v = {code - 2 * floor(code / 2)} * v(src)`. ngspice puts the braces' content into the B source's expression without its grouping, so the source read code - 2 * floor(code / 2) * v(src): trim0, trim1 and trim2 sat at -6.4, -3.2 and -1.6 V at code 1000, and trim0 at -5.4 V at code 1001, every switch off. | Each bit is a parameter of its own (`.param bit0 = {code - 2 * floor(code / 2)}`) and the B source reads `{bit0} * v(src)`. At the reset code the switches were off as they should be, so the runs at code 1000 were not affected. |
+| 34 | `frames` bench with the event-driven packetizer | Every run at ss_passives_low and ff_passives_high stopped with "Timestep too small" (step 6.25e-20 s), at tt none did. On copies of the run deck the stop fell on a source's breakpoint (the end of start's edge, or a PWL corner added to test it), on xmod.gate or a bridge's branch. | KLU with any XSPICE instance in this deck: a copy with the packetizer removed and one lone adc_bridge stopped in the same way, the same copy without the bridge ran, and the copy with the bridges ran with Sparse 1.3. A series resistance on the bridged outputs let ss_passives_low run and not ff_passives_high. | The bench solves with Sparse 1.3, at the same CPU as with KLU at tt (37.3 against 36.6 s for addresses 4 to 7), and every run at tt and at both crossings decodes 4 of 4 FM0 packets. |
 
 ## 4 Run time
 
