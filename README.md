@@ -243,7 +243,7 @@ The `frames` bench (benches/frames.sp) drives the ring, the packetizer, the modu
 
 The two were run side by side. The FM0 packetizer also costs CPU at every point of the decks that hold it. On copies of the `packet_path` deck at tt and 1.62 V run side by side, the present netlist took 9,620 points and 56.5 s and the netlist of 7 flip-flops and 23 gates 9,474 points and 37.7 s, with the matrix load at 40.1 s against 26.6 s.
 
-The bench simulates the packetizer as its mapped cells in ngspice's XSPICE digital primitives (build/packetizer/packetizer_events.spice, written by piatik/events.py from the Yosys netlist and the kit's tt Liberty), with the ring, the modulator and the piezo at transistor level. Each input is read at half the rail and carries its pins' Liberty capacitance (16.1 fF on clk for its nine clock pins), each combinational cell is a lookup table built from its Liberty function, each flip-flop is a D flip-flop cleared by rst_n, and data and ring_en leave as ramps of their cells' Liberty transitions into 8 fF. The delays are the tt Liberty's at a 0.1 ns input transition into each net's fanout: 0.36 to 0.44 ns from clk to a flip-flop's output and 0.06 to 0.31 ns a gate, one value a gate, the mean of its rise and fall (Piatik design failures, logic item 10). The packetizer's transistors still run in every macro deck and its logic in its own testbench. The XSPICE instances hold the whole run at trtol 1, so a run takes about 20% more points than with the transistors, but a point costs about an eighth as much CPU. The bench solves with Sparse 1.3 (measurement item 31). The runs below are `signoff sim` at one job with `--samples 0` at tt, on the working tree of branch wt-events on 2026-12-25, two runs side by side on a machine shared with other work. The transistor run is a copy of the same deck with the transistor packetizer and KLU.
+The bench simulates the packetizer as its mapped cells in ngspice's XSPICE digital primitives (build/packetizer/packetizer_events.spice, written by piatik/events.py from the Yosys netlist and the kit's tt Liberty), with the ring, the modulator and the piezo at transistor level. Each input is read at half the rail and carries its pins' Liberty capacitance (16.1 fF on clk for its nine clock pins), each combinational cell is a lookup table built from its Liberty function, each flip-flop is a D flip-flop cleared by rst_n, and data and ring_en leave as ramps of their cells' Liberty transitions into 8 fF. The delays are the tt Liberty's at a 0.1 ns input transition into each net's fanout: 0.36 to 0.44 ns from clk to a flip-flop's output and 0.06 to 0.31 ns a gate, one value a gate, the mean of its rise and fall (Piatik design failures, logic item 10). The packetizer's transistors still run in every macro deck and its logic in its own testbench. The XSPICE instances hold the whole run at trtol 1, so a run takes about 20% more points than with the transistors, but a point costs about an eighth as much CPU. The bench solves with Sparse 1.3 (measurement item 34). The runs below are `signoff sim` at one job with `--samples 0` at tt, on the working tree of branch wt-events on 2026-12-25, two runs side by side on a machine shared with other work. The transistor run is a copy of the same deck with the transistor packetizer and KLU.
 
 | Run | Packetizer | Points | Rejected | CPU (s) | Decoded |
 |---|---|---|---|---|---|
