@@ -25,6 +25,8 @@ NETLIST = {
     "powerup":      "core extracted",
     "leakage":      "core extracted",
     "model":        "model",
+    "trim":         "core extracted",
+    "frames":       "schematic bias, ring and modulator extracted, packetizer as event-driven cells",
     "logic":        "RTL and mapped cells",
     "flow":         "routed cells",
 }

@@ -2,7 +2,9 @@
 
 Piatik is an open SKY130 uplink macro for a battery-less ingestible biosensing tag. A sensor current of 1 to 5 nA is converted to a pulse rate of 7 kHz/nA, and every conversion event sends an on-off-keyed backscatter packet (a header 1 and three address bits) into the tag's piezo transducer. The count is kept while the tag's own transmitter switches on the same supply. Every analog block is hand-written SPICE on the kit's devices, and the packetizer is SystemVerilog mapped to sky130_fd_sc_hd and simulated as the cells' transistors.
 
-The datasheet is doc/datasheet.md, with the electrical characteristics at every corner, the main curves, the real-number model and the packetizer's timing.
+The macro has two modes beside the specification's behaviour. A 4-bit trim on vint brings a part calibrated once at 27 C and 1.8 V to 7.0 kHz/nA within 1.5%, and a pin frame selects a self-clocked FM0 frame that a reader decodes from one packet. At the reset code 1000 and with frame low, every row of the specification is judged as before.
+
+The datasheet is doc/datasheet.md, with the electrical characteristics at every corner, the main curves, the modes, the real-number model and the packetizer's timing.
 
 ## 1 Design
 
@@ -14,15 +16,18 @@ The sensor current charges a MIM capacitor on vint. A continuous-time comparator
            |     |         |      ^  vref            ^  rst_n  |               |
            |     |   integrator   |                  |         |               |
            |     |   (MIM, reset) +--- vbp -- bias --+-- vbn   |               |
+           |     |   trim array <-- trim[3:0]                  |               |
            |     +----------------------------|------|---------|---------------+
            |                                  |      |         +--> event (armed after release)
            |                                  |      v         v
-           |                                  |    ring <-- packetizer <-- addr[2:0], tx_en, rst_n
+           |                                  |    ring <-- packetizer <-- addr[2:0], frame, tx_en, rst_n
            |                                  |      |  clk      | data
            |                                  |      +---------->|
            |                                  |                  v
            |                                  |              modulator (driver, switch, Rm) --> piezo
 ```
+
+The integrating capacitance is a fixed MIM plus a binary array of 15 unit MIMs, each switched at its bottom plate, so the trim code sets the gain at about 2.6% a step, falling as the code rises. The trim search (piatik/trim.py) finds each part's code at 27 C and 1.8 V, and the gain then holds within 0.2% from 0 to 70 C, because the comparator's input pair stays saturated over the whole ramp (doc/failures.md, section 8). With frame high the packetizer sends the same four bits in FM0 baseband with a closing dummy 1, one ring period a half symbol, so that every packet carries its own clock (datasheet, section 14).
 
 The event pin carries the comparator's trips only. The one-shot also holds rst high through the power-on hold and for one extension after rst_n rises, so a flip-flop clocked by the fall of rst, and cleared by rst_n, arms the gate that drives event.
 
