@@ -49,7 +49,7 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 41 | trim bench | In the first 16-code table the steps into codes 4, 8 and 12 at ff fell by 1.2, -0.1 and 0.9%, against 2 to 3% for the others. | The code was switched within 5 ns inside a reset. A switch cut off that fast left half its channel charge on its floating plate, which then drifted back through the next ramp and lengthened that period. | The pins move over 200 ns: 1.72 to 2.30% at every step at ff. |
 | 42 | leakage bench | The first ramp run gave 26.8 pA for the array at ff and 35.3 pA with reset_leakage, against 30. | The replica switch's current also held the charging current of its own drain capacitance (0.34 fF at 3.8 kV/s up the ramp, 1.3 pA) and the solver's gmin, neither of which is leakage. | A second replica with its gate at -0.5 V carries the same two currents, and the difference is the channel's: 8.46 pA at ff, 12.1 pA with reset_leakage. |
 | 43 | leakage bench | With the trim at its reset code, reset_leakage at ff rose from 3.69 to 8.41 pA. | The seven off units' plates were lifted about 0.28 V when the reset released vint at 5 us, and their switches then leak for seconds, which read as DC current from vint. | The held run sets code 1111, so that no plate floats (3.69 pA at ff), and the off switches are judged on the ramp (array_leakage). |
-| 44 | trim | The array does not cover the crossings with steps of at most 4% at every corner. The step at code 0 is 3.97% at ss and 2.30% at ff, and code 15 at ss_passives_low gives 7.20 kHz/nA, 2.9% above 7.0. Open. | The unit of 1.75 um has 18% of its capacitance at tt in the perimeter term, which runs from 0.03 to 0.35 fF/um over the capacitor corners, so it spans 5.8 to 8.6 fF while about 85 fF of wiring and comparator input on vint do not follow the corner. The step follows the unit, and it is largest at low codes, where vint carries least. Any unit large enough for the range at passives low exceeds 4% at ss. The same share moves the untrimmed gain from 6.711 to 6.637 kHz/nA at ss and from 6.876 to 6.906 at ff, and the crossings now span 5.70 to 8.40 kHz/nA against 5.76 to 8.35 (`signoff sim signoff/crossings.toml core`). | Units of 1.75 um keep 4% at ss by 0.03%. A unit that follows the corner as vint's total does, or a finer step where vint carries least, is needed (pending). |
+| 44 | trim | The array does not cover the crossings with steps of at most 4% at every corner. The step at code 0 is 3.97% at ss and 2.30% at ff, and code 15 at ss_passives_low gives 7.20 kHz/nA, 2.9% above 7.0. | The unit of 1.75 um has 18% of its capacitance at tt in the perimeter term, which runs from 0.03 to 0.35 fF/um over the capacitor corners, so it spans 5.8 to 8.6 fF while about 85 fF of wiring and comparator input on vint do not follow the corner. The step follows the unit, and it is largest at low codes, where vint carries least. Any unit large enough for the range at passives low exceeds 4% at ss. The same share moves the untrimmed gain from 6.711 to 6.637 kHz/nA at ss and from 6.876 to 6.906 at ff, and the crossings now span 5.70 to 8.40 kHz/nA against 5.76 to 8.35 (`signoff sim signoff/crossings.toml core`). | Closed by the drift's cure (section 8). With the comparator's input pair saturated, the comparator's capacitance on vint no longer grows at ss and hot, and the untrimmed crossings span 6.23 to 7.97 kHz/nA. The largest step at ss is 3.65% and the search trims every corner and crossing within 0.9% (`signoff sim` of the `trim` and `core` benches on commit 1b6038c, README section 4). |
 | 45 | trim | In `convert` at tt the period at 3 nA is 47.74 us against 47.60 us on the commit before the array (gain_3na 6.982 against 7.002 kHz/nA), while the core alone keeps 7.003. Open. | convert starts with vint at 1.5 V, and the discharge at power-up pushes the seven off plates about 1.2 V below vss. They stop about 0.15 V low (-0.157 V at the release) and recover by about 10 mV in 380 us, so each swings from -0.147 to +0.358 V at 400 to 500 us, against 0 to 0.49 V in the core bench. An off plate's level, and with it the gain, follows the power-up history. | Not fixed. Holding every plate at vss during each reset fixes its level, but a switch toggled at every reset puts its channel charge on the plate. A second switch from each plate to vint, on while the unit is off, leaves no floating plate at about the same leakage (pending). |
 
 ## 2 Logic and mapping
