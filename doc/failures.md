@@ -129,7 +129,7 @@ Each attempt at the macro run time is listed with its result. The first three we
 | 12 | The macro decks and the ring bench without XSPICE: each deck pauses the transient at the edges of event (or of clk in the ring bench) with `stop when` and `resume`, and alters tx_en, the address or en between analyses (applied) | `convert` at tt 30,221 points against 58,234, `linearity` 28,901 against 55,609, `supply` 17,218 against 33,272 and a ring run about 6,400 points. Every figure of `convert`, `linearity`, `supply`, `ripple` and `packets` at tt, ss and ff, and of the 8 `convert` samples at tt, was compared on the same netlists (README, section 6.1). Gain and frequencies moved by at most 0.007%, but one, the 2 nA point of `linearity` at ss, by 0.061%; the shifts by at most 0.0025 points and the deviation by at most 0.0073 points, every packet decoded, and the modulation depth fell by 0.11 to 0.13 points. |
 | 13 | The `frames` bench with all sixteen packets in one run, the carrier only around each packet, 18 and 10 us between starts, and the addresses altered between analyses | 113,456 points and 738 s of CPU at tt against the 300 s allowed a run (README, section 6.1.3). The carrier adds about 200 points to an FM0 packet of about 9,500, and the clock edges cost the rest. Each run now sends two packets of one code, 138 s at tt for two FM0 packets. |
 
-| 13 | signoff/crossings.toml at the tolerances of signoff/piatik.toml (reltol 1e-4, chgtol 1e-16) in place of reltol 1e-5 and chgtol 1e-17, on `packet_path` at all eight crossings (`signoff sim` on a copy of the configuration outside signoff/, commit 014bf2f, 2026-12-25, two runs side by side) | Every run sent all 10 bits, with 8,708 to 9,964 points and 36 to 60 s of CPU against 28,949 to 33,037 points and 92 to 112 s in the CI run of commit 5ceb04f. The frame marker lost at reltol 1e-4 in an earlier version (logic item 1b) is not lost at any crossing, and section 4.2 found every clk, data and flip-flop edge kept in count and sense at this set. Applied. |
+| 13 | signoff/crossings.toml at the tolerances of signoff/piatik.toml (reltol 1e-4, chgtol 1e-16) in place of reltol 1e-5 and chgtol 1e-17, on `packet_path` at all eight crossings (`signoff sim` on a copy of the configuration outside signoff/, commit 014bf2f, 2026-12-25, two runs side by side) | Every run sent all 10 bits, with 8,708 to 9,964 points and 36 to 60 s of CPU against 28,949 to 33,037 points and 92 to 112 s in the CI run of commit 5ceb04f. The frame marker lost at reltol 1e-4 in an earlier version (logic item 1b) is not lost at any crossing, and section 4.2 found every clk, data and flip-flop edge kept in count and sense at this set. Applied. In the next CI run the ring bench measured no period at ss_70c_1v62 (measurement item 35). |
 
 ### 4.1 Where a packet's points go
 
