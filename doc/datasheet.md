@@ -154,37 +154,6 @@ The rail and the bias reference current after a source step from zero are shown 
 
 ![Bias start-up](bias_startup.png)
 
-The core's gain at 3 nA against temperature, at fixed process, passives and source, is given in the table below. It comes from `signoff sim signoff/core.toml core --corner C --at temp=0,27,70`, with `--at vdd=1.8` for the 1.8 V rows, on the extracted core of the working tree of branch wt-drift on 2026-12-25. The changes are from 27 C.
-
-| Corner | Source (V) | 0 C (kHz/nA) | 27 C (kHz/nA) | 70 C (kHz/nA) | Change at 0 C (%) | Change at 70 C (%) |
-|---|---|---|---|---|---|---|
-| tt | 1.8 | 7.035 | 7.045 | 7.050 | -0.15 | +0.07 |
-| ss | 1.62 | 6.282 | 6.295 | 6.303 | -0.20 | +0.13 |
-| ss | 1.8 | 6.287 | 6.298 | 6.304 | -0.17 | +0.10 |
-| ff | 1.98 | 7.912 | 7.922 | 7.923 | -0.12 | +0.02 |
-| ff | 1.8 | 7.906 | 7.917 | 7.919 | -0.13 | +0.03 |
-
-The gain at 3 nA of the extracted core alone at each trim code is given in the next table, from the `core` bench with `table = 1` (`signoff sim signoff/core.toml core --at table=1`, and signoff/crossings.toml at the two crossings that bound the untrimmed gain, on the working tree of branch wt-trim, 2026-12-25). Each code runs one period from a reset, so code 1000 reads within 0.22% of the bench's two-period figure. The gain falls at every step, by 2.14 to 3.21% at tt, 2.50 to 3.97% at ss and 1.72 to 2.30% at ff, the largest at code 0. At ss_passives_low the highest code gives 7.203 kHz/nA, so 7.0 kHz/nA within 2% is not reached there.
-
-| Code | tt | ss | ff | ss_passives_low | ff_passives_high |
-|---|---|---|---|---|---|
-| 0000 | 8.858 | 8.851 | 8.217 | 10.431 | 7.259 |
-| 0001 | 8.578 | 8.499 | 8.030 | 10.129 | 7.021 |
-| 0010 | 8.303 | 8.165 | 7.845 | 9.829 | 6.793 |
-| 0011 | 8.059 | 7.867 | 7.674 | 9.565 | 6.585 |
-| 0100 | 7.810 | 7.576 | 7.507 | 9.289 | 6.383 |
-| 0101 | 7.594 | 7.319 | 7.348 | 9.053 | 6.200 |
-| 0110 | 7.384 | 7.073 | 7.193 | 8.820 | 6.022 |
-| 0111 | 7.191 | 6.848 | 7.049 | 8.607 | 5.858 |
-| 1000 | 6.988 | 6.629 | 6.910 | 8.382 | 5.700 |
-| 1001 | 6.817 | 6.434 | 6.774 | 8.192 | 5.554 |
-| 1010 | 6.652 | 6.247 | 6.647 | 8.007 | 5.415 |
-| 1011 | 6.496 | 6.074 | 6.524 | 7.833 | 5.284 |
-| 1100 | 6.345 | 5.907 | 6.412 | 7.663 | 5.159 |
-| 1101 | 6.204 | 5.752 | 6.295 | 7.504 | 5.040 |
-| 1110 | 6.067 | 5.603 | 6.186 | 7.349 | 4.925 |
-| 1111 | 5.938 | 5.463 | 6.080 | 7.203 | 4.816 |
-
 ## 7 Linearity
 
 The linearity row is judged on the transistors at five currents, 1 to 5 nA. The real-number model, with its parameters from the block runs of the same corner, is swept from 1 to 5 nA in 0.05 nA steps by `make model-linearity`. The table below gives the largest deviation from the best-fit line in both.
@@ -294,7 +263,56 @@ The packetizer goes through the kit's stock OpenROAD flow for sky130hd by flow/r
 
 The flow's own `make lvs` fails as installed, so the packetizer's layout has no LVS, and none stands in for it.
 
-### 13.1 Frame codes
+## 14 Modes
+
+At the reset code 1000 and with frame low the macro behaves as the specification describes, and every row of section 5 is judged so. The figures of this section come from the run of .ci/run on a clean clone of commit 1b6038c on 2026-12-25 (signoff/core.toml, signoff/crossings.toml and signoff/piatik.toml), on the core and ring extracted from their layouts.
+
+### 14.1 Gain trim
+
+The integrating capacitance on vint is a fixed 6.06 um MIM and a binary array of 15 unit MIMs of 1.75 um in weights of 8, 4, 2 and 1, each unit with its own switch from its bottom plate to vss. An off unit leaves its bottom plate floating, so it adds only its plate's parasitic in series with the unit. The gain falls as the code rises. The table below gives the gain of the extracted core alone at 3 nA at each code, one period a code from a reset (`core` bench with `table = 1`).
+
+| Code | tt (kHz/nA) | ss (kHz/nA) | ff (kHz/nA) |
+|---|---|---|---|
+| 0000 | 8.922 | 8.118 | 9.762 |
+| 0001 | 8.638 | 7.821 | 9.499 |
+| 0010 | 8.359 | 7.537 | 9.237 |
+| 0011 | 8.112 | 7.283 | 9.004 |
+| 0100 | 7.860 | 7.033 | 8.765 |
+| 0101 | 7.642 | 6.811 | 8.554 |
+| 0110 | 7.429 | 6.597 | 8.347 |
+| 0111 | 7.234 | 6.402 | 8.155 |
+| 1000 | 7.029 | 6.210 | 7.954 |
+| 1001 | 6.855 | 6.038 | 7.781 |
+| 1010 | 6.688 | 5.874 | 7.615 |
+| 1011 | 6.531 | 5.720 | 7.457 |
+| 1100 | 6.379 | 5.573 | 7.307 |
+| 1101 | 6.236 | 5.434 | 7.160 |
+| 1110 | 6.098 | 5.301 | 7.020 |
+| 1111 | 5.968 | 5.176 | 6.885 |
+
+Every step falls, by 2.14 to 3.23% at tt, 2.37 to 3.65% at ss and 1.92 to 2.75% at ff. From the reset code the array reaches 27% above and 15% below at tt, 31% and 17% at ss, and 23% and 13% at ff, against an untrimmed spread of 6.18 to 8.01 kHz/nA over 30 mismatch samples at each corner and 6.22 to 7.97 kHz/nA at the eight crossings. At both end codes the core alone deviates from its best-fit line by at most 0.62% of span over 1 to 5 nA and shifts by at most 0.15% across the 1.62 to 1.98 V source, against the specification's 2% and 1%.
+
+A part is trimmed once. The trim search (piatik/trim.py, `trim` bench) keeps each corner's process, passives and mismatch, simulates the reset code at 27 C and a 1.8 V source, predicts the code from that gain, and tries the neighbours until two tried codes lie on either side of 7.0 kHz/nA. It keeps the nearest and then judges that code under the corner's own temperature and source, and at 0 and 70 C with a 1.8 V source. The table below gives the results at the corners and crossings.
+
+| Corner | Untrimmed (kHz/nA) | Code | Error at 27 C, 1.8 V (%) | Own conditions (%) | 0 C (%) | 70 C (%) | Drift, 0 to 70 C (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 7.044 | 1000 | +0.63 | +0.63 | +0.51 | +0.56 | -0.051 |
+| ss | 6.230 | 0100 | +0.73 | +0.51 | +0.61 | +0.66 | -0.046 |
+| ff | 7.972 | 1110 | +0.23 | +0.29 | +0.11 | +0.24 | -0.122 |
+| ss_0c_1v98 | 6.230 | 0100 | +0.73 | +0.65 | +0.61 | +0.66 | -0.046 |
+| ss_70c_1v62 | 6.230 | 0100 | +0.73 | +0.63 | +0.61 | +0.66 | -0.046 |
+| ff_70c_1v62 | 7.972 | 1110 | +0.23 | +0.19 | +0.11 | +0.24 | -0.122 |
+| ff_0c_1v98 | 7.972 | 1110 | +0.23 | +0.18 | +0.11 | +0.24 | -0.122 |
+| ss_passives_low | 7.963 | 1110 | +0.25 | +0.02 | +0.14 | +0.28 | -0.146 |
+| ff_passives_high | 6.234 | 0100 | +0.90 | +0.71 | +0.78 | +0.68 | +0.098 |
+| ff_0c_passives_high | 6.234 | 0100 | +0.90 | +0.82 | +0.78 | +0.68 | +0.098 |
+| ss_70c_passives_low | 7.963 | 1110 | +0.25 | +0.23 | +0.14 | +0.28 | -0.146 |
+
+Over the 30 mismatch samples at tt the search chose code 1000 in 29 samples and 1001 in one, and the error at the calibration point lies between -1.08 and +1.14%, at 0 C between -1.13 and +1.08% and at 70 C between -1.20 and +1.02%. The drift from 0 to 70 C at the trimmed code is at most 0.15% at any corner, crossing or sample, because the comparator's input pair stays saturated over the whole ramp (Piatik design failures, section 8). The errors at 0 and 70 C therefore stay within the 2% held over temperature.
+
+The off units' switches leak while their plates follow vint up each ramp. The leakage bench ramps vint at 1 nA with every unit off and weighs the off switch's current by the plate's swing over vint's. Together with the reset switch it draws LEAK_FIGURE, against 30 pA (row array_leakage).
+
+### 14.2 Frame codes
 
 The pin frame selects the code of a packet, and is sampled with addr at the packet's first ring edge, so a change during a packet takes effect at the next one. With frame low the packetizer sends the specification's frame, the header 1 and A2, A1, A0, one ring period each, with the switch closed for a 1. With frame high it sends the same four bits in FM0 baseband (bi-phase space), as in the tag-to-interrogator link of the EPC radio-frequency identity protocol, Class-1 Generation-2, and closes with that protocol's dummy 1. Each symbol lasts two ring periods, one half symbol each. The level changes at every symbol boundary and once more in the middle of a 0, and a high level closes the switch. The line leaves idle (data low, switch open) with the change that opens the header, and clk rise 11 returns it to idle and ends the packet, which lasts about 11 ring periods against 5.
 
@@ -312,3 +330,9 @@ The table below gives data in each half symbol, after clk rises 1 to 10, for eve
 | 7 | 11 | 00 | 11 | 00 | 11 | 6 |
 
 A reader that sees one packet knows the ring's period only to within 0.75 to 1.35 us. In the specification's frame the packets of addresses 4, 6 and 7 (1100, 1110 and 1111) hold no run of a single bit, so their bit period cannot be found from the packet alone, and only 5 of the 8 addresses can be read that way. In FM0 every interval between changes is one or two half symbols. The reader in piatik/envelope.py fits the half symbol of each packet to its own changes within 0.72 to 1.40 us, a window under 2 to 1, so that a frame of whole symbols (address 7) cannot be read at twice its period, and then checks a change at every boundary, the header 1, the dummy 1 and idle after it. The `frames` bench drives the ring, the packetizer, the modulator and the piezo with its carrier from a start pulse and reads each packet from its own carrier window alone. Its run at tt with all sixteen packets (working tree of branch wt-fm0 on 2026-12-25) decoded all 8 addresses in FM0 and 5 of 8 in the specification's frame, which refused addresses 4, 6 and 7 for want of a single-bit run. The specification frame's count is given for reference and has no row. FM0 packets read alone are a row at tt, over mismatch samples at tt and at the four crossings where the ring's period lies nearest the ends of its window.
+
+The FM0 packet of address 5 at tt from the `frames` bench is shown below, with the data line that drives the switch.
+
+![FM0 packet](fm0_packet.png)
+
+FRAMES_COUNTS

@@ -107,7 +107,7 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 32 | `model` bench, capacitance deck | Giving the deck its trim pins through four sources, with the same levels at the reset code, moved the capacitance at tt from 229.59 to 228.75 fF and model_agreement from 0.78% to 1.14%. Single levels at codes 0 and 8 jump by 1 to 5 fF between neighbours, while code 15, with every switch on, gives a smooth curve. | Not found. The jumps come with the operating point's path, not with the probe frequency (the same at 1 and 100 kHz), and remain with the flip-flop loads removed. They follow the off units, but every off plate read 0 V. | None yet. The figures of the run are given with this spread of about 0.4% in the reset code's capacitance. |
 | 33 | `convert` at trim code 1001 | The gain at tt read 7.04904 kHz/nA, the same as at the reset code to the fifth digit, while the core alone falls by 2.5% from code 1000 to 1001. | The trim pins were driven by B sources whose value held a braced expression, `v = {code - 2 * floor(code / 2)} * v(src)`. ngspice puts the braces' content into the B source's expression without its grouping, so the source read code - 2 * floor(code / 2) * v(src): trim0, trim1 and trim2 sat at -6.4, -3.2 and -1.6 V at code 1000, and trim0 at -5.4 V at code 1001, every switch off. | Each bit is a parameter of its own (`.param bit0 = {code - 2 * floor(code / 2)}`) and the B source reads `{bit0} * v(src)`. At the reset code the switches were off as they should be, so the runs at code 1000 were not affected. |
 | 34 | `frames` bench with the event-driven packetizer | Every run at ss_passives_low and ff_passives_high stopped with "Timestep too small" (step 6.25e-20 s), at tt none did. On copies of the run deck the stop fell on a source's breakpoint (the end of start's edge, or a PWL corner added to test it), on xmod.gate or a bridge's branch. | KLU with any XSPICE instance in this deck: a copy with the packetizer removed and one lone adc_bridge stopped in the same way, the same copy without the bridge ran, and the copy with the bridges ran with Sparse 1.3. A series resistance on the bridged outputs let ss_passives_low run and not ff_passives_high. | The bench solves with Sparse 1.3, at the same CPU as with KLU at tt (37.3 against 36.6 s for addresses 4 to 7), and every run at tt and at both crossings decodes 4 of 4 FM0 packets. |
-| 35 | `ring` bench at ss_70c_1v62 at the macro's tolerances | In the CI run of commit 1b6038c, with signoff/crossings.toml at reltol 1e-4 and chgtol 1e-16, the run measured no period. Its log shows the first pause end the analysis ("doAnalyses: Too many iterations without convergence", then "tran simulation interrupted"), and every later `resume` start the analysis again from zero ("Note: run starting"). The same deck at reltol 1e-5 gives 1.034 us, and `packet_path` at this crossing at reltol 1e-4 sends all 10 bits. | Not found. The first pause prints the same message in runs that go on normally. Pausing on en's rise or on clk's first rise in place of the time pause, and a 1 ns edge on en, failed the same way (copies of the deck outside benches/, `signoff sim` on commit 1b6038c). Open, in signoff/pending. |
+| 35 | `ring` bench with nine clock pins | In the CI run of commit 1b6038c the run at ss_70c_1v62 measured no period, and the `model` bench at tt stopped on its ring run. Each log shows the first pause end the analysis and every later `resume` start it again from zero ("Note: run starting"), and the ring never clocked. | The operating point held the ring at its unstable equilibrium, the three stages at 0.61 V of a 1.59 V rail with run and clk high, in spite of the nodeset on clk. The three added clock pins moved the solver's path there at these two runs. At reltol 1e-5 the same deck left the equilibrium and gave 1.034 us. | The nodeset sets every node of the stopped ring (clk and run low, stages 1 and 3 at the rail, stage 2 low). The crossing then gives 1.0342 us at reltol 1e-4 and the model bench at tt runs (`signoff sim` on the working tree after commit 1b6038c). |
 
 ## 4 Run time
 
@@ -129,7 +129,7 @@ Each attempt at the macro run time is listed with its result. The first three we
 | 12 | The macro decks and the ring bench without XSPICE: each deck pauses the transient at the edges of event (or of clk in the ring bench) with `stop when` and `resume`, and alters tx_en, the address or en between analyses (applied) | `convert` at tt 30,221 points against 58,234, `linearity` 28,901 against 55,609, `supply` 17,218 against 33,272 and a ring run about 6,400 points. Every figure of `convert`, `linearity`, `supply`, `ripple` and `packets` at tt, ss and ff, and of the 8 `convert` samples at tt, was compared on the same netlists (README, section 6.1). Gain and frequencies moved by at most 0.007%, but one, the 2 nA point of `linearity` at ss, by 0.061%; the shifts by at most 0.0025 points and the deviation by at most 0.0073 points, every packet decoded, and the modulation depth fell by 0.11 to 0.13 points. |
 | 13 | The `frames` bench with all sixteen packets in one run, the carrier only around each packet, 18 and 10 us between starts, and the addresses altered between analyses | 113,456 points and 738 s of CPU at tt against the 300 s allowed a run (README, section 6.1.3). The carrier adds about 200 points to an FM0 packet of about 9,500, and the clock edges cost the rest. Each run now sends two packets of one code, 138 s at tt for two FM0 packets. |
 
-| 13 | signoff/crossings.toml at the tolerances of signoff/piatik.toml (reltol 1e-4, chgtol 1e-16) in place of reltol 1e-5 and chgtol 1e-17, on `packet_path` at all eight crossings (`signoff sim` on a copy of the configuration outside signoff/, commit 014bf2f, 2026-12-25, two runs side by side) | Every run sent all 10 bits, with 8,708 to 9,964 points and 36 to 60 s of CPU against 28,949 to 33,037 points and 92 to 112 s in the CI run of commit 5ceb04f. The frame marker lost at reltol 1e-4 in an earlier version (logic item 1b) is not lost at any crossing, and section 4.2 found every clk, data and flip-flop edge kept in count and sense at this set. Applied. In the next CI run the ring bench measured no period at ss_70c_1v62 (measurement item 35). |
+| 13 | signoff/crossings.toml at the tolerances of signoff/piatik.toml (reltol 1e-4, chgtol 1e-16) in place of reltol 1e-5 and chgtol 1e-17, on `packet_path` at all eight crossings (`signoff sim` on a copy of the configuration outside signoff/, commit 014bf2f, 2026-12-25, two runs side by side) | Every run sent all 10 bits, with 8,708 to 9,964 points and 36 to 60 s of CPU against 28,949 to 33,037 points and 92 to 112 s in the CI run of commit 5ceb04f. The frame marker lost at reltol 1e-4 in an earlier version (logic item 1b) is not lost at any crossing, and section 4.2 found every clk, data and flip-flop edge kept in count and sense at this set. Applied. In the next CI run the ring bench measured no period at ss_70c_1v62 until its operating point was set (measurement item 35). |
 
 ### 4.1 Where a packet's points go
 
