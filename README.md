@@ -293,9 +293,9 @@ An earlier run of the same sources less the ring bench's fixes (commit 9e848f4) 
 
 `make convergence` runs `packet_path` at tt, ss, ff and ff with passives high at both source limits with each option set, and with a reference set at reltol 1e-6 and chgtol 1e-18 (Piatik design failures, section 4.2, and doc/convergence.csv). Five of the eight cases were run for every set (ff and ff with passives high at both limits, and tt at 1.62 V), and the reference's 540 s a run left ss and tt at 1.98 V out. Every set with chgtol 1e-16 or less, from reltol 1e-5 to 3e-4, kept every clk, data, ring_en and flip-flop edge in count and sense, and the logic followed its own clock edge within 1.42 ps at reltol 1e-4. The smallest latch node holds 3.17 fC, so chgtol 1e-16 is 0.03 of it. chgtol 1e-15 lost edges at 1.98 V, chgtol 1e-14 everywhere, and reltol 1e-3 at four of the five cases. No set but the reference keeps every edge within 50 ps of it, because the ring's period carries an integration error, 0.0785% a period at ff and 1.98 V at reltol 1e-4 (0.0233% at trtol 1, 0.0095% at reltol 1e-5), which adds up to 2.8 ns by the tenth clock edge. That rule stands unmet in signoff/pending. Every configuration therefore keeps the set that it had, Gear with reltol 1e-4, abstol 1e-15 and chgtol 1e-16, and crossings.toml reltol 1e-5 and chgtol 1e-17, both in the table. The frame register's set-up and hold, at the reference, are 335 to 460 ns and 0.25 to 0.59 ns against the kit's 0.4 to 0.6 ns and 0.04 to 0.15 ns, so the frame marker lost at reltol 1e-4 in an earlier version (Piatik design failures, logic item 1b) was a step across the hold window, not a race.
 
-### 6.4 Ring with six clock pins
+### 6.4 Ring with its clock pins
 
-The ring bench loads clk with six flip-flop clock pins, as the packetizer does (five frame bits and the acknowledge flip-flop), and 8 fF of wiring. The figures below are from `signoff sim signoff/piatik.toml ring` on commit 5ceb04f, 2026-12-25, each run taking about 6,300 points and 18 to 23 s of CPU beside seven other runs. The stop margin is the time by which run falls before stage 1 would pass half the rail in a running period, so a negative margin means that stage 1 had passed half the rail before the ring stopped. Stage 2 flips only when stage 1 nears an NMOS threshold, so the lowest level of stage 1 after the stop and clk's level are the figures that show a clean stop.
+The ring bench loads clk with flip-flop clock pins as the packetizer does, and 8 fF of wiring. The packetizer of the specification's frame had six (five frame bits and the acknowledge flip-flop), and with the FM0 mode it has nine (the data line, four bits, the symbol, the code, the half-symbol phase and the acknowledge). The bench's operating point sets every node of the stopped ring, because with nine pins two runs settled at the ring's unstable equilibrium and never clocked (Piatik design failures, measurement item 35). The figures below are from the six-pin bench, `signoff sim signoff/piatik.toml ring` on commit 5ceb04f, 2026-12-25, each run taking about 6,300 points and 18 to 23 s of CPU beside seven other runs. The nine-pin bench's periods and clock levels after each stop are in section 4. The stop margin is the time by which run falls before stage 1 would pass half the rail in a running period, so a negative margin means that stage 1 had passed half the rail before the ring stopped. Stage 2 flips only when stage 1 nears an NMOS threshold, so the lowest level of stage 1 after the stop and clk's level are the figures that show a clean stop.
 
 | Figure | tt 1.62 V | tt 1.98 V | ss 1.62 V | ss 1.98 V | ff 1.62 V | ff 1.98 V |
 |---|---|---|---|---|---|---|
