@@ -19,18 +19,23 @@ The benches and their rows are in signoff/crossings.toml, which holds these eigh
 
 ## 2 Results
 
-The figures at each crossing are given in the following table. They come from `signoff run signoff/crossings.toml` in the run of .ci/run on a clean clone of commit 5ceb04f, 2026-12-25, which ended in SIGNOFF PASS. The one-shot's extension is 3.5 to 5.9 ns shorter than at commit 91809d6, and the core's gain up to 0.09% lower, since vbn carries its 0.55 pF gate.
+The figures at each crossing are given in the following table. They come from `signoff run signoff/crossings.toml` in the run of .ci/run on a clean clone of commit d81b23f, 2026-12-25, which ended in SIGNOFF PASS. The `frames` bench runs only at the four crossings where the ring's period lies nearest the ends of its window, and the `trim` bench calibrates each crossing's process and passives at 27 C and 1.8 V and judges that code under the crossing's own conditions. The one-shot's extension is 3.5 to 5.9 ns shorter than at commit 91809d6, and the core's gain up to 0.09% lower, since vbn carries its 0.55 pF gate.
 
 | Bench       | Figure                       | Limit        | ss_0c_1v98 | ss_70c_1v62 | ff_70c_1v62 | ff_0c_1v98 | ss_passives_low | ff_passives_high | ff_0c_passives_high | ss_70c_passives_low |
 |-------------|------------------------------|--------------|-----------:|------------:|------------:|-----------:|----------------:|-----------------:|--------------------:|--------------------:|
 | startup     | bias start-up (us)           | at most 20   | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| comparator  | delay at the 1 nA slope (us) | at most 1    | 0.886 | 0.836 | 0.529 | 0.595 | 0.611 | 0.815 | 0.911 | 0.528 |
-| oneshot     | reset extension (ns)         | 200 to 600   | 440.0 | 379.1 | 294.0 | 339.5 | 306.2 | 445.9 | 439.2 | 294.7 |
-| oneshot     | second extension (ns)        | 200 to 600   | 437.5 | 376.4 | 291.6 | 337.3 | 304.1 | 442.9 | 436.7 | 292.4 |
-| ring        | period (us)                  | 0.75 to 1.35 | 1.145 | 1.034 | 0.873 | 0.969 | 0.840 | 1.158 | 1.312 | 0.756 |
+| comparator  | delay at the 1 nA slope (us) | at most 1    | 0.841 | 0.701 | 0.387 | 0.504 | 0.520 | 0.697 | 0.882 | 0.349 |
+| oneshot     | reset extension (ns)         | 200 to 600   | 440.0 | 379.1 | 294.0 | 339.5 | 306.2 | 445.8 | 439.2 | 294.7 |
+| oneshot     | second extension (ns)        | 200 to 600   | 437.5 | 376.4 | 291.6 | 337.3 | 304.1 | 442.8 | 436.7 | 292.3 |
+| ring        | period (us)                  | 0.75 to 1.35 | 1.145 | 1.034 | 0.873 | 0.968 | 0.840 | 1.157 | 1.312 | 0.756 |
 | switch      | on-resistance (ohm)          | at most 180  | 101.4 | 146.7 | 127.1 | 81.3 | 120.8 | 115.1 | 81.3 | 146.7 |
-| core        | gain at 3 nA (kHz/nA)        | 5.25 to 8.75 | 6.715 | 6.389 | 6.884 | 7.525 | 8.348 | 5.761 | 6.187 | 7.813 |
+| core        | gain at 3 nA, reset code (kHz/nA) | 5.25 to 8.75 | 6.224 | 6.229 | 7.956 | 7.971 | 7.945 | 6.228 | 6.228 | 7.953 |
 | packet_path | bits sent right              | at least 10  | 10 | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| frames      | FM0 addresses read alone     | at least 8   | not run | not run | not run | not run | 8 | 8 | 8 | 8 |
+| trim        | trimmed code                 |              | 0100 | 0100 | 1110 | 1110 | 1110 | 0100 | 0100 | 1110 |
+| trim        | error at 27 C, 1.8 V (%)     | -1.5 to 1.5  | +0.73 | +0.73 | +0.23 | +0.23 | +0.25 | +0.90 | +0.90 | +0.25 |
+| trim        | error, own conditions (%)    | -2 to 2      | +0.65 | +0.63 | +0.19 | +0.18 | +0.02 | +0.71 | +0.82 | +0.23 |
+| trim        | largest error at 0 and 70 C (%) | at most 2    | 0.66 | 0.66 | 0.24 | 0.24 | 0.28 | 0.78 | 0.78 | 0.28 |
 
 A start-up time of 0 means that Iref had settled before the rail reached 90% of its final value. The core gain is that of the core alone, with no packets, so it is not the gain_3na row of the macro. Each figure is taken at the crossing's own source.
 
