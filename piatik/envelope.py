@@ -126,6 +126,21 @@ def depth_pct(idle, modulated):
 # Decoder
 # ----------------------------------------------------------------------------
 
+def transitions(times, amplitude):
+    """Times at which the amplitude crosses the mid level between idle and
+    modulated, and that level."""
+    idle, modulated = levels(amplitude)
+    threshold = (idle + modulated) / 2
+    low = amplitude < threshold
+    if low[0]:
+        raise DecodeError(f"record begins with the carrier lowered (t = {times[0]:.6g} s)")
+    if low[-1]:
+        raise DecodeError(f"record ends with the carrier lowered (t = {times[-1]:.6g} s)")
+    index = numpy.nonzero(low[1:] != low[:-1])[0]
+    fraction = (threshold - amplitude[index]) / (amplitude[index + 1] - amplitude[index])
+    return times[index] + fraction * (times[index + 1] - times[index]), threshold
+
+
 def decode(times, amplitude, order="msb", bits=4, period_range=(0.7e-6, 1.45e-6),
            gap=None, tolerance=0.25):
     """Packets of a record as Packet(start, bits, address).
@@ -148,18 +163,7 @@ def decode(times, amplitude, order="msb", bits=4, period_range=(0.7e-6, 1.45e-6)
     if gap is None:
         gap = 2 * bits * longest
 
-    idle, modulated = levels(amplitude)
-    threshold = (idle + modulated) / 2
-    low = amplitude < threshold
-    if low[0]:
-        raise DecodeError(f"record begins with the carrier lowered (t = {times[0]:.6g} s)")
-    if low[-1]:
-        raise DecodeError(f"record ends with the carrier lowered (t = {times[-1]:.6g} s)")
-
-    # transitions at the mid level
-    index = numpy.nonzero(low[1:] != low[:-1])[0]
-    fraction = (threshold - amplitude[index]) / (amplitude[index + 1] - amplitude[index])
-    edges = times[index] + fraction * (times[index + 1] - times[index])
+    edges, threshold = transitions(times, amplitude)
 
     # packets are far apart
     split = numpy.nonzero(numpy.diff(edges) > gap)[0] + 1
@@ -303,18 +307,8 @@ def decode_fm0(times, amplitude, half_range=FM0_HALF_RANGE, gap=None, tolerance=
     if gap is None:
         gap = 4 * longest * (1 + tolerance)
 
-    idle, modulated = levels(amplitude)
-    threshold = (idle + modulated) / 2
-    low = amplitude < threshold
-    if low[0]:
-        raise DecodeError(f"record begins with the carrier lowered (t = {times[0]:.6g} s)")
-    if low[-1]:
-        raise DecodeError(f"record ends with the carrier lowered (t = {times[-1]:.6g} s)")
-
     # transitions at the mid level, grouped into packets
-    index = numpy.nonzero(low[1:] != low[:-1])[0]
-    fraction = (threshold - amplitude[index]) / (amplitude[index + 1] - amplitude[index])
-    edges = times[index] + fraction * (times[index + 1] - times[index])
+    edges, threshold = transitions(times, amplitude)
     groups = numpy.split(edges, numpy.nonzero(numpy.diff(edges) > gap)[0] + 1)
 
     packets = []

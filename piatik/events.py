@@ -2,13 +2,12 @@
 # events.py   Mapped packetizer as XSPICE digital primitives
 # ----------------------------------------------------------------------------
 
-import json
 import os
 import re
 import sys
 from bisect import bisect_right
 
-from piatik.netlist import PORTS, SUPPLY, TOP, cell_order, cell_pins, kit_library, net_names
+from piatik.netlist import PORTS, SUPPLY, cell_order, cell_pins, kit_library, read_module
 
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 SUBCIRCUIT = "packetizer_events"
@@ -313,17 +312,7 @@ def seconds(value):
 
 
 def convert(json_path, library_path, liberty_path):
-    with open(json_path) as handle:
-        design = json.load(handle)
-    try:
-        module = design["modules"][TOP]
-    except KeyError:
-        raise ValueError(f"{json_path}: no module {TOP}") from None
-
-    names = net_names(module)
-    missing = [port for port in PORTS if port not in names.values()]
-    if missing:
-        raise ValueError(f"{json_path}: ports missing from {TOP}: {' '.join(missing)}")
+    module, names = read_module(json_path)
     pins = cell_pins(library_path)
     instances = sorted(module["cells"].items(), key=lambda item: cell_order(item[0]))
     kinds = sorted({cell["type"] for _, cell in instances})

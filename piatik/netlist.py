@@ -65,7 +65,8 @@ def net_names(module):
     return names
 
 
-def convert(json_path, library_path):
+def read_module(json_path):
+    """The packetizer's module in the Yosys netlist, and its net names."""
     with open(json_path) as handle:
         design = json.load(handle)
     try:
@@ -77,6 +78,11 @@ def convert(json_path, library_path):
     missing = [port for port in PORTS if port not in names.values()]
     if missing:
         raise ValueError(f"{json_path}: ports missing from {TOP}: {' '.join(missing)}")
+    return module, names
+
+
+def convert(json_path, library_path):
+    module, names = read_module(json_path)
 
     pins = cell_pins(library_path)
     lines = [
