@@ -104,7 +104,9 @@ set reset_leak = "$&leak_pa"
 alter isens dc = 1n
 alter rhold = 1e15
 alter vtrim dc = 0
-tran 10n 300u 0 0.2u
+* The record holds a ramp on twice the capacitance, so that a capacitor of
+* the wrong size still trips and is judged by the gain rows.
+tran 10n 700u 0 0.2u
 meas tran released when v(rst)=0.9 fall=1
 meas tran trip when v(rst)=0.9 rise=1
 if trip < released

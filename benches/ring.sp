@@ -49,13 +49,13 @@ Ren    ens    en     1k
 
 .csparam supply = {vdd}
 
-* stopped ring at the operating point
+* stopped ring at the start
 * The ring also has an operating point with its three stages at their trip
 * level and run high, which a transient leaves only slowly or not at all.
-* One sample at ff settled there with en driven through its resistor, and
-* with nine clock pins the run at ss, 70 C and 1.62 V did, so every node of
-* the stopped ring is set.
-.nodeset v(clk)=0 v(xdut.run)=0 v(xdut.stage1)={vdd} v(xdut.stage2)=0 v(xdut.stage3)={vdd}
+* A nodeset on clk, and then on every node of the stopped ring, still let
+* the solver settle there in some runs, so the transient starts from the
+* stopped ring, held only while the operating point is found.
+.ic v(clk)=0 v(xdut.run)=0 v(xdut.stage1)={vdd} v(xdut.stage2)=0 v(xdut.stage3)={vdd}
 .save v(clk) v(en) v(vbn) v(vbp) v(vdd) v(xdut.run) v(xdut.stage1) i(vring) i(vload)
 
 * ----------------------------------------------------------------------------

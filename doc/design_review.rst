@@ -517,3 +517,84 @@ with the core, the ring and the modulator extracted from their layouts.
        its figure.
      - tests/test_post.py, a synthetic record with a short first tx-on
        period; the rows as U2.
+
+6 Review of the plan for the two modes
+--------------------------------------
+
+The plan for the gain trim and the FM0 frame was read for faults before it
+was built (X1 to X5), beside finding V6 of the review of commit 62e2a9f. The
+results below come from the run of .ci/run on a clean clone of commit CIREF
+on 2026-12-25, with the core, the ring and the modulator extracted from their
+layouts, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, result
+   * - V6
+     - serious
+     - A reader that sees one tag cannot find the bit period of addresses
+       4, 6 and 7 in the specification's frame, which hold no single-bit
+       run, while the ring is known only to 0.75 to 1.35 us.
+     - A pin frame selects FM0 baseband with a closing dummy 1, one ring
+       period a half symbol, beside the specification's frame; the limit
+       of the specification's frame is stated in the datasheet.
+     - ``frames`` bench, each packet read from its own window alone: FM0
+       ROW_FRAMES; the specification's frame reads SPEC_FRAMES (stretch row
+       frames_specification).
+   * - X1
+     - critical
+     - A part trimmed at 27 C would drift by up to 9.4% from 0 to 70 C at
+       ff, so a search at each corner's own temperature hides the error of
+       a part calibrated once.
+     - The trim search calibrates each corner, sample and crossing once at
+       27 C and 1.8 V and judges that code under the corner's own
+       conditions and at 0 and 70 C. The drift's cause, the comparator's
+       input device in triode at low vint, is cured with a regular-Vt pair
+       saturated over the whole ramp (Piatik design failures, section 8).
+     - ``trim`` bench: ROW_TRIM. Drift at fixed process, passives and 1.8 V
+       from 0 to 70 C: ROW_DRIFT.
+   * - X2
+     - serious
+     - FM0 from idle to idle needs an even number of changes, which four
+       bits give only for some addresses; an 11-period packet also moves
+       the handshake bound and the carrier windows.
+     - Every FM0 frame closes with the dummy 1; the half-symbol levels of
+       all eight addresses are tabulated; frame is sampled with addr at the
+       first edge; the SDC's clk-to-start bound is 8.05 us; the carrier
+       windows of ``convert`` and ``packets`` follow the frame.
+     - tests/test_fm0.py (every address in both codes at 0.75 and 1.35 us,
+       garbled frames refused); ``make logic`` (both codes, frame changed
+       during a packet); flow rows; ``convert`` in FM0 at 3 and 5 nA at
+       tt: ROW_FM0.
+   * - X3
+     - serious
+     - The DC leakage bench holds vint still, so an off trim unit's
+       switch never shows its leakage up a ramp.
+     - The leakage bench adds a ramp at 1 nA with every unit off and weighs
+       the off switch's current by the plate's swing over vint's.
+     - Row array_leakage: ROW_LEAK.
+   * - X4
+     - serious
+     - Both end codes at three corners, extra macro runs, a 16-code search
+       and a carrier bench at five corners would overrun CI's budget.
+     - End codes on the core alone; the search starts from the predicted
+       code; the ``frames`` bench runs where the ring sits at its window's
+       ends, with the packetizer's mapped cells as event-driven primitives;
+       crossings at the macro's tolerances; ``convert`` ends one transmit-off
+       period after the packets.
+     - README, section 6.1.2: ROW_CI.
+   * - X5
+     - moderate
+     - FM0 at tt, ss and ff sees 0.94 to 1.09 us only, and a reader window
+       over 2 to 1 would read an all-whole-symbol frame at twice its period.
+     - The ``frames`` bench runs at tt, ss_passives_low, ff_passives_high,
+       ff_0c_passives_high, ss_70c_passives_low and mismatch samples at tt;
+       the FM0 reader's window is 0.72 to 1.40 us.
+     - As V6, and the known answers at 0.75 and 1.35 us in
+       tests/test_fm0.py.

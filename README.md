@@ -66,7 +66,7 @@ Each block is one subcircuit in circuits/, with the reasons for its sizes beside
 | ring | ring.spice, layout/ring.py | three starved stages with lvt PMOS gate capacitors, NAND gating held through the clock's high phase, Schmitt trigger and clock driver; the starving sink is cut while stopped and its bias nodes are held, so a stopped ring draws leakage only; drawn (section 3.1) |
 | modulator | modulator.spice, layout/modulator.py | two-inverter driver, 7 um NMOS switch drawn as two fingers strapped on metal, Rm of 3552 ohm high poly; drawn (section 3.1) |
 | packetizer | rtl/packetizer.sv | toggle handshake between event and ring clock, packet register for the specification's frame and FM0 (datasheet section 13.1); 10 flip-flops and 37 gates |
-| core | core.spice, layout/core.py | integrator, comparator, one-shot and bias, drawn (section 3.1) |
+| core | core.spice, layout/core.py | integrator, trim array, comparator, one-shot and bias, drawn (section 3.1) |
 | model | model/ | real-number SystemVerilog model of the converter, ring and event logic around the packetizer RTL |
 
 ### 3.1 Layout
@@ -75,11 +75,11 @@ The converter core, the ring and the modulator are drawn by layout/core.py, layo
 
 `make layout` also writes the core's extracted netlist less the MIM plate coupling that Magic counts beside the kit's own model (piatik/extraction.py, doc/failures.md section 5), and every configuration simulates that netlist through signoff's `extracted` key.
 
-Each drawn block has a configuration of its own, in which it passes Magic's and KLayout's DRC and netgen's LVS, and a planted layout fault that LVS must catch. The table below gives each block's size from the run of section 6.2. The core grew from 180.8 x 33.7 um with the 0.55 pF gate on vbn in the one-shot's row, and the trim array makes it 249.4 x 37.4 um (9,289 um2, `signoff run signoff/core.toml` on the working tree of branch wt-trim, 2026-12-25).
+Each drawn block has a configuration of its own, in which it passes Magic's and KLayout's DRC and netgen's LVS, and a planted layout fault that LVS must catch. The table below gives each block's size from the run of section 6.2. The core grew from 193.0 x 35.4 um with the trim array and the comparator's wider input pair.
 
 | Block | Configuration | Size (um) | Area (um2) | Rows on the extracted block | Planted fault |
 |---|---|---|---|---|---|
-| core | signoff/core.toml | 193.0 x 35.4 | 6,837 | core_gain_3na, rst_vint_coupling | tests/faults/core_via_off_track.patch |
+| core | signoff/core.toml | 243.4 x 39.1 | 9,524 | core_gain_3na, rst_vint_coupling, core_gain_mismatch, trim_steps_rising, trim_step_max, trim_end_linearity, trim_end_supply_shift | tests/faults/core_via_off_track.patch |
 | ring | signoff/ring.toml | 101.7 x 26.4 | 2,686 | ring_clock_drawn (stretch), ring_period_drawn | tests/faults/ring_mirror_diode.patch |
 | modulator | signoff/modulator.toml | 31.7 x 9.2 | 290 | switch_ron_drawn, rm_drawn | tests/faults/modulator_gate_via.patch |
 

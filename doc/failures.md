@@ -107,7 +107,7 @@ Each entry is a failure met while building the first whole circuit, with its cau
 | 32 | `model` bench, capacitance deck | Giving the deck its trim pins through four sources, with the same levels at the reset code, moved the capacitance at tt from 229.59 to 228.75 fF and model_agreement from 0.78% to 1.14%. Single levels at codes 0 and 8 jump by 1 to 5 fF between neighbours, while code 15, with every switch on, gives a smooth curve. | Not found. The jumps come with the operating point's path, not with the probe frequency (the same at 1 and 100 kHz), and remain with the flip-flop loads removed. They follow the off units, but every off plate read 0 V. | None yet. The figures of the run are given with this spread of about 0.4% in the reset code's capacitance. |
 | 33 | `convert` at trim code 1001 | The gain at tt read 7.04904 kHz/nA, the same as at the reset code to the fifth digit, while the core alone falls by 2.5% from code 1000 to 1001. | The trim pins were driven by B sources whose value held a braced expression, `v = {code - 2 * floor(code / 2)} * v(src)`. ngspice puts the braces' content into the B source's expression without its grouping, so the source read code - 2 * floor(code / 2) * v(src): trim0, trim1 and trim2 sat at -6.4, -3.2 and -1.6 V at code 1000, and trim0 at -5.4 V at code 1001, every switch off. | Each bit is a parameter of its own (`.param bit0 = {code - 2 * floor(code / 2)}`) and the B source reads `{bit0} * v(src)`. At the reset code the switches were off as they should be, so the runs at code 1000 were not affected. |
 | 34 | `frames` bench with the event-driven packetizer | Every run at ss_passives_low and ff_passives_high stopped with "Timestep too small" (step 6.25e-20 s), at tt none did. On copies of the run deck the stop fell on a source's breakpoint (the end of start's edge, or a PWL corner added to test it), on xmod.gate or a bridge's branch. | KLU with any XSPICE instance in this deck: a copy with the packetizer removed and one lone adc_bridge stopped in the same way, the same copy without the bridge ran, and the copy with the bridges ran with Sparse 1.3. A series resistance on the bridged outputs let ss_passives_low run and not ff_passives_high. | The bench solves with Sparse 1.3, at the same CPU as with KLU at tt (37.3 against 36.6 s for addresses 4 to 7), and every run at tt and at both crossings decodes 4 of 4 FM0 packets. |
-| 35 | `ring` bench with nine clock pins | In the CI run of commit 1b6038c the run at ss_70c_1v62 measured no period, and the `model` bench at tt stopped on its ring run. Each log shows the first pause end the analysis and every later `resume` start it again from zero ("Note: run starting"), and the ring never clocked. | The operating point held the ring at its unstable equilibrium, the three stages at 0.61 V of a 1.59 V rail with run and clk high, in spite of the nodeset on clk. The three added clock pins moved the solver's path there at these two runs. At reltol 1e-5 the same deck left the equilibrium and gave 1.034 us. | The nodeset sets every node of the stopped ring (clk and run low, stages 1 and 3 at the rail, stage 2 low). The crossing then gives 1.0342 us at reltol 1e-4 and the model bench at tt runs (`signoff sim` on the working tree after commit 1b6038c). |
+| 35 | `ring` bench with nine clock pins | In the CI run of commit 1b6038c the run at ss_70c_1v62 measured no period, and the `model` bench at tt stopped on its ring run. Each log shows the first pause end the analysis and every later `resume` start it again from zero ("Note: run starting"), and the ring never clocked. | The operating point held the ring at its unstable equilibrium, the three stages at 0.61 V of a 1.59 V rail with run and clk high, in spite of the nodeset on clk. The three added clock pins moved the solver's path there at these two runs. At reltol 1e-5 the same deck left the equilibrium and gave 1.034 us. | A nodeset on every node of the stopped ring (clk and run low, stages 1 and 3 at the rail, stage 2 low) mended those two runs, but in the CI run of commit d81b23f mismatch sample 8 at ff and 1.62 V settled at the same equilibrium. The deck now holds those nodes with `.ic` while the operating point is found, so every transient starts from the stopped ring. The crossing then gives 1.0342 us, the 8 samples at ff and 1.62 V run, and the model bench at tt runs (`signoff sim` after commit d81b23f). |
 
 ## 4 Run time
 
