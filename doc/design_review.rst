@@ -11,8 +11,10 @@ by their command; ``signoff run`` means ``signoff run signoff/piatik.toml`` in C
 on the commit that carries this table, with the converter core extracted from
 its layout. The findings of the review of the first landing (S1 to S7) are in
 section 2, those of the plan for the model, the logic and the flow (T1 to
-T5) in section 3, and those of the landing that drew the core and of the plan
-for the gated ring (V1 to V5, W1 to W5) in section 4.
+T5) in section 3, those of the landing that drew the core and of the plan
+for the gated ring (V1 to V5, W1 to W5) in section 4, those of the gated
+ring's landing (U1 to U4, Z1 to Z5) in section 5, and those of the plan for
+the two modes (V6, X1 to X5) in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -523,7 +525,7 @@ with the core, the ring and the modulator extracted from their layouts.
 
 The plan for the gain trim and the FM0 frame was read for faults before it
 was built (X1 to X5), beside finding V6 of the review of commit 62e2a9f. The
-results below come from the run of .ci/run on a clean clone of commit CIREF
+results below come from the run of .ci/run on a clean clone of commit 4e72516
 on 2026-12-25, with the core, the ring and the modulator extracted from their
 layouts, unless a row names another run.
 
@@ -545,7 +547,8 @@ layouts, unless a row names another run.
        period a half symbol, beside the specification's frame; the limit
        of the specification's frame is stated in the datasheet.
      - ``frames`` bench, each packet read from its own window alone: FM0
-       ROW_FRAMES; the specification's frame reads SPEC_FRAMES (stretch row
+       8 of 8 at tt, at the four crossings and over 8 samples at tt; the
+       specification's frame reads 5 of 8 at tt (stretch row
        frames_specification).
    * - X1
      - critical
@@ -557,8 +560,11 @@ layouts, unless a row names another run.
        conditions and at 0 and 70 C. The drift's cause, the comparator's
        input device in triode at low vint, is cured with a regular-Vt pair
        saturated over the whole ramp (Piatik design failures, section 8).
-     - ``trim`` bench: ROW_TRIM. Drift at fixed process, passives and 1.8 V
-       from 0 to 70 C: ROW_DRIFT.
+     - ``trim`` bench: error at 27 C and 1.8 V +0.23 to +0.90% at the
+       corners and crossings and -1.08 to +1.14% over 30 samples; under
+       each corner's own conditions within 0.9%, and at 0 and 70 C within
+       1.2%. Drift at fixed process, passives and 1.8 V from 0 to 70 C at
+       most 0.15%, against 9.4% at ff before the cure.
    * - X2
      - serious
      - FM0 from idle to idle needs an even number of changes, which four
@@ -571,14 +577,15 @@ layouts, unless a row names another run.
      - tests/test_fm0.py (every address in both codes at 0.75 and 1.35 us,
        garbled frames refused); ``make logic`` (both codes, frame changed
        during a packet); flow rows; ``convert`` in FM0 at 3 and 5 nA at
-       tt: ROW_FM0.
+       tt: 1.65 uW, steady shift 0.0117% at 3 nA and 0.0091% at 5 nA, 4
+       packets decoded at each.
    * - X3
      - serious
      - The DC leakage bench holds vint still, so an off trim unit's
        switch never shows its leakage up a ramp.
      - The leakage bench adds a ramp at 1 nA with every unit off and weighs
        the off switch's current by the plate's swing over vint's.
-     - Row array_leakage: ROW_LEAK.
+     - Row array_leakage: 3.13, 2.21 and 12.5 pA at tt, ss and ff.
    * - X4
      - serious
      - Both end codes at three corners, extra macro runs, a 16-code search
@@ -588,7 +595,10 @@ layouts, unless a row names another run.
        ends, with the packetizer's mapped cells as event-driven primitives;
        crossings at the macro's tolerances; ``convert`` ends one transmit-off
        period after the packets.
-     - README, section 6.1.2: ROW_CI.
+     - README, section 6.1.2: the cuts and each bench's CPU. CI still takes
+       215.7 CPU-minutes against 180, because the FM0 packetizer's
+       transistors raise the cost of every macro deck; listed in
+       signoff/pending.
    * - X5
      - moderate
      - FM0 at tt, ss and ff sees 0.94 to 1.09 us only, and a reader window

@@ -8,7 +8,7 @@ The datasheet is doc/datasheet.md, with the electrical characteristics at every 
 
 ## 1 Design
 
-The sensor current charges a MIM capacitor on vint. A continuous-time comparator fires when vint crosses the 0.6 V threshold vref, and the level-sensitive one-shot holds the integrator discharged while the comparator is high and for 312 to 522 ns after it falls (the reset extension over the corners, from the model bench of the run in section 6.2). That reset pulse is the conversion event. It also starts a packet: the packetizer enables the gated current-starved ring, whose 1 MHz clock shifts out {1, A2, A1, A0} to the NMOS switch across the piezo, and the ring stops after the fourth bit.
+The sensor current charges the MIM capacitors on vint. A continuous-time comparator fires when vint crosses the 0.6 V threshold vref, and the level-sensitive one-shot holds the integrator discharged while the comparator is high and for 299 to 505 ns after it falls (the reset extension over the corners, from the model bench of the run in section 6.2). That reset pulse is the conversion event. It also starts a packet: the packetizer enables the gated current-starved ring, whose 1 MHz clock shifts out {1, A2, A1, A0} to the NMOS switch across the piezo, and the ring stops after the fourth bit.
 
 ```
                  +---------------------------- core ---------------------------+
@@ -65,7 +65,7 @@ Each block is one subcircuit in circuits/, with the reasons for its sizes beside
 | bias | bias.spice | beta multiplier, about 100 nA a branch, with a start-up that turns off; 830 kohm of high poly in eight segments; the vbn diode is nine unit devices and the vbp diode four, for matching |
 | ring | ring.spice, layout/ring.py | three starved stages with lvt PMOS gate capacitors, NAND gating held through the clock's high phase, Schmitt trigger and clock driver; the starving sink is cut while stopped and its bias nodes are held, so a stopped ring draws leakage only; drawn (section 3.1) |
 | modulator | modulator.spice, layout/modulator.py | two-inverter driver, 7 um NMOS switch drawn as two fingers strapped on metal, Rm of 3552 ohm high poly; drawn (section 3.1) |
-| packetizer | rtl/packetizer.sv | toggle handshake between event and ring clock, packet register for the specification's frame and FM0 (datasheet section 13.1); 10 flip-flops and 37 gates |
+| packetizer | rtl/packetizer.sv | toggle handshake between event and ring clock, packet register for the specification's frame and FM0 (datasheet section 14.2); 10 flip-flops and 37 gates |
 | core | core.spice, layout/core.py | integrator, trim array, comparator, one-shot and bias, drawn (section 3.1) |
 | model | model/ | real-number SystemVerilog model of the converter, ring and event logic around the packetizer RTL |
 
@@ -99,62 +99,82 @@ The packetizer's testbench (tb/packetizer_tb.sv, `make logic`) drives the RTL an
 
 ## 4 Results
 
-The table below gives each row with its figure at the three corners (tt: 1.8 V, 27 C; ss: 1.62 V, 0 C, resistors and capacitors high; ff: 1.98 V, 70 C, low). Every figure of the macro comes from the run `signoff run signoff/piatik.toml` that .ci/run made on a clean clone of commit 5ceb04f on 2026-12-25 (section 6.2). In that run the converter core, the ring and the modulator are the netlists extracted from their layouts, the modulator with wire resistance, and the packetizer cells and event logic are schematic. The rows marked core, ring or modulator come from those blocks' own configurations in the same CI run.
+The table below gives each row with its figure at the three corners (tt: 1.8 V, 27 C; ss: 1.62 V, 0 C, resistors and capacitors high; ff: 1.98 V, 70 C, low). Every figure of the macro comes from the run `signoff run signoff/piatik.toml` that .ci/run made on a clean clone of commit 4e72516 on 2026-12-25 (section 6.2). In that run the converter core, the ring and the modulator are the netlists extracted from their layouts, the modulator with wire resistance, and the packetizer cells and event logic are schematic, except in the `frames` bench, which runs the packetizer's mapped cells as event-driven primitives (section 6.1.3). The specification's rows are judged at the reset code 1000 with frame low. The rows marked core, ring or modulator come from those blocks' own configurations in the same CI run.
 
 | Row | Limit | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
-| Gain f/I at 3 nA (gain_3na) | 5.25 to 8.75 | 7.002 | 6.710 | 6.873 | kHz/nA |
-| Gain over 8 mismatch samples at tt (gain_3na_mismatch) | 5.25 to 8.75 | 6.915 to 7.151 |  |  | kHz/nA |
-| Deviation from the best-fit line, 1 to 5 nA (linearity) | at most 2 | 0.443 | 0.514 | 0.367 | % of span |
-| Frequency shift across a 1.62 to 1.98 V source (supply_shift) | at most 1 | 0.00871 | 0.0646 | 0.140 | % |
-| Period, packets enabled against disabled (packet_isolation) | at most 1 | 0.0206 | 0.0102 | 0.0387 | % |
+| Gain f/I at 3 nA (gain_3na) | 5.25 to 8.75 | 7.022 | 6.194 | 7.953 | kHz/nA |
+| Gain over 8 mismatch samples at tt (gain_3na_mismatch) | 5.25 to 8.75 | 6.925 to 7.071 |  |  | kHz/nA |
+| Deviation from the best-fit line, 1 to 5 nA (linearity) | at most 2 | 0.4608 | 0.5047 | 0.4232 | % of span |
+| Frequency shift across a 1.62 to 1.98 V source (supply_shift) | at most 1 | 0.0898 | 0.1989 | 0.1086 | % |
+| Period, packets enabled against disabled (packet_isolation) | at most 1 | 0.01429 | 0.01656 | 0.00409 | % |
 | Packets of addresses 1 to 5 decoded, at 1 and 5 nA (packets_decoded) | at least 5 | 5 | 5 | 5 |  |
-| Modulation depth at 1 and 5 nA (modulation_depth) | at least 10 | 78.0, 78.0 | 76.4, 76.4 | 78.5, 78.5 | % |
+| Modulation depth at 1 and 5 nA (modulation_depth) | at least 10 | 78 to 78.01 | 76.36 to 76.37 | 78.49 to 78.5 | % |
 | Switch on-resistance (switch_ron) | at most 180 |  | 151.2 |  | ohm |
-| Average supply power at 3 nA (power) | at most 5 | 1.155 |  |  | uW |
+| Average supply power at 3 nA (power) | at most 5 | 1.159 |  |  | uW |
 | Events with a correctly decoded packet (function_tt, function) | at least 4 | 4 | 4 | 4 |  |
 | Bias start-up after a supply step, schematic bias (bias_startup) | at most 20 | 0 | 0 | 0 | us |
-| Model gain at 3 nA against the transistors (model_agreement) | at most 3 | 0.77 | 0.89 | 0.56 | % |
+| Model gain at 3 nA against the transistors (model_agreement) | at most 3 | 1.144 | 1 | 1.511 | % |
 | Packetizer bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0, 0 | | | |
 | Packetizer routing violations (flow_violations) | 0 | 0 | | | |
-| Packetizer setup slack, slow and fast Liberty (flow_setup_slow, flow_setup_fast) | at least 0 | 147.77, 149.31 | | | ns |
-| Packetizer hold slack, slow and fast Liberty (flow_hold_slow, flow_hold_fast) | at least 0 | 0.135, 0.118 | | | ns |
-| Ring clock (ring_clock, stretch) | 0.8 to 1.2 | 0.975 | 0.870 | 1.163 | MHz |
-| Shift under 50 mV, 1 MHz ripple (ripple_shift, stretch) | at most 0.5 | 0.0054 | 0.0084 | 0.0049 | % |
+| Packetizer setup slack, slow and fast Liberty (flow_setup_slow, flow_setup_fast) | at least 0 | 147.83, 149.32 | | | ns |
+| Packetizer hold slack, slow and fast Liberty (flow_hold_slow, flow_hold_fast) | at least 0 | 0.222, 0.123 | | | ns |
+| Ring clock (ring_clock, stretch) | 0.8 to 1.2 | 0.9751 | 0.8705 | 1.163 | MHz |
+| Shift under 50 mV, 1 MHz ripple (ripple_shift, stretch) | at most 0.5 | 0.1234 | 0.09947 | 0.1102 | % |
 | Core alone, gain at 3 nA (core_gain_3na, core) | 5.25 to 8.75 | 7.004 | 6.711 | 6.876 | kHz/nA |
 | Drawn ring alone, clock (ring_clock_drawn, stretch, ring) | 0.8 to 1.2 | 0.975 | 0.870 | 1.163 | MHz |
 | Drawn switch on-resistance, wiring included (switch_ron_drawn, modulator) | at most 180 |  | 151.2 |  | ohm |
 
-The project's own rows are given in the next table, from the same runs.
+The project's own rows, the modes' rows among them, are given in the next table, from the same runs. The trim rows come from the trim search on the extracted core, calibrated once at 27 C and 1.8 V (datasheet, section 14.1).
 
 | Row | Limit | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
 | Packets over the 8 mismatch samples at tt (function_mismatch) | at least 4 | 4 in every sample |  |  |
-| Ring period, second packet, at 1.62 and 1.98 V (ring_period_supply) | 0.75 to 1.35 | 1.029, 1.020 | 1.149, 1.145 | 0.8729, 0.8595 | us |
-| Ring period over 8 mismatch samples at 1.62 and 1.98 V (ring_period_mismatch) | 0.75 to 1.35 | 0.9579 to 1.139 | 1.069 to 1.283 | 0.8147 to 0.9559 | us |
-| Ring period over the same samples, 5% inside the window (ring_period_margin) | 0.7875 to 1.2825 | 0.9579 to 1.139 | 1.069 to 1.283 | 0.8147 to 0.9559 | us |
-| Highest clk level after each stop over the same samples (ring_clock_after_stop) | at most 0.25 | 0.0025 to 0.0032 | 0.0028 to 0.0034 | 0.0023 to 0.0030 | of the rail |
-| First period after a 150 us stop over periods 2 to 4 (ring_first_period) | 0.95 to 1.05 | 0.982 to 0.988 | 0.985 to 0.991 | 0.979 to 0.986 |  |
-| Enable to first clock edge, 8 samples at tt (ring_first_edge) | at least 0.301 | 0.411 to 0.489 |  |  | us |
-| Enable to first clock edge, nominal (ring_first_edge_nominal) | at least 0.301 | 0.433 to 0.436 | 0.478 to 0.482 | 0.379 to 0.382 | us |
-| Enable to the ring's stop (ring_stop) | at most 7 | 5.10 to 5.16 | 5.73 to 5.76 | 4.30 to 4.38 | us |
-| Ring current while stopped (ring_stopped_current) | at most 50 | 0.243 to 0.463 | 0.0487 to 0.0860 | 14.9 to 26.5 | nA |
+| Ring period, second packet, at 1.62 and 1.98 V (ring_period_supply) | 0.75 to 1.35 | 1.02 to 1.029 | 1.145 to 1.149 | 0.8595 to 0.8729 | us |
+| Ring period over 8 mismatch samples at 1.62 and 1.98 V (ring_period_mismatch) | 0.75 to 1.35 | 0.9579 to 1.139 | 1.069 to 1.283 | 0.8148 to 0.9559 | us |
+| Ring period over the same samples, 5% inside the window (ring_period_margin) | 0.7875 to 1.2825 | 0.9579 to 1.139 | 1.069 to 1.283 | 0.8148 to 0.9559 | us |
+| Highest clk level after each stop over the same samples (ring_clock_after_stop) | at most 0.25 | 0.002424 to 0.003052 | 0.00266 to 0.003212 | 0.002217 to 0.002836 | of the rail |
+| First period after a 150 us stop over periods 2 to 4 (ring_first_period) | 0.95 to 1.05 | 0.9826 to 0.9886 | 0.9848 to 0.9912 | 0.9787 to 0.9864 |  |
+| Enable to first clock edge, 8 samples at tt (ring_first_edge) | at least 0.301 | 0.411 to 0.4893 |  |  | us |
+| Enable to first clock edge, nominal (ring_first_edge_nominal) | at least 0.301 | 0.4335 to 0.4365 | 0.4781 to 0.4824 | 0.3791 to 0.3825 | us |
+| Enable to the ring's stop (ring_stop) | at most 7 | 5.1 to 5.158 | 5.728 to 5.763 | 4.305 to 4.375 | us |
+| Ring current while stopped (ring_stopped_current) | at most 50 | 0.2411 to 0.4619 | 0.04694 to 0.08607 | 14.86 to 26.51 | nA |
 | Bits right in two packets at 1.62 and 1.98 V (packet_path_supply) | at least 10 | 10 | 10 | 10 |  |
-| Frequency shift across the source, injection cancelled (supply_shift_tight) | at most 0.2 | 0.00871 | 0.0646 | 0.140 | % |
-| Steady period shift over the 8 samples at tt (packet_isolation_tight) | at most 0.05 | 0.0178 to 0.0325 |  |  | % |
-| Steady period shift, nominal (packet_isolation_tight_nominal) | at most 0.05 | 0.0218 | 0.0106 | 0.0425 | % |
-| Supply power at 3 nA from the supply pin bench (power_gated) | at most 1.3 | 1.154 |  |  | uW |
+| Frequency shift across the source, injection cancelled (supply_shift_tight) | at most 0.2 | 0.0898 | 0.1989 | 0.1086 | % |
+| Steady period shift over the 8 samples at tt (packet_isolation_tight) | at most 0.05 | 0.01106 to 0.01632 |  |  | % |
+| Steady period shift, nominal (packet_isolation_tight_nominal) | at most 0.05 | 0.01299 | 0.01489 | 0.00764 | % |
+| Supply power at 3 nA from the supply pin bench (power_gated) | at most 1.3 | 1.159 |  |  | uW |
 | Event pulses from t = 0 less the comparator's trips after release (event_conversions_only) | 0 | 0 | 0 | 0 |  |
-| Bias start-up inside the extracted core (core_bias_startup) | at most 20 | 2.40 | 14.3 | 0 | us |
-| First event after release, in periods; worst of 1 and 5 nA, release at 2 and 60 us (powerup_first_event) | at most 2 | 0.9885 to 1.430 | 0.9975 to 1.725 | 0.9147 to 1.203 | periods |
-| First period over the next, same cases (powerup_period) | 0.99 to 1.01 | 0.99963 to 1.0000 | 0.99992 to 1.00000 | 0.99928 to 1.0000 |  |
-| Current drawn from vint at 0.55 V, reset off (reset_leakage) | at most 30 | 1.74 | 1.66 | 3.69 | pA |
-| Model gain at 3 nA (model_gain) | 5.25 to 8.75 | 7.058 | 6.771 | 6.915 | kHz/nA |
+| Bias start-up inside the extracted core (core_bias_startup) | at most 20 | 2.4 | 14.33 | 0 | us |
+| First event after release, in periods; worst of 1 and 5 nA, release at 2 and 60 us (powerup_first_event) | at most 2 | 0.7786 to 1.227 | 0.8213 to 1.455 | 0.7234 to 1.063 | periods |
+| First period over the next, same cases (powerup_period) | 0.99 to 1.01 | 0.9988 to 1 | 0.9994 to 1 | 0.9974 to 1 |  |
+| Current drawn from vint at 0.55 V, reset off (reset_leakage) | at most 30 | 1.736 | 1.657 | 3.686 | pA |
+| Model gain at 3 nA (model_gain) | 5.25 to 8.75 | 7.125 | 6.279 | 7.845 | kHz/nA |
 | Capacitance from rst to vint, extracted (rst_vint_coupling, core) | at most 1 | 0.335 | 0.322 | 0.360 | fF |
 | Drawn ring period (ring_period_drawn, ring) | 0.75 to 1.35 | 1.026 | 1.149 | 0.8596 | us |
 | Drawn Rm, heads and wiring included (rm_drawn, modulator) | 3481 to 3623 | 3573 |  |  | ohm |
+| Trimmed gain at 27 C and 1.8 V against 7.0 kHz/nA (trim_error) | -1.5 to 1.5 | 0.6289 | 0.7346 | 0.2323 | % |
+| The same over 30 mismatch samples at tt (trim_error_mismatch) | -1.5 to 1.5 | -1.08 to 1.138 |  |  | % |
+| Trimmed gain under the corner's own temperature and source (trim_error_own) | -2 to 2 | 0.6289 | 0.5147 | 0.2897 | % |
+| The same over the 30 samples (trim_error_own_mismatch) | -2 to 2 | -1.08 to 1.138 |  |  | % |
+| Largest trimmed error at 0 and 70 C, 1.8 V (trim_error_temperature) | at most 2 | 0.5641 | 0.6559 | 0.2369 | % |
+| The same over the 30 samples (trim_error_temperature_mismatch) | at most 2 | 0.0889 to 1.2 |  |  | % |
+| reset_leakage plus the off trim units up a 1 nA ramp (array_leakage) | at most 30 | 3.134 | 2.205 | 12.48 | pA |
+| Model at trim codes 0100 and 1100 against the trim search's deck (model_agreement_trim) | at most 3 | 1.169 |  |  | % |
+| Gain of the macro at trim code 1001, FM0 run at 3 nA (gain_trimmed) | 5.25 to 8.75 | 6.85 |  |  | kHz/nA |
+| Average supply power at 3 nA with FM0 packets (power_fm0) | at most 5 | 1.647 |  |  | uW |
+| Steady period shift with FM0 packets at 3 and 5 nA (packet_isolation_fm0) | at most 0.05 | 0.00912 to 0.01173 |  |  | % |
+| Events with a decoded FM0 packet at 3 and 5 nA (function_fm0) | at least 4 | 4 |  |  |  |
+| FM0 packets of the 8 addresses each read alone, frames bench (frames_fm0) | at least 8 | 8 |  |  |  |
+| The same over 8 mismatch samples at tt (frames_fm0_mismatch) | at least 8 | 8 |  |  |  |
+| Specification frames of the 8 addresses read alone (frames_specification, stretch) | 8 | 5 |  |  |  |
+| Untrimmed core gain over 30 mismatch samples at each corner (core_gain_mismatch) | 5.25 to 8.75 | 7.003 to 7.082 | 6.178 to 6.252 | 7.925 to 8.007 | kHz/nA |
+| Trim steps at which the gain does not fall (trim_steps_rising) | 0 | 0 | 0 | 0 |  |
+| Largest fall of the gain from one code to the next (trim_step_max) | at most 4 | 3.228 | 3.651 | 2.751 | % |
+| Linearity of the core alone at codes 0000 and 1111 (trim_end_linearity) | at most 2 | 0.4071 to 0.5548 | 0.439 to 0.6225 | 0.3794 to 0.4968 | % of span |
+| Supply shift of the core alone at codes 0000 and 1111 (trim_end_supply_shift) | at most 1 | 0.08217 to 0.1221 | 0.1019 to 0.1504 | 0.09477 to 0.1393 | % |
 
-ring_period_margin misses its 1.2825 us by one sample at ss and 1.62 V (1.2827 us) and stands in signoff/pending. A bias start-up time of 0 means that Iref settles within 5% before the rail reaches 90% of its final value. The logic rows come from Icarus and the flow rows from OpenSTA on the routed packetizer, not from a corner. The model's figures come from its own parameters at each corner, and its dense linearity sweep is in the datasheet, section 7. The supply pin currents at 3 nA are in the datasheet, section 5: vdda 0.401 uA and vddd 0.241 uA of the macro's 0.641 uA. The blocks at the crossings of the specification's ranges are in doc/crossings.md. The planted faults of the macro configuration were caught in the same run: the bias without its start-up failed bias_startup, the reversed address bits failed logic_bench, and the capacitor of the wrong size failed model_gain. The layout faults of the core, the ring and the modulator were each caught by LVS in their own configurations.
+ring_period_margin misses its 1.2825 us by one sample at ss and 1.62 V (1.2827 us) and stands in signoff/pending. A bias start-up time of 0 means that Iref settles within 5% before the rail reaches 90% of its final value. The logic rows come from Icarus and the flow rows from OpenSTA on the routed packetizer, not from a corner. The model's figures come from its own parameters at each corner, and its dense linearity sweep is in the datasheet, section 7. The supply pin currents at 3 nA are in the datasheet, section 5: vdda 0.398 uA and vddd 0.247 uA of the macro's 0.644 uA. After the sign-off, .ci/run compares the macro's gain at trim code 1001 with the trim search's figure for that code on the core alone: 6.850 against 6.868 kHz/nA, 0.26% low, against 2%. The blocks at the crossings of the specification's ranges are in doc/crossings.md. The planted faults of the macro configuration were caught in the same run: the bias without its start-up failed bias_startup, the reversed address bits failed logic_bench, and the capacitor of the wrong size failed model_gain. The layout fault of each drawn block was caught by LVS in its own configuration.
 
 ## 5 Use
 
@@ -214,28 +234,51 @@ ngspice names no node that limits a step, so a packet was split by substitution:
 
 #### 6.1.2 Budget of a CI run
 
-A packet of five clock periods is the unit of cost. A tx-on period of `convert` takes about 5,450 points and a tx-off period, whose carrier still runs around the event, about 1,660, so a packet with its carrier costs about 3,800 points, or 17 s of CPU alone at tt with KLU. The table below gives each macro deck with its runs in a CI run, counted from the corners, `at` combinations and samples of its rows, with the CPU of a run from section 6.1, and the benches of the two following stages estimated from the same unit costs.
+A packet of five clock periods is the unit of cost. With the packetizer of the specification's frame (7 flip-flops and 23 gates, 331 transistors) a tx-on period of `convert` took about 5,450 points and a packet with its carrier about 17 s of CPU alone at tt with KLU. The FM0 mode brings the packetizer to 10 flip-flops and 37 gates, 517 transistors, and ngspice evaluates every device at every point, so a point of any deck that holds the packetizer costs about 60% more: `packet_path` at tt and 1.8 V took 9,506 points and 71.2 s against 9,374 points and 42.3 s with the old netlist (the two side by side on the working tree of 2026-12-25). The table below gives each bench of the CI run of commit 4e72516 (section 6.2) with its runs and CPU, as ngspice's own analysis time in each run's log, with eight runs sharing the machine.
 
-| Bench | CPU a run alone (s) | Runs in a CI run | CPU in all (s) |
-|---|---|---|---|
-| convert (3 corners, 8 mismatch samples at tt) | 134 | 11 | 1,480 |
-| linearity (five currents) | 164 | 3 | 490 |
-| supply (three sources) | 92 | 3 | 276 |
-| packets, 1 nA | 144 | 3 | 432 |
-| packets, 5 nA | 151 | 3 | 452 |
-| ripple (two runs) | 70 | 3 | 210 |
-| power | 92 | 1 | 92 |
-| packet_path (3 corners, 1.62 and 1.98 V) | 37 | 6 | 220 |
-| packet_path at the crossings (reltol 1e-5, chgtol 1e-17), about 2.3 times a run at 1e-4 | 85 | 8 | 680 |
-| Macro decks now | | 41 | 4,332 |
-| Trim search, a core period run for each of 4 codes at 3 corners, 30 samples and 8 crossings (the crossings at twice the points) | 5.5 | 164 | 1,088 |
-| FM0 packet bench, an 11-period packet (2.2 packet units) and 20 us of idle window, at 4 passive crossings (twice the points), 2 added combinations and 8 samples at tt | 40 | 14 | 720 |
-| FM0 convert, 4 packets of 11 periods at 5 nA with carrier windows 6 us longer | 240 | 3 | 720 |
-| Whole extracted macro, as convert with 1.5 times the CPU a point | 202 | 3 | 605 |
-| Later stages | | 184 | 3,133 |
-| In all | | 225 | 7,465 |
+| Configuration | Bench | Runs | CPU a run (s) | CPU in all (s) |
+|---|---|---|---|---|
+| piatik | convert | 13 | 258 | 3,356 |
+| piatik | packets | 6 | 262 | 1,573 |
+| piatik | ring | 57 | 25 | 1,411 |
+| piatik | linearity | 3 | 312 | 936 |
+| piatik | frames | 10 | 73 | 726 |
+| piatik | supply | 3 | 182 | 546 |
+| core | core | 96 | 6 | 530 |
+| crossings | packet_path | 8 | 59 | 471 |
+| piatik | trim | 33 | 14 | 447 |
+| piatik | packet_path | 6 | 70 | 419 |
+| piatik | ripple | 3 | 115 | 346 |
+| crossings | frames | 4 | 76 | 304 |
+| crossings | ring | 8 | 24 | 189 |
+| crossings | trim | 8 | 23 | 182 |
+| piatik | model | 3 | 60 | 179 |
+| piatik | power | 1 | 106 | 106 |
+| core | trim_ends | 6 | 17 | 102 |
+| piatik | powerup | 12 | 8 | 94 |
+| ring | ring | 3 | 25 | 74 |
+| crossings | comparator | 8 | 6 | 52 |
+| crossings | core | 8 | 4 | 36 |
+| crossings | oneshot | 8 | 4 | 33 |
+| piatik | leakage | 3 | 10 | 31 |
+| piatik | core_startup | 3 | 2 | 5 |
+| core | coupling | 3 | 0 | 1 |
+| crossings | startup | 8 | 0 | 1 |
+| In all | | 324 | | 12,150 |
 
-The macro decks now take 72 CPU-minutes alone, and the two following stages add about 52, 124 in all. At the 1.2 times that eight runs side by side cost, and with the 115 CPU-minutes of the whole of .ci/run measured in section 6.2, the following stages would bring CI to about 178 CPU-minutes against the 180 planned, with no margin left. The cuts not taken are ending `convert` after one transmit-off period, which saves about 16% of its points (Piatik design failures, section 4, attempt 9), and a 0.5 us maximum step in `packet_path` (attempt 8).
+The analyses sum to 12,150 s of the run's 12,940 s of user and system time, and the rest is the layout, DRC, LVS, extraction, synthesis, Icarus, Python and the simulators' start-up. The trim search's CPU counts its analyses only.
+
+The budget was cut as follows, each cut checked before it was kept.
+
+| Cut | Saving in a CI run |
+|---|---|
+| `convert` ends one transmit-off period after the packets in place of four (Piatik design failures, section 4, attempt 9; the off periods agreed within 0.00026%) | about 16% of each run's points, 4,900 points at tt |
+| signoff/crossings.toml at the macro's tolerances (run time item 13) | `packet_path` at the crossings from 29,000 to 33,000 points a run to 8,800 to 10,100 |
+| The `frames` bench with the packetizer's mapped cells as event-driven primitives (section 6.1.3) | an FM0 packet from about 60 s to about 9 s, the bench's rows from about 65 CPU-minutes to about 18 |
+| The FM0 rows share the convert run at trim code 1001 | one `convert` run, about 400 s |
+| The core bench ends at its fourth conversion, the trim search at its third rise | about 20% of each core run |
+
+The whole of .ci/run still takes more than the 180 CPU-minutes planned (section 6.2), because of the packetizer's 56% more transistors in every macro deck, and the FM0 `convert` runs take about 400 s each against the 5 CPU-minutes aimed for. Both stand in signoff/pending.
 
 #### 6.1.3 Packet bench
 
@@ -267,27 +310,12 @@ The bench simulates the packetizer as its mapped cells in ngspice's XSPICE digit
 
 The crossing runs use signoff/crossings.toml. In the FM0 run of addresses 4 to 7 at tt, with clk added to the record of each deck, the 26 data edges and 8 ring_en edges of the two netlists keep their count and sense. They lie within 3.6 ns of each other, because the ring's rises drift apart by up to 3.7 ns over a packet, and within 0.11 ns (data) and 0.13 ns (ring_en) measured from their own clock rise, the events netlist being the later. Each row on the bench is therefore one run of the eight addresses a corner, at tt, over 8 mismatch samples at tt, and at the four crossings of signoff/crossings.toml, about 1,000 CPU-s in all at these figures.
 
-The trim array's rows add to signoff/core.toml 90 runs of the `core` bench at the reset code (30 mismatch samples at each corner, 8.1 s alone at tt) and three 16-code tables (23.7 s alone at tt, 19.1 s at ff), about 800 CPU-s in all, which the budget above does not hold. The leakage bench with its ramp takes 6.0 s alone at ff. These times come from `signoff sim` runs at one job on the working tree of branch wt-trim, 2026-12-25, while other users' runs shared the machine.
 
 ### 6.2 CI run
 
-The run of .ci/run on a clean clone of commit 5ceb04f, with an empty HOME, took 1063 s of wall time on 8 cores on 2026-12-25, under `/usr/bin/time`, which gave 6,836 s of user time and 70 s of system time, 115.1 CPU-minutes in all, against 224 to 268 at commit 713a0b8 and the 150 aimed for. signoff/core.toml, signoff/crossings.toml, signoff/modulator.toml and signoff/ring.toml each ended in SIGNOFF PASS, and signoff/piatik.toml in SIGNOFF OPEN with ring_period_margin as its only failing row, which stands in signoff/pending. `make test` gave 154 passed, and .ci/run exited 0. The table below gives each deck's CPU in that run as its post or `rusage` reports it, with eight runs sharing the machine, which makes a macro run about 1.2 times slower than alone.
+The run of .ci/run on a clean clone of commit 4e72516, with an empty HOME, took 1996 s of wall time on 8 cores on 2026-12-25, under `/usr/bin/time`, which gave 12,808 s of user time and 132 s of system time, 215.7 CPU-minutes in all, against 115.1 at commit 5ceb04f and the 180 planned. signoff/core.toml, signoff/crossings.toml, signoff/modulator.toml and signoff/ring.toml each ended in SIGNOFF PASS, and signoff/piatik.toml in SIGNOFF OPEN with ring_period_margin as its only failing row, which stands in signoff/pending. The macro's gain at trim code 1001 lay 0.26% below the trim search's, `make test` gave 269 passed, and .ci/run exited 0. The benches' CPU in that run is in section 6.1.2.
 
-| Deck | Runs | Seconds a run | Seconds in all |
-|---|---|---|---|
-| convert (3 corners, 8 mismatch samples) | 11 | 135 to 169 | 1,735 |
-| ring (corners, sources and 48 mismatch runs) | 57 | 15 to 20 | 976 |
-| packets (1 and 5 nA) | 6 | 141 to 168 | 947 |
-| linearity | 3 | 166 to 167 | 498 |
-| supply | 3 | 89 to 104 | 296 |
-| packet_path (two sources) | 6 | 32 to 38 | 212 |
-| ripple | 3 | 62 to 72 | 202 |
-| power | 1 | 68 | 68 |
-| powerup, leakage, core_startup, startup, switch | 22 | under 7 | 76 |
-| crossings.toml, every bench | 56 | up to 112 | 1,340 |
-| ring.toml and core.toml | 9 | | 68 |
-
-An earlier run of the same sources less the ring bench's fixes (commit 9e848f4) took 117.6 CPU-minutes and 1099 s. One ring sample at ff failed there and two crossing runs stalled, which Piatik design failures, measurement items 26 to 28, describe.
+Two earlier runs of this stage failed. At commit 1b6038c (202.7 CPU-minutes, 1999 s) the ring bench measured no period at ss_70c_1v62 and the model bench stopped on its ring run at tt, and at commit d81b23f (193.3 CPU-minutes, 1841 s) mismatch sample 8 of the ring bench at ff and 1.62 V did the same. In each the ring's operating point had settled at its unstable equilibrium (Piatik design failures, measurement item 35). The planted capacitor fault also stopped the model bench at ss in the second run, because the leakage ramp on the larger capacitor did not reach the trip in its record, which is now long enough.
 
 ### 6.3 Tolerances
 
@@ -312,7 +340,7 @@ Over the 8 mismatch samples at ff and 1.98 V the period is 0.815 to 0.937 us, th
 
 ## 7 Open items
 
-signoff/pending, which CI prints, lists what is not met, each with its best figure. One mismatch sample of the ring at ss and 1.62 V lies 4.99% inside the window's upper edge against the 5% aimed for (1.2827 us). No tolerance set but the reference of section 6.3 keeps every clock edge within 50 ps of it, because the ring's period carries an integration error of up to 0.08%, while the logic's edges and states match. Every row of the specification is met at every corner. The design failures met so far are in doc/failures.md, and the review findings with their tests are in doc/design_review.rst.
+signoff/pending, which CI prints, lists what is not met, each with its best figure. One mismatch sample of the ring at ss and 1.62 V lies 4.99% inside the window's upper edge against the 5% aimed for (1.2827 us). No tolerance set but the reference of section 6.3 keeps every clock edge within 50 ps of it, because the ring's period carries an integration error of up to 0.08%, while the logic's edges and states match. The off trim units' bottom plates float, so the macro's gain at the reset code follows the power-up history by a few tenths of a percent (7.022 kHz/nA in `convert`, which discharges vint from 1.5 V at power-up, against 7.044 for the core alone). The whole of .ci/run takes more than its 180 CPU-minutes, and the FM0 `convert` runs more than 5 CPU-minutes each, because of the FM0 packetizer's transistors (section 6.1.2). Every row of the specification is met at every corner, and every mode's row is met. The design failures met so far are in doc/failures.md, and the review findings with their tests are in doc/design_review.rst.
 
 ## 8 References
 
