@@ -282,7 +282,7 @@ The whole of .ci/run still takes more than the 180 CPU-minutes planned (section 
 
 #### 6.1.3 Packet bench
 
-The `frames` bench (benches/frames.sp) drives the ring, the packetizer, the modulator and the piezo with its carrier from a start pulse, without the converter, and reads every packet from its own carrier window alone. The parameter frame selects the code, and first and packets the addresses sent in turn. Its first version sent addresses 0 to 7 in FM0 and then in the specification frame in one run. That run at tt (`signoff sim signoff/piatik.toml frames --corner tt --samples 0 -j 1`, working tree of branch wt-fm0 on 2026-12-25, alone but on a machine shared with other work) decoded 8 FM0 packets and 5 specification frames, and took 113,456 points, 50,506 rejected points, 542,877 Newton iterations and 738 s of CPU. An FM0 packet took 9,300 to 9,640 points and a specification frame 4,560 to 4,700, with the carrier running for 181 of the 229 us. A copy of one FM0 packet without the carrier's current took 9,594 points against 9,785, so the clock edges and not the carrier set the cost. Each run therefore sends two packets by default, and four runs read the eight addresses. The runs below were made in the same way.
+The `frames` bench (benches/frames.sp) drives the ring, the packetizer, the modulator and the piezo with its carrier from a start pulse, without the converter, and reads every packet from its own carrier window alone. The parameter frame selects the code, and first and packets the addresses sent in turn. Its first version sent addresses 0 to 7 in FM0 and then in the specification frame in one run. That run at tt (`signoff sim signoff/piatik.toml frames --corner tt --samples 0 -j 1`, working tree of branch wt-fm0 on 2026-12-25, alone but on a machine shared with other work) decoded 8 FM0 packets and 5 specification frames, and took 113,456 points, 50,506 rejected points, 542,877 Newton iterations and 738 s of CPU. An FM0 packet took 9,300 to 9,640 points and a specification frame 4,560 to 4,700, with the carrier running for 181 of the 229 us. A copy of one FM0 packet without the carrier's current took 9,594 points against 9,785, so the clock edges and not the carrier set the cost. The runs below, of two packets each with the transistor packetizer, were made in the same way.
 
 | Run | Points | Rejected | Newton iterations | CPU (s) | Decoded |
 |---|---|---|---|---|---|
@@ -308,7 +308,7 @@ The bench simulates the packetizer as its mapped cells in ngspice's XSPICE digit
 | FM0, addresses 0 to 7, ff_0c_passives_high | events | 95,304 | 36,175 | 71.5 | 8 of 8 |
 | specification frame, addresses 0 to 7, tt | events | 47,160 | 16,596 | 36.7 | 5 of 8 |
 
-The crossing runs use signoff/crossings.toml. In the FM0 run of addresses 4 to 7 at tt, with clk added to the record of each deck, the 26 data edges and 8 ring_en edges of the two netlists keep their count and sense. They lie within 3.6 ns of each other, because the ring's rises drift apart by up to 3.7 ns over a packet, and within 0.11 ns (data) and 0.13 ns (ring_en) measured from their own clock rise, the events netlist being the later. Each row on the bench is therefore one run of the eight addresses a corner, at tt, over 8 mismatch samples at tt, and at the four crossings of signoff/crossings.toml, about 1,000 CPU-s in all at these figures.
+The crossing runs use signoff/crossings.toml. In the FM0 run of addresses 4 to 7 at tt, with clk added to the record of each deck, the 26 data edges and 8 ring_en edges of the two netlists keep their count and sense. They lie within 3.6 ns of each other, because the ring's rises drift apart by up to 3.7 ns over a packet, and within 0.11 ns (data) and 0.13 ns (ring_en) measured from their own clock rise, the events netlist being the later. Each row on the bench is therefore one run of the eight addresses a corner, at tt, over 8 mismatch samples at tt, and at the four crossings of signoff/crossings.toml, 1,030 CPU-s in all in the CI run of section 6.2.
 
 
 ### 6.2 CI run
