@@ -268,6 +268,20 @@ A packet of five clock periods is the unit of cost. With the packetizer of the s
 
 The analyses sum to 12,150 s of the run's 12,940 s of user and system time, and the rest is the layout, DRC, LVS, extraction, synthesis, Icarus, Python and the simulators' start-up. The trim search's CPU counts its analyses only.
 
+Each new bench was timed in one run at tt before its rows were written, as the table below gives. The runs were made with `signoff sim ... --samples 0 -j 1` on the working trees of 2026-12-25, one or two at a time on a machine that other runs shared, so they are upper bounds on a run alone.
+
+| Bench | What a run does | CPU of a run (s) |
+|---|---|---|
+| trim | trim search, 4 to 7 core periods | 20.6 |
+| core, table = 1 | one period at each of 16 codes | 23.7 |
+| core, reset code | four conversions | 8.1 |
+| trim_ends | five currents and two sources at one code | 11.2 |
+| leakage | DC hold and the ramp at 1 nA | 6.0 |
+| model | every block run, the model and three transistor comparisons | 58.5 |
+| frames, FM0, 8 packets | event-driven packetizer | 75.5 |
+| frames, specification frame, 8 packets | event-driven packetizer | 36.7 |
+| convert, FM0 at 3 nA | four FM0 packets and one transmit-off period | 388 |
+
 The budget was cut as follows, each cut checked before it was kept.
 
 | Cut | Saving in a CI run |
