@@ -19,7 +19,7 @@ The benches and their rows are in signoff/crossings.toml, which holds these eigh
 
 ## 2 Results
 
-The figures at each crossing are given in the following table. They come from `signoff run signoff/crossings.toml` in the run of .ci/run on a clean clone of commit d81b23f, 2026-12-25, which ended in SIGNOFF PASS. The `frames` bench runs only at the four crossings where the ring's period lies nearest the ends of its window, and the `trim` bench calibrates each crossing's process and passives at 27 C and 1.8 V and judges that code under the crossing's own conditions. The one-shot's extension is 3.5 to 5.9 ns shorter than at commit 91809d6, and the core's gain up to 0.09% lower, since vbn carries its 0.55 pF gate.
+The figures at each crossing are given in the following table. They come from `signoff run signoff/crossings.toml` in the run of .ci/run on a clean clone of commit 4e72516, 2026-12-25, which ended in SIGNOFF PASS. The `frames` bench runs only at the four crossings where the ring's period lies nearest the ends of its window, and the `trim` bench calibrates each crossing's process and passives at 27 C and 1.8 V and judges that code under the crossing's own conditions. The one-shot's extension is 3.5 to 5.9 ns shorter than at commit 91809d6, and the core's gain up to 0.09% lower, since vbn carries its 0.55 pF gate.
 
 | Bench       | Figure                       | Limit        | ss_0c_1v98 | ss_70c_1v62 | ff_70c_1v62 | ff_0c_1v98 | ss_passives_low | ff_passives_high | ff_0c_passives_high | ss_70c_passives_low |
 |-------------|------------------------------|--------------|-----------:|------------:|------------:|-----------:|----------------:|-----------------:|--------------------:|--------------------:|

@@ -282,7 +282,7 @@ The flow's own `make lvs` fails as installed, so the packetizer's layout has no 
 
 ## 14 Modes
 
-At the reset code 1000 and with frame low the macro behaves as the specification describes, and every row of section 5 is judged so. The figures of this section come from the run of .ci/run on a clean clone of commit 1b6038c on 2026-12-25 (signoff/core.toml, signoff/crossings.toml and signoff/piatik.toml), on the core and ring extracted from their layouts.
+At the reset code 1000 and with frame low the macro behaves as the specification describes, and every row of section 5 is judged so. The figures of this section come from the run of .ci/run on a clean clone of commit 4e72516 on 2026-12-25 (signoff/core.toml, signoff/crossings.toml and signoff/piatik.toml), on the core and ring extracted from their layouts.
 
 ### 14.1 Gain trim
 
