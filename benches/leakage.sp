@@ -104,9 +104,18 @@ set reset_leak = "$&leak_pa"
 alter isens dc = 1n
 alter rhold = 1e15
 alter vtrim dc = 0
-* The record holds a ramp on twice the capacitance, so that a capacitor of
-* the wrong size still trips and is judged by the gain rows.
-tran 10n 700u 0 0.2u
+* The run pauses after the power-on hold and ends 3.1 us after the trip,
+* so that a capacitor of the wrong size still trips and is judged by the
+* gain rows, while a right one does not simulate the idle time behind it.
+stop when time > 6u
+tran 10n 1m 0 0.2u
+delete all
+stop when v(rst) > 0.9
+resume
+let end_at = time[length(time) - 1] + 3.1e-6
+delete all
+stop when time > $&end_at
+resume
 meas tran released when v(rst)=0.9 fall=1
 meas tran trip when v(rst)=0.9 rise=1
 if trip < released
