@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from piatik.model import ModelError, need, simulate
+from piatik.model import FIGURE, ModelError, need, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "trim" / "period.sp"
@@ -18,6 +18,8 @@ CODES = range(16)
 CALIBRATION_TEMP = 27.0
 CALIBRATION_VDD = 1.8
 DRIFT_TEMPS = (0.0, 70.0)
+TEMP_LINE = re.compile(r"^\.temp\s+(\S+)", re.IGNORECASE)
+VDD_LINE = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)", re.IGNORECASE)
 
 # Gain falls by about this fraction of the reset code's gain a code, from the
 # core bench's table at tt. It only picks the first code to simulate.
@@ -70,10 +72,10 @@ def header_at(header, folder, temp, vdd):
     lines = []
     replaced = {"temp": False, "vdd": False}
     for line in header.read_text().splitlines():
-        if re.match(r"^\.temp\b", line, re.IGNORECASE):
+        if TEMP_LINE.match(line):
             line = f".temp {temp:g}"
             replaced["temp"] = True
-        elif re.match(r"^\.param\s+vdd\s*=", line, re.IGNORECASE):
+        elif VDD_LINE.match(line):
             line = f".param vdd={vdd:g}"
             replaced["vdd"] = True
         lines.append(line)
@@ -107,10 +109,10 @@ class Core:
 def corner_conditions(header):
     temp = vdd = None
     for line in header.read_text().splitlines():
-        match = re.match(r"^\.temp\s+(\S+)", line, re.IGNORECASE)
+        match = TEMP_LINE.match(line)
         if match:
             temp = float(match.group(1))
-        match = re.match(r"^\.param\s+vdd\s*=\s*(\S+)", line, re.IGNORECASE)
+        match = VDD_LINE.match(line)
         if match:
             vdd = float(match.group(1))
     if temp is None or vdd is None:
@@ -165,7 +167,6 @@ def bench():
 
 MACRO_CODE = 9
 MACRO_LIMIT_PCT = 2.0
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 def figures_in(path):
@@ -173,7 +174,8 @@ def figures_in(path):
         text = path.read_text()
     except OSError as error:
         raise ModelError(f"cannot read {path} ({error.strerror})") from None
-    return {name: float(value) for name, value in FIGURE.findall(text)}
+    return {match.group(1): float(match.group(2))
+            for match in map(FIGURE.match, text.splitlines()) if match}
 
 
 def compare(spec):
