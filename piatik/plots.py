@@ -117,32 +117,40 @@ def bit_period(times, amplitude, start, threshold):
     return fit[0]
 
 
-def packet_envelope(spec, out, run):
-    data = record(spec / "packets" / run / "packets.txt")
-    times, amplitude = post.gated_carrier(data, post.RELEASE_SHORT)
-    idle, modulated = envelope.levels(amplitude)
-    packets = envelope.decode(times, amplitude)
+def addressed(packets, run, code=""):
+    """The first decoded packet of PACKET_ADDRESS."""
     chosen = [packet for packet in packets if packet.address == PACKET_ADDRESS]
     if not chosen:
-        raise post.RecordError(f"no packet with address {PACKET_ADDRESS} in {run}, "
+        raise post.RecordError(f"no {code}packet with address {PACKET_ADDRESS} in {run}, "
                                f"decoded {[packet.address for packet in packets]}")
-    packet = chosen[0]
-    period = bit_period(times, amplitude, packet.start, (idle + modulated) / 2)
+    return chosen[0]
 
-    # raw piezo node and envelope around the packet
+
+def carrier_axes(data, times, amplitude, origin, before, after):
+    """Axes with the raw piezo node and the carrier amplitude around origin,
+    the node's time and mask, and its peak in mV."""
     time = post.column(data, "time")
     piezo = post.column(data, "piezo")
-    first, last = packet.start - PACKET_BEFORE, packet.start + PACKET_AFTER
+    first, last = origin - before, origin + after
     raw = (time >= first) & (time <= last)
     near = (times >= first) & (times <= last)
-    origin = packet.start
 
     figure, axes = plt.subplots(figsize=SIZE_INCHES)
     axes.plot((time[raw] - origin) * 1e6, piezo[raw] * 1e3, color="0.7", linewidth=0.5,
               label="piezo node")
     axes.plot((times[near] - origin) * 1e6, amplitude[near] * 1e3, color="black", linewidth=1.5,
               label="carrier amplitude")
-    peak = float(np.max(np.abs(piezo[raw]))) * 1e3
+    return figure, axes, time, raw, float(np.max(np.abs(piezo[raw]))) * 1e3
+
+
+def packet_envelope(spec, out, run):
+    data = record(spec / "packets" / run / "packets.txt")
+    times, amplitude = post.gated_carrier(data, post.RELEASE_SHORT)
+    idle, modulated = envelope.levels(amplitude)
+    packet = addressed(envelope.decode(times, amplitude), run)
+    period = bit_period(times, amplitude, packet.start, (idle + modulated) / 2)
+    figure, axes, _, _, peak = carrier_axes(data, times, amplitude, packet.start,
+                                            PACKET_BEFORE, PACKET_AFTER)
     names = ["header"] + [f"A{bit}" for bit in range(len(packet.bits) - 2, -1, -1)]
     for index, (name, bit) in enumerate(zip(names, packet.bits)):
         axes.axvline(index * period * 1e6, color="tab:blue", linewidth=0.6, linestyle=":")
@@ -164,36 +172,19 @@ def packet_envelope(spec, out, run):
 
 def fm0_packet(spec, out, run):
     data = record(spec / "frames" / run / "frames.txt")
-    time = post.column(data, "time")
-    piezo = post.column(data, "piezo")
-    line = post.column(data, "data")
     times, amplitude = post.gated_carrier(data, 0.0)
-    packets = envelope.decode_fm0(times, amplitude)
-    chosen = [packet for packet in packets if packet.address == PACKET_ADDRESS]
-    if not chosen:
-        raise post.RecordError(f"no FM0 packet with address {PACKET_ADDRESS} in {run}, "
-                               f"decoded {[packet.address for packet in packets]}")
-    packet = chosen[0]
+    packet = addressed(envelope.decode_fm0(times, amplitude), run, "FM0 ")
+    figure, axes, time, raw, peak = carrier_axes(data, times, amplitude, packet.start,
+                                                 FM0_BEFORE, FM0_AFTER)
 
-    # half symbols from the data line's own changes inside the packet
+    # the data line, drawn as a logic trace under the carrier
+    line = post.column(data, "data")
     level = 0.5 * float(np.max(line))
-    first, last = packet.start - FM0_BEFORE, packet.start + FM0_AFTER
-    raw = (time >= first) & (time <= last)
-    near = (times >= first) & (times <= last)
-    origin = packet.start
-
-    figure, axes = plt.subplots(figsize=SIZE_INCHES)
-    peak = float(np.max(np.abs(piezo[raw]))) * 1e3
-    axes.plot((time[raw] - origin) * 1e6, piezo[raw] * 1e3, color="0.7", linewidth=0.5,
-              label="piezo node")
-    axes.plot((times[near] - origin) * 1e6, amplitude[near] * 1e3, color="black", linewidth=1.5,
-              label="carrier amplitude")
-    axes.plot((time[raw] - origin) * 1e6, (line[raw] > level) * 1.3 * peak - 1.45 * peak,
+    axes.plot((time[raw] - packet.start) * 1e6, (line[raw] > level) * 1.3 * peak - 1.45 * peak,
               color="tab:blue", linewidth=1.0, label="data (high closes the switch)")
     names = ["header"] + [f"A{bit}" for bit in range(2, -1, -1)] + ["dummy"]
-    symbols = list(packet.bits) if len(packet.bits) == 4 else list(packet.bits)[:4]
     axes.set_title(f"FM0 packet of address {packet.address} "
-                   f"({' '.join(names)}: 1 {' '.join(str(bit) for bit in symbols[1:4])} 1)")
+                   f"({' '.join(names)}: 1 {' '.join(str(bit) for bit in packet.bits[1:4])} 1)")
     axes.set_xlabel("Time from the packet's first change (us)")
     axes.set_ylabel("Piezo node (mV)")
     axes.set_ylim(-1.6 * peak, 1.6 * peak)
