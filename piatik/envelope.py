@@ -197,6 +197,18 @@ def decode(times, amplitude, order="msb", bits=4, period_range=(0.7e-6, 1.45e-6)
     return packets
 
 
+def refine(values, period):
+    """Least-squares period of values as whole multiples of it, from a first
+    guess, and those multiples."""
+    for _ in range(10):
+        multiples = numpy.maximum(numpy.rint(values / period), 1)
+        refined = float(numpy.dot(multiples, values) / numpy.dot(multiples, multiples))
+        if refined == period:
+            break
+        period = refined
+    return period, multiples
+
+
 def fit_period(offsets, shortest, longest, tolerance, single):
     """Least-squares bit period of all transitions, or None if none fits.
 
@@ -215,13 +227,7 @@ def fit_period(offsets, shortest, longest, tolerance, single):
 
     best = None
     for candidate in sorted(candidates):
-        period = candidate
-        for _ in range(10):
-            multiples = numpy.maximum(numpy.rint(values / period), 1)
-            refined = float(numpy.dot(multiples, values) / numpy.dot(multiples, multiples))
-            if refined == period:
-                break
-            period = refined
+        period, multiples = refine(values, candidate)
         if not shortest <= period <= longest:
             continue
         residual = numpy.abs(values - multiples * period) / period
@@ -346,13 +352,7 @@ def fit_half_symbol(offsets, shortest, longest, tolerance):
         best = None
         for value in offsets:
             for multiple in range(1, 2 * len(FM0_SYMBOLS) + 1):
-                period = value / multiple
-                for _ in range(10):
-                    multiples = numpy.maximum(numpy.rint(offsets / period), 1)
-                    refined = float(numpy.dot(multiples, offsets) / numpy.dot(multiples, multiples))
-                    if refined == period:
-                        break
-                    period = refined
+                period, multiples = refine(offsets, value / multiple)
                 if not shortest <= period <= longest:
                     continue
                 residual = numpy.abs(offsets - multiples * period) / period
