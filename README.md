@@ -2,7 +2,7 @@
 
 Piatik is an open SKY130 uplink macro for a battery-less ingestible biosensing tag. A sensor current of 1 to 5 nA is converted to a pulse rate of 7 kHz/nA, and every conversion event sends an on-off-keyed backscatter packet (a header 1 and three address bits) into the tag's piezo transducer. The count is kept while the tag's own transmitter switches on the same supply. Every analog block is hand-written SPICE on the kit's devices, and the packetizer is SystemVerilog mapped to sky130_fd_sc_hd and simulated as the cells' transistors.
 
-The macro has two modes beside the specification's behaviour. A 4-bit trim on vint brings a part calibrated once at 27 C and 1.8 V to 7.0 kHz/nA within 1.5%, and a pin frame selects a self-clocked FM0 frame that a reader decodes from one packet. At the reset code 1000 and with frame low, every row of the specification is judged as before.
+The macro has two modes beside the specification's behaviour. A 4-bit trim on vint brings a part calibrated once at 27 C and 1.8 V to within half a code step of 7.0 kHz/nA, at most 1.86% (datasheet, section 14.1), and a pin frame selects a self-clocked FM0 frame that a reader decodes from one packet. At the reset code 1000 and with frame low, every row of the specification is judged as before.
 
 The datasheet is doc/datasheet.md, with the electrical characteristics at every corner, the main curves, the modes, the real-number model and the packetizer's timing.
 
@@ -39,7 +39,7 @@ The macro subcircuit is `piatik` in circuits/piatik.spice, with the ports below 
 
 | Port | Direction | Function |
 |---|---|---|
-| isense | in | sensor current, 1 to 5 nA, onto vint |
+| isense | in | sensor current, 1 to 5 nA, onto vint, with 10 fF of sensor capacitance, which every figure includes |
 | vref | in | comparator threshold, 0.6 V |
 | addr2, addr1, addr0 | in | address A2 A1 A0 |
 | tx_en | in | high enables packets; sampled at each event |
@@ -121,7 +121,7 @@ The table below gives each row with its figure at the three corners (tt: 1.8 V, 
 | Packetizer hold slack, slow and fast Liberty (flow_hold_slow, flow_hold_fast) | at least 0 | 0.222, 0.123 | | | ns |
 | Ring clock (ring_clock, stretch) | 0.8 to 1.2 | 0.9751 | 0.8705 | 1.163 | MHz |
 | Shift under 50 mV, 1 MHz ripple (ripple_shift, stretch) | at most 0.5 | 0.1234 | 0.09947 | 0.1102 | % |
-| Core alone, gain at 3 nA (core_gain_3na, core) | 5.25 to 8.75 | 7.004 | 6.711 | 6.876 | kHz/nA |
+| Core alone, gain at 3 nA (core_gain_3na, core) | 5.25 to 8.75 | 7.044 | 6.217 | 7.965 | kHz/nA |
 | Drawn ring alone, clock (ring_clock_drawn, stretch, ring) | 0.8 to 1.2 | 0.975 | 0.870 | 1.163 | MHz |
 | Drawn switch on-resistance, wiring included (switch_ron_drawn, modulator) | at most 180 |  | 151.2 |  | ohm |
 
