@@ -99,7 +99,7 @@ The packetizer's testbench (tb/packetizer_tb.sv, `make logic`) drives the RTL an
 
 ## 4 Results
 
-The table below gives each row with its figure at the three corners (tt: 1.8 V, 27 C; ss: 1.62 V, 0 C, resistors and capacitors high; ff: 1.98 V, 70 C, low). Every figure of the macro comes from the run `signoff run signoff/piatik.toml` that .ci/run made on a clean clone of commit 4e72516 on 2026-12-25 (section 6.2). In that run the converter core, the ring and the modulator are the netlists extracted from their layouts, the modulator with wire resistance, and the packetizer cells and event logic are schematic, except in the `frames` bench, which runs the packetizer's mapped cells as event-driven primitives (section 6.1.3). The specification's rows are judged at the reset code 1000 with frame low. The rows marked core, ring or modulator come from those blocks' own configurations in the same CI run.
+The table below gives each row with its figure at the three corners (tt: 1.8 V, 27 C; ss: 1.62 V, 0 C, resistors and capacitors high; ff: 1.98 V, 70 C, low). Every figure of the macro comes from the run `signoff run signoff/piatik.toml` that .ci/run made on a clean clone of commit 4e72516 on 2026-12-25 (section 6.2). In that run the converter core, the ring and the modulator are the netlists extracted from their layouts, the modulator with wire resistance, and the packetizer cells and event logic are schematic, except in the `frames` bench, which runs the packetizer's mapped cells as event-driven primitives (section 6.1.3). The specification's rows are judged at the reset code 1000 with frame low. The rows marked core, ring or modulator come from those blocks' own configurations in the same CI run, except core_gain_3na, which was read from the core configuration's records of the run of .ci/run on a clean clone of commit fe90451 on 2026-12-26. That run's core, ring, modulator and crossings configurations ended in SIGNOFF PASS, and it gave every macro row of this table the same figure.
 
 | Row | Limit | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
